@@ -1,0 +1,39 @@
+* Wilstack gain and bandwidth
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+
+Vsp src_p 0 dc {vcm} ac 0.5
+Vsn src_n 0 dc {vcm} ac -0.5
+
+.control
+* sweep each range
+foreach range 0 1
+  alterparam rng=$range
+  reset
+  ac dec 50 1meg 20g
+  let gain = mag(v(outp)-v(outn))/mag(v(inp)-v(inn))
+  let g100 = -1
+  let f3 = -1
+  meas ac g100 find gain at=100e6
+  let gnorm = gain/g100
+  meas ac f3 when gnorm=0.70710678 cross=last
+
+  * print only what was measured
+  if g100 > 0
+    let gdb = db(g100)
+    let fmhz = f3/1e6
+    if $range = 0
+      echo "gain_low_db = $&gdb"
+      if f3 > 0
+        echo "bw_low_mhz = $&fmhz"
+      end
+    else
+      echo "gain_high_db = $&gdb"
+      if f3 > 0
+        echo "bw_high_mhz = $&fmhz"
+      end
+    end
+  end
+end
+.endc
+.end

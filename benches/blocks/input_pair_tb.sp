@@ -1,0 +1,326 @@
+* Input pair block testbench
+
+* supplies and bias stand-ins
+Vdd vdd 0 {vdd}
+Ibias vdd nb 100u
+xbiasdiode nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+Vcmref vcmref 0 {vdd-0.42}
+
+* pins, nominal trim code 011, high range
+Vrange range 0 dc {vdd} pwl(0 {vdd} 15n {vdd} 16n {vdd} 45n {vdd} 46n {vdd})
+Vtrim2 trim2 0 dc 0 pwl(0 0 30n 0 31n 0)
+Vtrim1 trim1 0 dc {vdd} pwl(0 {vdd} 30n {vdd} 31n {vdd})
+Vtrim0 trim0 0 dc {vdd} pwl(0 {vdd} 30n {vdd} 31n {vdd})
+
+* inputs from 50 ohm, common mode 1.30 V
+Vsrcp srcp 0 dc 1.3 ac 0.5 sin(1.3 0 200e6 0 0 0)
+Vsrcn srcn 0 dc 1.3 ac -0.5 sin(1.3 0 200e6 0 0 180)
+Rsrcp srcp inp 50
+Rsrcn srcn inn 50
+
+* pair with follower loads
+x1 inp inn pd_p pd_n range trim2 trim1 trim0 cmfb cmfb nb vcmref vdd 0 wilstack_input_pair
+Cloadp pd_p 0 50f
+Cloadn pd_n 0 50f
+
+.csparam vdd_v={vdd}
+
+.control
+set noaskquit
+
+* operating point and small signal, per range
+foreach rng 1 0
+  if $rng = 1
+    alter Vrange dc = $&vdd_v
+    set rname = high
+  else
+    alter Vrange dc = 0
+    set rname = low
+  end
+  op
+  let cm_err = (v(pd_p) + v(pd_n))/2 - v(vcmref)
+  let idd = -i(Vdd)
+  let vsrc = v(x1.sp)
+  echo "range $rname : pair output common mode error $&cm_err V, vdd current $&idd A, pair source $&vsrc V"
+  ac dec 40 1e6 50e9
+  let gain = mag(v(pd_p) - v(pd_n))
+  meas ac g100 find gain at=100e6
+  let gnorm = gain/g100
+  meas ac f3db when gnorm=0.7071 fall=last
+  let g100db = 20*log10(g100)
+  echo "range $rname : gain $&g100 ($&g100db dB) at 100 MHz, -3 dB at $&f3db Hz"
+  destroy all
+end
+
+* trim codes, high range
+alter Vrange dc = $&vdd_v
+foreach code 0 1 2 3 4 5 6 7
+  let b2 = floor($code/4)
+  let b1 = floor(($code - 4*b2)/2)
+  let b0 = $code - 4*b2 - 2*b1
+  let v2 = b2*vdd_v
+  let v1 = b1*vdd_v
+  let v0 = b0*vdd_v
+  alter Vtrim2 dc = $&v2
+  alter Vtrim1 dc = $&v1
+  alter Vtrim0 dc = $&v0
+  op
+  let cm_err = (v(pd_p) + v(pd_n))/2 - v(vcmref)
+  echo "trim code $code: common mode error $&cm_err V"
+  ac lin 1 100e6 100e6
+  let gain = mag(v(pd_p) - v(pd_n))
+  let gdb = 20*log10(gain)
+  echo "trim code $code: gain_high $&gain ($&gdb dB)"
+end
+
+* overdrive: 1.0 V a side at 200 MHz, trim 000 then 111, range toggled
+alter @Vsrcp[sin] = [ 1.3 1.0 200e6 0 0 0 ]
+alter @Vsrcn[sin] = [ 1.3 1.0 200e6 0 0 180 ]
+let vhi = vdd_v
+alter @Vrange[pwl] = [ 0 0 15n 0 16n $&vhi 45n $&vhi 46n 0 ]
+alter @Vtrim2[pwl] = [ 0 0 30n 0 31n $&vhi ]
+alter @Vtrim1[pwl] = [ 0 0 30n 0 31n $&vhi ]
+alter @Vtrim0[pwl] = [ 0 0 30n 0 31n $&vhi ]
+tran 5p 60n
+let vinmin = vecmin(v(inp))
+let vinmax = vecmax(v(inp))
+echo "overdrive: inp from $&vinmin to $&vinmax V"
+
+* worst terminal voltages, per device group
+let s1a = vecmax(abs(v(inp)-v(x1.sp)))
+let s1b = vecmax(abs(v(inp)-v(pd_p)))
+let s1c = vecmax(abs(v(pd_p)-v(x1.sp)))
+let s1d = vecmax(abs(v(inp)-v(x1.sp)))
+let s2a = vecmax(abs(v(inn)-v(x1.sn)))
+let s2b = vecmax(abs(v(inn)-v(pd_n)))
+let s2c = vecmax(abs(v(pd_n)-v(x1.sn)))
+let s2d = vecmax(abs(v(inn)-v(x1.sn)))
+let worst = 0
+let worst = (worst + s1a + abs(worst - s1a))/2
+let worst = (worst + s1b + abs(worst - s1b))/2
+let worst = (worst + s1c + abs(worst - s1c))/2
+let worst = (worst + s1d + abs(worst - s1d))/2
+let worst = (worst + s2a + abs(worst - s2a))/2
+let worst = (worst + s2b + abs(worst - s2b))/2
+let worst = (worst + s2c + abs(worst - s2c))/2
+let worst = (worst + s2d + abs(worst - s2d))/2
+echo "stress_input_v = $&worst"
+
+let s1a = vecmax(abs(v(nb)-0))
+let s1b = vecmax(abs(v(nb)-v(x1.sp)))
+let s1c = vecmax(abs(v(x1.sp)-0))
+let s1d = vecmax(abs(v(nb)-0))
+let s2a = vecmax(abs(v(nb)-0))
+let s2b = vecmax(abs(v(nb)-v(x1.sn)))
+let s2c = vecmax(abs(v(x1.sn)-0))
+let s2d = vecmax(abs(v(nb)-0))
+let worst = 0
+let worst = (worst + s1a + abs(worst - s1a))/2
+let worst = (worst + s1b + abs(worst - s1b))/2
+let worst = (worst + s1c + abs(worst - s1c))/2
+let worst = (worst + s1d + abs(worst - s1d))/2
+let worst = (worst + s2a + abs(worst - s2a))/2
+let worst = (worst + s2b + abs(worst - s2b))/2
+let worst = (worst + s2c + abs(worst - s2c))/2
+let worst = (worst + s2d + abs(worst - s2d))/2
+echo "stress_sink_v = $&worst"
+
+let s1a = vecmax(abs(v(x1.floor)-v(x1.sp)))
+let s1b = vecmax(abs(v(x1.floor)-v(x1.floordp)))
+let s1c = vecmax(abs(v(x1.floordp)-v(x1.sp)))
+let s1d = vecmax(abs(v(x1.floor)-v(x1.sp)))
+let s2a = vecmax(abs(v(x1.floor)-v(x1.sn)))
+let s2b = vecmax(abs(v(x1.floor)-v(x1.floordn)))
+let s2c = vecmax(abs(v(x1.floordn)-v(x1.sn)))
+let s2d = vecmax(abs(v(x1.floor)-v(x1.sn)))
+let worst = 0
+let worst = (worst + s1a + abs(worst - s1a))/2
+let worst = (worst + s1b + abs(worst - s1b))/2
+let worst = (worst + s1c + abs(worst - s1c))/2
+let worst = (worst + s1d + abs(worst - s1d))/2
+let worst = (worst + s2a + abs(worst - s2a))/2
+let worst = (worst + s2b + abs(worst - s2b))/2
+let worst = (worst + s2c + abs(worst - s2c))/2
+let worst = (worst + s2d + abs(worst - s2d))/2
+echo "stress_floor_v = $&worst"
+
+let s1a = vecmax(abs(v(x1.rangeg)-v(x1.sp)))
+let s1b = vecmax(abs(v(x1.rangeg)-v(x1.rsw)))
+let s1c = vecmax(abs(v(x1.rsw)-v(x1.sp)))
+let s1d = vecmax(abs(v(x1.rangeg)-v(x1.sp)))
+let worst = 0
+let worst = (worst + s1a + abs(worst - s1a))/2
+let worst = (worst + s1b + abs(worst - s1b))/2
+let worst = (worst + s1c + abs(worst - s1c))/2
+let worst = (worst + s1d + abs(worst - s1d))/2
+echo "stress_range_switch_v = $&worst"
+
+let s1a = vecmax(abs(v(x1.trimg2)-v(vdd)))
+let s1b = vecmax(abs(v(x1.trimg2)-v(x1.tp2)))
+let s1c = vecmax(abs(v(x1.tp2)-v(vdd)))
+let s1d = vecmax(abs(v(x1.trimg2)-v(vdd)))
+let s2a = vecmax(abs(v(x1.trimg2)-v(vdd)))
+let s2b = vecmax(abs(v(x1.trimg2)-v(x1.tn2)))
+let s2c = vecmax(abs(v(x1.tn2)-v(vdd)))
+let s2d = vecmax(abs(v(x1.trimg2)-v(vdd)))
+let s3a = vecmax(abs(v(x1.trimg1)-v(vdd)))
+let s3b = vecmax(abs(v(x1.trimg1)-v(x1.tp1)))
+let s3c = vecmax(abs(v(x1.tp1)-v(vdd)))
+let s3d = vecmax(abs(v(x1.trimg1)-v(vdd)))
+let s4a = vecmax(abs(v(x1.trimg1)-v(vdd)))
+let s4b = vecmax(abs(v(x1.trimg1)-v(x1.tn1)))
+let s4c = vecmax(abs(v(x1.tn1)-v(vdd)))
+let s4d = vecmax(abs(v(x1.trimg1)-v(vdd)))
+let s5a = vecmax(abs(v(x1.trimg0)-v(vdd)))
+let s5b = vecmax(abs(v(x1.trimg0)-v(x1.tp0)))
+let s5c = vecmax(abs(v(x1.tp0)-v(vdd)))
+let s5d = vecmax(abs(v(x1.trimg0)-v(vdd)))
+let s6a = vecmax(abs(v(x1.trimg0)-v(vdd)))
+let s6b = vecmax(abs(v(x1.trimg0)-v(x1.tn0)))
+let s6c = vecmax(abs(v(x1.tn0)-v(vdd)))
+let s6d = vecmax(abs(v(x1.trimg0)-v(vdd)))
+let worst = 0
+let worst = (worst + s1a + abs(worst - s1a))/2
+let worst = (worst + s1b + abs(worst - s1b))/2
+let worst = (worst + s1c + abs(worst - s1c))/2
+let worst = (worst + s1d + abs(worst - s1d))/2
+let worst = (worst + s2a + abs(worst - s2a))/2
+let worst = (worst + s2b + abs(worst - s2b))/2
+let worst = (worst + s2c + abs(worst - s2c))/2
+let worst = (worst + s2d + abs(worst - s2d))/2
+let worst = (worst + s3a + abs(worst - s3a))/2
+let worst = (worst + s3b + abs(worst - s3b))/2
+let worst = (worst + s3c + abs(worst - s3c))/2
+let worst = (worst + s3d + abs(worst - s3d))/2
+let worst = (worst + s4a + abs(worst - s4a))/2
+let worst = (worst + s4b + abs(worst - s4b))/2
+let worst = (worst + s4c + abs(worst - s4c))/2
+let worst = (worst + s4d + abs(worst - s4d))/2
+let worst = (worst + s5a + abs(worst - s5a))/2
+let worst = (worst + s5b + abs(worst - s5b))/2
+let worst = (worst + s5c + abs(worst - s5c))/2
+let worst = (worst + s5d + abs(worst - s5d))/2
+let worst = (worst + s6a + abs(worst - s6a))/2
+let worst = (worst + s6b + abs(worst - s6b))/2
+let worst = (worst + s6c + abs(worst - s6c))/2
+let worst = (worst + s6d + abs(worst - s6d))/2
+echo "stress_trim_v = $&worst"
+
+let s1a = vecmax(abs(v(cmfb)-v(vdd)))
+let s1b = vecmax(abs(v(cmfb)-v(pd_p)))
+let s1c = vecmax(abs(v(pd_p)-v(vdd)))
+let s1d = vecmax(abs(v(cmfb)-v(vdd)))
+let s2a = vecmax(abs(v(cmfb)-v(vdd)))
+let s2b = vecmax(abs(v(cmfb)-v(pd_n)))
+let s2c = vecmax(abs(v(pd_n)-v(vdd)))
+let s2d = vecmax(abs(v(cmfb)-v(vdd)))
+let worst = 0
+let worst = (worst + s1a + abs(worst - s1a))/2
+let worst = (worst + s1b + abs(worst - s1b))/2
+let worst = (worst + s1c + abs(worst - s1c))/2
+let worst = (worst + s1d + abs(worst - s1d))/2
+let worst = (worst + s2a + abs(worst - s2a))/2
+let worst = (worst + s2b + abs(worst - s2b))/2
+let worst = (worst + s2c + abs(worst - s2c))/2
+let worst = (worst + s2d + abs(worst - s2d))/2
+echo "stress_bleeder_v = $&worst"
+
+let s1a = vecmax(abs(v(x1.cmsense)-v(x1.shs)))
+let s1b = vecmax(abs(v(x1.cmsense)-v(vdd)))
+let s1c = vecmax(abs(v(vdd)-v(x1.shs)))
+let s1d = vecmax(abs(v(x1.cmsense)-0))
+let s2a = vecmax(abs(v(vcmref)-v(x1.shr)))
+let s2b = vecmax(abs(v(vcmref)-v(vdd)))
+let s2c = vecmax(abs(v(vdd)-v(x1.shr)))
+let s2d = vecmax(abs(v(vcmref)-0))
+let s3a = vecmax(abs(v(nb)-0))
+let s3b = vecmax(abs(v(nb)-v(x1.shs)))
+let s3c = vecmax(abs(v(x1.shs)-0))
+let s3d = vecmax(abs(v(nb)-0))
+let s4a = vecmax(abs(v(nb)-0))
+let s4b = vecmax(abs(v(nb)-v(x1.shr)))
+let s4c = vecmax(abs(v(x1.shr)-0))
+let s4d = vecmax(abs(v(nb)-0))
+let worst = 0
+let worst = (worst + s1a + abs(worst - s1a))/2
+let worst = (worst + s1b + abs(worst - s1b))/2
+let worst = (worst + s1c + abs(worst - s1c))/2
+let worst = (worst + s1d + abs(worst - s1d))/2
+let worst = (worst + s2a + abs(worst - s2a))/2
+let worst = (worst + s2b + abs(worst - s2b))/2
+let worst = (worst + s2c + abs(worst - s2c))/2
+let worst = (worst + s2d + abs(worst - s2d))/2
+let worst = (worst + s3a + abs(worst - s3a))/2
+let worst = (worst + s3b + abs(worst - s3b))/2
+let worst = (worst + s3c + abs(worst - s3c))/2
+let worst = (worst + s3d + abs(worst - s3d))/2
+let worst = (worst + s4a + abs(worst - s4a))/2
+let worst = (worst + s4b + abs(worst - s4b))/2
+let worst = (worst + s4c + abs(worst - s4c))/2
+let worst = (worst + s4d + abs(worst - s4d))/2
+echo "stress_loop_shift_v = $&worst"
+
+let s1a = vecmax(abs(v(x1.shs)-v(x1.cmtail)))
+let s1b = vecmax(abs(v(x1.shs)-v(x1.cmmirror)))
+let s1c = vecmax(abs(v(x1.cmmirror)-v(x1.cmtail)))
+let s1d = vecmax(abs(v(x1.shs)-v(vdd)))
+let s2a = vecmax(abs(v(x1.shr)-v(x1.cmtail)))
+let s2b = vecmax(abs(v(x1.shr)-v(cmfb)))
+let s2c = vecmax(abs(v(cmfb)-v(x1.cmtail)))
+let s2d = vecmax(abs(v(x1.shr)-v(vdd)))
+let s3a = vecmax(abs(v(x1.cmmirror)-0))
+let s3b = vecmax(abs(v(x1.cmmirror)-v(x1.cmmirror)))
+let s3c = vecmax(abs(v(x1.cmmirror)-0))
+let s3d = vecmax(abs(v(x1.cmmirror)-0))
+let s4a = vecmax(abs(v(x1.cmmirror)-0))
+let s4b = vecmax(abs(v(x1.cmmirror)-v(cmfb)))
+let s4c = vecmax(abs(v(cmfb)-0))
+let s4d = vecmax(abs(v(x1.cmmirror)-0))
+let s5a = vecmax(abs(v(x1.pbias)-v(vdd)))
+let s5b = vecmax(abs(v(x1.pbias)-v(x1.cmtail)))
+let s5c = vecmax(abs(v(x1.cmtail)-v(vdd)))
+let s5d = vecmax(abs(v(x1.pbias)-v(vdd)))
+let worst = 0
+let worst = (worst + s1a + abs(worst - s1a))/2
+let worst = (worst + s1b + abs(worst - s1b))/2
+let worst = (worst + s1c + abs(worst - s1c))/2
+let worst = (worst + s1d + abs(worst - s1d))/2
+let worst = (worst + s2a + abs(worst - s2a))/2
+let worst = (worst + s2b + abs(worst - s2b))/2
+let worst = (worst + s2c + abs(worst - s2c))/2
+let worst = (worst + s2d + abs(worst - s2d))/2
+let worst = (worst + s3a + abs(worst - s3a))/2
+let worst = (worst + s3b + abs(worst - s3b))/2
+let worst = (worst + s3c + abs(worst - s3c))/2
+let worst = (worst + s3d + abs(worst - s3d))/2
+let worst = (worst + s4a + abs(worst - s4a))/2
+let worst = (worst + s4b + abs(worst - s4b))/2
+let worst = (worst + s4c + abs(worst - s4c))/2
+let worst = (worst + s4d + abs(worst - s4d))/2
+let worst = (worst + s5a + abs(worst - s5a))/2
+let worst = (worst + s5b + abs(worst - s5b))/2
+let worst = (worst + s5c + abs(worst - s5c))/2
+let worst = (worst + s5d + abs(worst - s5d))/2
+echo "stress_loop_amp_v = $&worst"
+
+let s1a = vecmax(abs(v(nb)-0))
+let s1b = vecmax(abs(v(nb)-v(x1.pbias)))
+let s1c = vecmax(abs(v(x1.pbias)-0))
+let s1d = vecmax(abs(v(nb)-0))
+let s2a = vecmax(abs(v(x1.pbias)-v(vdd)))
+let s2b = vecmax(abs(v(x1.pbias)-v(x1.pbias)))
+let s2c = vecmax(abs(v(x1.pbias)-v(vdd)))
+let s2d = vecmax(abs(v(x1.pbias)-v(vdd)))
+let worst = 0
+let worst = (worst + s1a + abs(worst - s1a))/2
+let worst = (worst + s1b + abs(worst - s1b))/2
+let worst = (worst + s1c + abs(worst - s1c))/2
+let worst = (worst + s1d + abs(worst - s1d))/2
+let worst = (worst + s2a + abs(worst - s2a))/2
+let worst = (worst + s2b + abs(worst - s2b))/2
+let worst = (worst + s2c + abs(worst - s2c))/2
+let worst = (worst + s2d + abs(worst - s2d))/2
+echo "stress_loop_bias_v = $&worst"
+
+.endc
+.end

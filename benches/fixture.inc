@@ -1,0 +1,43 @@
+* Wilstack testbench fixture
+
+* pin settings
+* rng selects the range, trim is the trim code 0 to 7, and toggle flips the
+* range pin once at t_toggle.
+.param rng=1 trim=3 toggle=0 t_toggle=1
+.param vcm=1.3
+
+* supplies
+* Each rail ramps from its _from share to its _on share of the corner's value
+* over ramp_time; the defaults hold both rails at their corner values.
+.param vdd_from=1 vdd_on=1 vddo_from=1 vddo_on=1 iref_on=1 ramp_time=1n
+Vdd vdd 0 pwl(0 {vdd*vdd_from} {ramp_time} {vdd*vdd_on})
+Vddo vddo 0 pwl(0 {vddo*vddo_from} {ramp_time} {vddo*vddo_on})
+
+* reference current with a real source impedance
+Iref 0 iref {100u*iref_on}
+Rref iref 0 1meg
+Cref iref 0 0.2p
+
+* static pins through 1 kohm
+Vrange range_src 0 pwl(0 {vdd*rng} {t_toggle} {vdd*rng} {t_toggle+0.2n} {vdd*(rng+toggle*(1-2*rng))})
+Rrange range_src range 1k
+Vtrim2 trim2_src 0 {vdd*floor(trim/4)}
+Rtrim2 trim2_src trim2 1k
+Vtrim1 trim1_src 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+Rtrim1 trim1_src trim1 1k
+Vtrim0 trim0_src 0 {vdd*(trim-2*floor(trim/2))}
+Rtrim0 trim0_src trim0 1k
+
+* input from 50 ohm per side
+Rsp src_p inp 50
+Rsn src_n inn 50
+Cpadp inp 0 0.2p
+Cpadn inn 0 0.2p
+
+* line, 50 ohm per side to vddo with 0.5 pF
+Rlp vddo outp 50
+Clp outp 0 0.5p
+Rln vddo outn 50
+Cln outn 0 0.5p
+
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack

@@ -1,0 +1,30 @@
+* Wilstack PRBS7 at 1.25 Gb/s
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/prbs7.inc
+
+* differential PRBS7, amp volts peak to peak differential at the source
+.param amp=1.2
+Vcm cm 0 {vcm}
+xprbs bit 0 prbs7_source
+Esp src_p cm bit 0 {amp/4}
+Esn src_n cm bit 0 {-amp/4}
+
+.control
+* run each range at 1.2 Vpp out
+foreach range 0 1
+  alterparam rng=$range
+  if $range = 0
+    alterparam amp=1.2
+  else
+    alterparam amp=0.40
+  end
+  reset
+  tran 5p 104n
+  linearize v(inp) v(inn) v(outp) v(outn)
+  let vin = v(inp)-v(inn)
+  let vout = v(outp)-v(outn)
+  wrdata prbs_range$range vin vout
+end
+.endc
+.end

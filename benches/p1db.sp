@@ -1,0 +1,50 @@
+* Wilstack output compression at 200 MHz
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+
+.param amp=0.02 freq=200meg
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/2} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+
+.control
+alterparam rng=1
+set first = 1
+set done = 0
+
+* step the input, differential peak volts
+foreach level 0.02 0.10 0.16 0.22 0.28 0.34 0.40 0.46 0.52 0.60 0.70 0.80 1.00
+  if $done = 0
+    alterparam amp=$level
+    reset
+    tran 5p 30n 15n
+    linearize v(outp) v(outn) v(inp) v(inn)
+    let w = 2*pi*200e6
+    let vo = v(outp)-v(outn)
+    let vi = v(inp)-v(inn)
+    let ao = 2*sqrt(mean(vo*sin(w*time))^2 + mean(vo*cos(w*time))^2)
+    let ai = 2*sqrt(mean(vi*sin(w*time))^2 + mean(vi*cos(w*time))^2)
+    let gdb = db(ao/ai)
+    let aovpp = 2*ao
+    echo "step: input $level, output $&aovpp Vpp, gain $&gdb dB"
+
+    * interpolate the 1 dB point between steps
+    if $first = 1
+      set gsmall = "$&gdb"
+      set first = 0
+    else
+      if gdb < ($gsmall - 1)
+        let frac = ($gprev - ($gsmall - 1))/($gprev - gdb)
+        let outvpp = 2*($aoprev + frac*(ao - $aoprev))
+        echo "out_vpp = $&outvpp"
+        set done = 1
+      end
+    end
+    set gprev = "$&gdb"
+    set aoprev = "$&ao"
+  end
+end
+if $done = 0
+  echo "p1db: no compression within the steps"
+end
+.endc
+.end

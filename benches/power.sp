@@ -1,0 +1,26 @@
+* Wilstack power at full scale
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+
+.param amp=0.4 freq=200meg
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/2} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+
+.control
+alterparam rng=1
+reset
+tran 5p 40n 10n
+
+* average both rails over six periods
+meas tran ivdd avg i(vdd) from=10n to=40n
+meas tran ivddo avg i(vddo) from=10n to=40n
+meas tran vvdd avg v(vdd) from=10n to=40n
+meas tran vvddo avg v(vddo) from=10n to=40n
+let vdd_mw = -1000*ivdd*vvdd
+let vddo_mw = -1000*ivddo*vvddo
+let total = vdd_mw + vddo_mw
+echo "vdd_mw = $&vdd_mw"
+echo "vddo_mw = $&vddo_mw"
+echo "total_mw = $&total"
+.endc
+.end

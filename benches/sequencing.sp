@@ -1,0 +1,45 @@
+* Wilstack power sequencing
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+
+* inputs follow the core rail, as the core that drives them does
+Vsp src_p 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})
+Vsn src_n 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})
+
+.control
+* ramp vddo with vdd and iref absent
+alterparam vdd_from=0
+alterparam vdd_on=0
+alterparam iref_on=0
+alterparam vddo_from=0
+alterparam vddo_on=1
+alterparam ramp_time=10u
+reset
+tran 5n 20u
+write seq_vddo_alone.raw
+echo "ran vddo up with vdd and iref absent"
+
+* ramp vdd at the fastest allowed rate with vddo absent
+alterparam vdd_on=1
+alterparam iref_on=1
+alterparam vddo_from=0
+alterparam vddo_on=0
+alterparam ramp_time=10u
+reset
+tran 5n 20u
+write seq_vdd_alone.raw
+echo "ran vdd up in 10 us with vddo absent"
+
+* hold both rails with iref absent
+alterparam vdd_from=1
+alterparam vdd_on=1
+alterparam vddo_from=1
+alterparam vddo_on=1
+alterparam iref_on=0
+alterparam ramp_time=1n
+reset
+tran 1n 2u
+write seq_no_iref.raw
+echo "ran both rails with iref absent"
+.endc
+.end

@@ -1,0 +1,71 @@
+* Wilstack stress, input 6 dB past compression
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+
+.param amp=0.02 freq=200meg
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/2} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+
+.control
+foreach range 0 1
+  alterparam rng=$range
+  alterparam trim=3
+  alterparam toggle=0
+  set first = 1
+  set found = 0
+
+  * find the input 1 dB point, steps as a share of the range's full scale
+  if $range = 0
+    set scale = 1.2
+  else
+    set scale = 0.40
+  end
+  foreach share 0.05 0.5 0.8 1.0 1.15 1.3 1.45 1.6 1.8 2.0 2.25 2.5 2.8 3.2
+    if $found = 0
+      let level = $share*$scale
+      alterparam amp="$&level"
+      reset
+      tran 5p 30n 15n
+      linearize v(outp) v(outn) v(inp) v(inn)
+      let w = 2*pi*200e6
+      let vo = v(outp)-v(outn)
+      let vi = v(inp)-v(inn)
+      let ao = 2*sqrt(mean(vo*sin(w*time))^2 + mean(vo*cos(w*time))^2)
+      let ai = 2*sqrt(mean(vi*sin(w*time))^2 + mean(vi*cos(w*time))^2)
+      let gdb = db(ao/ai)
+      if $first = 1
+        set gsmall = "$&gdb"
+        set first = 0
+      else
+        if gdb < ($gsmall - 1)
+          let frac = ($gprev - ($gsmall - 1))/($gprev - gdb)
+          let p1in = $levelprev + frac*(level - $levelprev)
+          set found = 1
+        end
+      end
+      set gprev = "$&gdb"
+      set levelprev = "$&level"
+    end
+  end
+
+  * drive 6 dB past it, toggling the range pin halfway
+  if $found = 1
+    let applied = 2*p1in
+    echo "p1db_in_range$range = $&p1in"
+    echo "applied_range$range = $&applied"
+    foreach code 0 7
+      alterparam amp="$&applied"
+      alterparam trim=$code
+      alterparam toggle=1
+      alterparam t_toggle=25n
+      reset
+      tran 5p 50n
+      write stress_over_r$range-t$code.raw
+      echo "ran range $range, trim $code, $&applied Vpp differential at the source"
+    end
+  else
+    echo "stress_over: range $range did not compress within the steps"
+  end
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+* Wilstack stress, PRBS7 at 1.25 Gb/s and 1.2 Vpp
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/prbs7.inc
+
+.param amp=1.2
+Vcm cm 0 {vcm}
+xprbs bit 0 prbs7_source
+Esp src_p cm bit 0 {amp/4}
+Esn src_n cm bit 0 {-amp/4}
+
+.control
+* both ranges at trim codes 000 and 111
+foreach range 0 1
+  foreach code 0 7
+    alterparam rng=$range
+    alterparam trim=$code
+    if $range = 0
+      alterparam amp=1.2
+    else
+      alterparam amp=0.40
+    end
+    reset
+    tran 10p 104n
+    write stress_prbs_r$range-t$code.raw
+    echo "ran range $range, trim $code"
+  end
+end
+.endc
+.end

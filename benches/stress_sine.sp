@@ -1,0 +1,27 @@
+* Wilstack stress, 1.2 Vpp sine at 500 MHz
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+
+.param amp=1.2 freq=500meg
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/2} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+
+.control
+* both ranges at trim codes 000 and 111
+foreach range 0 1
+  foreach code 0 7
+    alterparam rng=$range
+    alterparam trim=$code
+    if $range = 0
+      alterparam amp=1.2
+    else
+      alterparam amp=0.40
+    end
+    reset
+    tran 5p 16n
+    write stress_sine_r$range-t$code.raw
+    echo "ran range $range, trim $code"
+  end
+end
+.endc
+.end

@@ -1,0 +1,43 @@
+* Wilstack followers
+
+.subckt wilstack_follower in_p in_n out_p out_n vlg nbias vdd vss
+
+* drain feeds
+* 100 ohm at 2.5 mA drops 0.25 V, so a follower whose source is pulled low in
+* overdrive never sees the whole rail across drain and source (R11).
+xrdp vdd dfp vss sky130_fd_pr__res_high_po w=5.73 l=0.5         $ about 100 ohm, w for 2.5 mA
+xrdn vdd dfn vss sky130_fd_pr__res_high_po w=5.73 l=0.5         $ about 100 ohm, w for 2.5 mA
+xcdp dfp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.8 pF, drain bypass above 1 GHz
+xcdn dfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.8 pF, drain bypass above 1 GHz
+
+* followers, body at source in own p-wells
+* 2.5 mA at 10 uA/um keeps Vgs near 0.80 V at ss_cold, so the sink keeps
+* 0.15 V at the negative peak; gm of about 33 mS puts the output pole above 5 GHz.
+xmfp dfp in_p sp sp sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 ad=37 as=37 pd=28 ps=28   $ 250 um at 10 uA/um
+xmfn dfn in_n sn sn sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 ad=37 as=37 pd=28 ps=28   $ 250 um at 10 uA/um
+xwfp sp dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=70     $ p-well of xmfp
+xwfn sn dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=70     $ p-well of xmfn
+xsub vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120   $ deep n-well of both
+rdnw dnw vdd 50                                                   $ deep n-well tie to vdd, contact resistance
+
+* sinks from nbias
+xmsp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=28 ps=28   $ 250 um at 10 uA/um gives 2.5 mA
+xmsn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=28 ps=28   $ 250 um at 10 uA/um gives 2.5 mA
+
+* coupling into the lower gates
+* C_c is about 11 times the lower gate capacitance, and R_b with C_c puts the
+* coupling corner below 0.5 MHz so a PRBS7 run of seven bits droops under 2%.
+xccp sp out_p sky130_fd_pr__cap_mim_m3_1 w=60 l=60               $ C_c, 7.2 pF
+xccn sn out_n sky130_fd_pr__cap_mim_m3_1 w=60 l=60               $ C_c, 7.2 pF
+xrbp vlg out_p vss sky130_fd_pr__res_high_po w=0.35 l=50         $ R_b, about 48 kohm
+xrbn vlg out_n vss sky130_fd_pr__res_high_po w=0.35 l=50         $ R_b, about 48 kohm
+
+* wire estimates
+cwip in_p vss 10f
+cwin in_n vss 10f
+cwsp sp vss 20f
+cwsn sn vss 20f
+cwop out_p vss 20f
+cwon out_n vss 20f
+
+.ends wilstack_follower

@@ -1,0 +1,142 @@
+* Wilstack input pair
+
+.subckt wilstack_input_pair inp inn pd_p pd_n range trim2 trim1 trim0 cmfb_out cmfb_gate nbias vcmref vdd vss
+
+* input devices
+* 150 um at 14 uA/um keeps 1/gm near 40 ohm, 25% of the high-range degeneration
+xinp pd_p inp sp sp sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=22 as=25 pd=165 ps=190
+xinn pd_n inn sn sn sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=22 as=25 pd=165 ps=190
+
+* isolated p-wells of the input devices
+xwellp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=220 perim=70
+xwelln sn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=220 perim=70
+xdeepp vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=80
+xdeepn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=80
+
+* tail sinks
+* 220 um at L = 0.5 gives 2.1 mA a side from nbias, half the pair's 4.3 mA
+xsinkp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=44 ad=32 as=35 pd=240 ps=260
+xsinkn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=44 ad=32 as=35 pd=240 ps=260
+
+* source floor
+* The floor gate is a fixed share of vdd, so the floor lifts with the rail and
+* stays below the linear trough of the pair source at 1.8 V and under.
+xfloorp floordp floor sp sp sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6 as=7 pd=46 ps=52
+xfloorn floordn floor sn sn sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6 as=7 pd=46 ps=52
+* 150 ohm feed keeps 0.2 V off the floor device while it carries the sink
+xrfloorp vdd floordp vss sky130_fd_pr__res_high_po w=5.73 l=1.4
+xrfloorn vdd floordn vss sky130_fd_pr__res_high_po w=5.73 l=1.4
+xrfloortop vdd floor vss sky130_fd_pr__res_high_po w=0.35 l=45
+xrfloorbot floor vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+* degeneration, low range branch
+* 1.05 kohm, with the sinks' output conductance beside it, sets 0.81 low-range gain
+xrslow sp sn vss sky130_fd_pr__res_high_po w=5.73 l=17.29
+
+* degeneration, high range branch
+* 80 um keeps the switch near 20 ohm of the 336 ohm branch
+xrange rsw rangeg sp sp sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=12 as=13 pd=92 ps=100
+xwellr sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=30
+xrshigh rsw sn vss sky130_fd_pr__res_high_po w=5.73 l=3.88
+
+* loads
+* 640 ohm with trim branch 2 on, the bleeder and the sense give about 400 ohm at code 011
+xrlp vdd pd_p vss sky130_fd_pr__res_high_po w=5.73 l=10.0
+xrln vdd pd_n vss sky130_fd_pr__res_high_po w=5.73 l=10.0
+
+* trim branches
+* Conductances step 4:2:1 of 5% of the main load, about 0.27 dB a step.
+* Switches sit at the vdd end to keep their drain capacitance off the output.
+xtsw2p tp2 trimg2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.4 as=3.5 pd=21 ps=28
+xtsw2n tn2 trimg2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.4 as=3.5 pd=21 ps=28
+xtsw1p tp1 trimg1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.4 pd=10 ps=20
+xtsw1n tn1 trimg1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.4 pd=10 ps=20
+xtsw0p tp0 trimg0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xtsw0n tn0 trimg0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xrt2p tp2 pd_p vss sky130_fd_pr__res_high_po w=1 l=7.10
+xrt2n tn2 pd_n vss sky130_fd_pr__res_high_po w=1 l=7.10
+xrt1p tp1 pd_p vss sky130_fd_pr__res_high_po w=1 l=15.36
+xrt1n tn1 pd_n vss sky130_fd_pr__res_high_po w=1 l=15.36
+xrt0p tp0 pd_p vss sky130_fd_pr__res_high_po w=1 l=31.89
+xrt0n tn0 pd_n vss sky130_fd_pr__res_high_po w=1 l=31.89
+
+* bleeders
+* L = 0.35 keeps the bleeder above 3.5 kohm beside the 460 ohm load, and 200 um
+* carries 1 mA a side at 36 fF of drain
+xbleedp pd_p cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=40 ad=29 as=33 pd=220 ps=250
+xbleedn pd_n cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=40 ad=29 as=33 pd=220 ps=250
+
+* common-mode sense
+* 20 kohm a side loads the 400 ohm output by 2%
+xsensep pd_p cmsense vss sky130_fd_pr__res_high_po w=0.35 l=19.5
+xsensen pd_n cmsense vss sky130_fd_pr__res_high_po w=0.35 l=19.5
+
+* level shifters
+* Both loop inputs are shifted down by matched followers so that a PMOS pair
+* can compare them and its NMOS-loaded output can reach the bleeder gate,
+* which falls to about 0.45 V at ss and -20 C.
+xshiftsense vdd cmsense shs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xshiftref vdd vcmref shr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xshsinks shs nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xshsinkr shr nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* loop amplifier tail
+xpbiassink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xpbiasdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xcmtail cmtail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.8 as=3.5 pd=16 ps=24
+
+* loop amplifier
+xcmin cmmirror shs cmtail vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.5 as=4.3 pd=30 ps=36
+xcmref cmfb_out shr cmtail vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.5 as=4.3 pd=30 ps=36
+xcmdiode cmmirror cmmirror vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.5 as=4.3 pd=30 ps=36
+xcmload cmfb_out cmmirror vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.5 as=4.3 pd=30 ps=36
+
+* loop compensation
+* 1.5 pF to vdd sets the loop's dominant pole well below the 1.5 GHz output pole
+xccomp cmfb_out vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* pin dividers
+* Each pin reaches its gate through 28k against 100k to each rail, so the gate
+* stays 0.18 vdd inside the rails.
+xrangepin range rangeg vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xrangetop vdd rangeg vss sky130_fd_pr__res_high_po w=0.35 l=99.6
+xrangebot rangeg vss vss sky130_fd_pr__res_high_po w=0.35 l=99.6
+xtrim2pin trim2 trimg2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xtrim2top vdd trimg2 vss sky130_fd_pr__res_high_po w=0.35 l=99.6
+xtrim2bot trimg2 vss vss sky130_fd_pr__res_high_po w=0.35 l=99.6
+xtrim1pin trim1 trimg1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xtrim1top vdd trimg1 vss sky130_fd_pr__res_high_po w=0.35 l=99.6
+xtrim1bot trimg1 vss vss sky130_fd_pr__res_high_po w=0.35 l=99.6
+xtrim0pin trim0 trimg0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3
+xtrim0top vdd trimg0 vss sky130_fd_pr__res_high_po w=0.35 l=99.6
+xtrim0bot trimg0 vss vss sky130_fd_pr__res_high_po w=0.35 l=99.6
+
+* wire estimates
+cwpdp pd_p vss 20f
+cwpdn pd_n vss 20f
+cwsp sp vss 10f
+cwsn sn vss 10f
+cwrsw rsw vss 5f
+cwfloordp floordp vss 5f
+cwfloordn floordn vss 5f
+cwfloor floor vss 5f
+cwtp2 tp2 vss 3f
+cwtn2 tn2 vss 3f
+cwtp1 tp1 vss 3f
+cwtn1 tn1 vss 3f
+cwtp0 tp0 vss 3f
+cwtn0 tn0 vss 3f
+cwcmsense cmsense vss 5f
+cwshs shs vss 5f
+cwshr shr vss 5f
+cwpbias pbias vss 5f
+cwcmtail cmtail vss 5f
+cwcmmirror cmmirror vss 5f
+cwcmfbout cmfb_out vss 10f
+cwcmfbgate cmfb_gate vss 20f
+cwrangeg rangeg vss 10f
+cwtrimg2 trimg2 vss 10f
+cwtrimg1 trimg1 vss 10f
+cwtrimg0 trimg0 vss 10f
+
+.ends wilstack_input_pair

@@ -1,0 +1,4 @@
+* Netlist whose include cannot be found
+.include no_such_cells.spice
+X1 a b c 0 vddo stage
+.end

@@ -1,0 +1,6 @@
+* Leaf cell for the real-run case
+
+.subckt duo nd ng ns pd pg ps pb
+XN nd ng ns 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP pd pg ps pb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends duo
