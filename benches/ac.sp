@@ -1,6 +1,7 @@
 * Wilstack gain and bandwidth
 .include cells/wilstack.spice
 .include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 Vsp src_p 0 dc {vcm} ac 0.5
 Vsn src_n 0 dc {vcm} ac -0.5
@@ -10,6 +11,9 @@ Vsn src_n 0 dc {vcm} ac -0.5
 foreach range 0 1
   alterparam rng=$range
   reset
+  foreach m $wellmodels
+    altermod $m rs=0
+  end
   ac dec 50 1meg 20g
   let gain = mag(v(outp)-v(outn))/mag(v(inp)-v(inn))
   let g100 = -1

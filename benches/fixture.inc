@@ -40,4 +40,34 @@ Clp outp 0 0.5p
 Rln vddo outn 50
 Cln outn 0 0.5p
 
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+* well-diode series resistance
+* The kit's well-diode cards set a series resistance of 900e-12 ohm, which
+* ngspice divides by the area in square microns: a conductance near 1e13 S on
+* an inner node. That resistance is zero to every figure a bench reads, but the
+* conductance costs about ten Newton iterations a time point, puts noise of
+* milliamps on the supply currents and stops transients on 'timestep too
+* small' (design note 'Well diodes in ngspice'). Every bench sets it to zero
+* after each reset with
+*   foreach m $wellmodels
+*     altermod $m rs=0
+*   end
+* The list holds every well diode under xdut, and the tests compare it with the
+* cells.
+.control
+set wellmodels = (
++ xdut.xpair.xwellp:diodeint
++ xdut.xpair.xwelln:diodeint
++ xdut.xpair.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
++ xdut.xpair.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
++ xdut.xpair.xwellr:diodeint
++ xdut.xfollow.xwfp:diodeint
++ xdut.xfollow.xwfn:diodeint
++ xdut.xfollow.xsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
++ xdut.xstack.xdwl:diodeint
++ xdut.xstack.xdwp:diodeint
++ xdut.xstack.xdwn:diodeint
++ xdut.xstack.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
++ xdut.xbias.xdwr:diodeint
++ xdut.xbias.xdnr:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
++ )
+.endc

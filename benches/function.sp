@@ -1,6 +1,7 @@
 * Wilstack PRBS7 at 1.25 Gb/s
 .include cells/wilstack.spice
 .include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 .include $ROOT/benches/prbs7.inc
 
 * differential PRBS7, amp volts peak to peak differential at the source
@@ -20,6 +21,9 @@ foreach range 0 1
     alterparam amp=0.40
   end
   reset
+  foreach m $wellmodels
+    altermod $m rs=0
+  end
   tran 5p 104n
   linearize v(inp) v(inn) v(outp) v(outn)
   let vin = v(inp)-v(inn)

@@ -1,19 +1,24 @@
 * Wilstack third harmonic at 100 MHz
 .include cells/wilstack.spice
 .include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
-.param amp=0.05 freq=100meg
-Vsp src_p 0 dc {vcm} sin({vcm} {amp/2} {freq})
-Vsn src_n 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+.param amp=0.1 freq=100meg
+* differential sine, amp volts peak to peak differential at the source
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/4} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/4} {freq})
 
 .control
 alterparam rng=1
-set level = 0.05
+set level = 0.1
 
 * aim the output at 0.8 Vpp differential in three runs
 foreach pass 1 2 3
   alterparam amp=$level
   reset
+  foreach m $wellmodels
+    altermod $m rs=0
+  end
   tran 5p 60n 20n
   linearize v(outp) v(outn)
   let w = 2*pi*100e6

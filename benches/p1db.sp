@@ -1,21 +1,26 @@
 * Wilstack output compression at 200 MHz
 .include cells/wilstack.spice
 .include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
-.param amp=0.02 freq=200meg
-Vsp src_p 0 dc {vcm} sin({vcm} {amp/2} {freq})
-Vsn src_n 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+.param amp=0.04 freq=200meg
+* differential sine, amp volts peak to peak differential at the source
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/4} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/4} {freq})
 
 .control
 alterparam rng=1
 set first = 1
 set done = 0
 
-* step the input, differential peak volts
-foreach level 0.02 0.10 0.16 0.22 0.28 0.34 0.40 0.46 0.52 0.60 0.70 0.80 1.00
+* step the input
+foreach level 0.04 0.20 0.32 0.44 0.56 0.68 0.80 0.92 1.04 1.20 1.40 1.60 2.00
   if $done = 0
     alterparam amp=$level
     reset
+    foreach m $wellmodels
+      altermod $m rs=0
+    end
     tran 5p 30n 15n
     linearize v(outp) v(outn) v(inp) v(inn)
     let w = 2*pi*200e6

@@ -1,14 +1,19 @@
 * Wilstack power at full scale
 .include cells/wilstack.spice
 .include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 .param amp=0.4 freq=200meg
-Vsp src_p 0 dc {vcm} sin({vcm} {amp/2} {freq})
-Vsn src_n 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+* differential sine, amp volts peak to peak differential at the source
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/4} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/4} {freq})
 
 .control
 alterparam rng=1
 reset
+foreach m $wellmodels
+  altermod $m rs=0
+end
 tran 5p 40n 10n
 
 * average both rails over six periods

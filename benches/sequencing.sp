@@ -1,6 +1,7 @@
 * Wilstack power sequencing
 .include cells/wilstack.spice
 .include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 * inputs follow the core rail, as the core that drives them does
 Vsp src_p 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})
@@ -15,6 +16,9 @@ alterparam vddo_from=0
 alterparam vddo_on=1
 alterparam ramp_time=10u
 reset
+foreach m $wellmodels
+  altermod $m rs=0
+end
 tran 5n 20u
 write seq_vddo_alone.raw
 echo "ran vddo up with vdd and iref absent"
@@ -26,6 +30,9 @@ alterparam vddo_from=0
 alterparam vddo_on=0
 alterparam ramp_time=10u
 reset
+foreach m $wellmodels
+  altermod $m rs=0
+end
 tran 5n 20u
 write seq_vdd_alone.raw
 echo "ran vdd up in 10 us with vddo absent"
@@ -38,6 +45,9 @@ alterparam vddo_on=1
 alterparam iref_on=0
 alterparam ramp_time=1n
 reset
+foreach m $wellmodels
+  altermod $m rs=0
+end
 tran 1n 2u
 write seq_no_iref.raw
 echo "ran both rails with iref absent"

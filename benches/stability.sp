@@ -1,27 +1,21 @@
-* Common-mode loop stability
+* Wilstack common-mode loop stability
+.include $ROOT/benches/fixture.inc
 
-* supplies and bias stand-ins
-Vdd vdd 0 {vdd}
-Ibias vdd nb 100u
-xbiasdiode nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-Vcmref vcmref 0 {vdd-0.42}
+* driver with the common-mode loop brought out
+* Same blocks and nets as the driver, with the amplifier output and the
+* bleeder gates on separate ports so that the probes can break the loop there.
+.subckt wilstack_open_loop inp inn outp outn range trim2 trim1 trim0 iref vdd vddo vss cmfb_out cmfb_gate
+xpair inp inn pd_p pd_n range trim2 trim1 trim0 cmfb_out cmfb_gate nbias vcmref vdd vss wilstack_input_pair
+xfollow pd_p pd_n lg_p lg_n vlg nbias vdd vss wilstack_follower
+xstack lg_p lg_n outp outn ntail vddo vss wilstack_output_stack
+xbias iref nbias ntail vcmref vlg vdd vddo vss wilstack_bias
+.ends wilstack_open_loop
 
-* pins, nominal trim code 011, high range
-Vrange range 0 {vdd}
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 {vdd}
-Vtrim0 trim0 0 {vdd}
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 cmfb_out cmfb_gate wilstack_open_loop
 
-* inputs at the common mode from 50 ohm
-Vsrcp srcp 0 1.3
-Vsrcn srcn 0 1.3
-Rsrcp srcp inp 50
-Rsrcn srcn inn 50
-
-* pair with follower loads, loop broken at the bleeder gate
-x1 inp inn pd_p pd_n range trim2 trim1 trim0 cmfb_out cmfb_gate nb vcmref vdd 0 wilstack_input_pair
-Cloadp pd_p 0 50f
-Cloadn pd_n 0 50f
+* inputs at the common mode
+Vsp src_p 0 {vcm}
+Vsn src_n 0 {vcm}
 
 * break point probes
 * The voltage probe adds v(cmfb_gate) - v(cmfb_out), the current probe injects
@@ -31,6 +25,9 @@ Iprobe 0 cmfb_out dc 0 ac 0
 
 .control
 set noaskquit
+foreach m $wellmodels
+  altermod $m rs=0
+end
 
 * inject voltage
 ac dec 40 1e3 20e9

@@ -1,10 +1,12 @@
 * Wilstack stress, input 6 dB past compression
 .include cells/wilstack.spice
 .include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
-.param amp=0.02 freq=200meg
-Vsp src_p 0 dc {vcm} sin({vcm} {amp/2} {freq})
-Vsn src_n 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+.param amp=0.04 freq=200meg
+* differential sine, amp volts peak to peak differential at the source
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/4} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/4} {freq})
 
 .control
 foreach range 0 1
@@ -16,15 +18,19 @@ foreach range 0 1
 
   * find the input 1 dB point, steps as a share of the range's full scale
   if $range = 0
-    set scale = 1.2
+    set fullscale = 1.2
   else
-    set scale = 0.40
+    set fullscale = 0.40
   end
   foreach share 0.05 0.5 0.8 1.0 1.15 1.3 1.45 1.6 1.8 2.0 2.25 2.5 2.8 3.2
     if $found = 0
-      let level = $share*$scale
-      alterparam amp="$&level"
+      let level = $share*$fullscale
+      set amplitude = "$&level"
+      alterparam amp=$amplitude
       reset
+      foreach m $wellmodels
+        altermod $m rs=0
+      end
       tran 5p 30n 15n
       linearize v(outp) v(outn) v(inp) v(inn)
       let w = 2*pi*200e6
@@ -39,12 +45,12 @@ foreach range 0 1
       else
         if gdb < ($gsmall - 1)
           let frac = ($gprev - ($gsmall - 1))/($gprev - gdb)
-          let p1in = $levelprev + frac*(level - $levelprev)
+          let p1in = $levelprev + frac*($amplitude - $levelprev)
           set found = 1
         end
       end
       set gprev = "$&gdb"
-      set levelprev = "$&level"
+      set levelprev = $amplitude
     end
   end
 
@@ -53,15 +59,19 @@ foreach range 0 1
     let applied = 2*p1in
     echo "p1db_in_range$range = $&p1in"
     echo "applied_range$range = $&applied"
+    set overdrive = "$&applied"
     foreach code 0 7
-      alterparam amp="$&applied"
+      alterparam amp=$overdrive
       alterparam trim=$code
       alterparam toggle=1
       alterparam t_toggle=25n
       reset
+      foreach m $wellmodels
+        altermod $m rs=0
+      end
       tran 5p 50n
-      write stress_over_r$range-t$code.raw
-      echo "ran range $range, trim $code, $&applied Vpp differential at the source"
+      write stress_over_r{$range}-t{$code}.raw
+      echo "ran range $range, trim $code, $overdrive Vpp differential at the source"
     end
   else
     echo "stress_over: range $range did not compress within the steps"

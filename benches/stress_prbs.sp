@@ -1,6 +1,7 @@
 * Wilstack stress, PRBS7 at 1.25 Gb/s and 1.2 Vpp
 .include cells/wilstack.spice
 .include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 .include $ROOT/benches/prbs7.inc
 
 .param amp=1.2
@@ -21,8 +22,11 @@ foreach range 0 1
       alterparam amp=0.40
     end
     reset
+    foreach m $wellmodels
+      altermod $m rs=0
+    end
     tran 10p 104n
-    write stress_prbs_r$range-t$code.raw
+    write stress_prbs_r{$range}-t{$code}.raw
     echo "ran range $range, trim $code"
   end
 end

@@ -1,10 +1,12 @@
 * Wilstack stress, 1.2 Vpp sine at 500 MHz
 .include cells/wilstack.spice
 .include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 .param amp=1.2 freq=500meg
-Vsp src_p 0 dc {vcm} sin({vcm} {amp/2} {freq})
-Vsn src_n 0 dc {vcm} sin({vcm} {-amp/2} {freq})
+* differential sine, amp volts peak to peak differential at the source
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/4} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/4} {freq})
 
 .control
 * both ranges at trim codes 000 and 111
@@ -18,8 +20,11 @@ foreach range 0 1
       alterparam amp=0.40
     end
     reset
+    foreach m $wellmodels
+      altermod $m rs=0
+    end
     tran 5p 16n
-    write stress_sine_r$range-t$code.raw
+    write stress_sine_r{$range}-t{$code}.raw
     echo "ran range $range, trim $code"
   end
 end

@@ -48,10 +48,9 @@ xmrs repts ntail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.5 as=1.5 pd=10.6
 xmsh vlg reps vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.3 pd=44 ps=58
 xcvlg vlg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* replica well diodes and deep n-well tap
-xdwr repts rdnw sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
-xdnr vss rdnw sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
-rtap vddo rdnw 10
+* replica well diodes, deep n-well at vddo
+xdwr repts vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+xdnr vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40
 
 * wire estimates
 cwir iref vss 10f

@@ -13,16 +13,15 @@ xcdn dfn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30               $ 1.8 pF, drain 
 * followers, body at source in own p-wells
 * 2.5 mA at 10 uA/um keeps Vgs near 0.80 V at ss_cold, so the sink keeps
 * 0.15 V at the negative peak; gm of about 33 mS puts the output pole above 5 GHz.
-xmfp dfp in_p sp sp sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 ad=37 as=37 pd=28 ps=28   $ 250 um at 10 uA/um
-xmfn dfn in_n sn sn sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 ad=37 as=37 pd=28 ps=28   $ 250 um at 10 uA/um
-xwfp sp dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=70     $ p-well of xmfp
-xwfn sn dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=70     $ p-well of xmfn
-xsub vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120   $ deep n-well of both
-rdnw dnw vdd 50                                                   $ deep n-well tie to vdd, contact resistance
+xmfp dfp in_p sp sp sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 ad=37 as=37 pd=270 ps=270   $ 250 um at 10 uA/um
+xmfn dfn in_n sn sn sky130_fd_pr__nfet_01v8 w=250 l=0.15 nf=25 ad=37 as=37 pd=270 ps=270   $ 250 um at 10 uA/um
+xwfp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=70     $ p-well of xmfp
+xwfn sn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=70     $ p-well of xmfn
+xsub vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120   $ deep n-well of both
 
 * sinks from nbias
-xmsp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=28 ps=28   $ 250 um at 10 uA/um gives 2.5 mA
-xmsn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=28 ps=28   $ 250 um at 10 uA/um gives 2.5 mA
+xmsp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=270 ps=270   $ 250 um at 10 uA/um gives 2.5 mA
+xmsn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=270 ps=270   $ 250 um at 10 uA/um gives 2.5 mA
 
 * coupling into the lower gates
 * C_c is about 11 times the lower gate capacitance, and R_b with C_c puts the

@@ -20,12 +20,12 @@ xsinkn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=44 ad=32 as=35 pd
 
 * source floor
 * The floor gate is a fixed share of vdd, so the floor lifts with the rail and
-* stays below the linear trough of the pair source at 1.8 V and under.
-xfloorp floordp floor sp sp sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6 as=7 pd=46 ps=52
-xfloorn floordn floor sn sn sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6 as=7 pd=46 ps=52
-* 150 ohm feed keeps 0.2 V off the floor device while it carries the sink
-xrfloorp vdd floordp vss sky130_fd_pr__res_high_po w=5.73 l=1.4
-xrfloorn vdd floordn vss sky130_fd_pr__res_high_po w=5.73 l=1.4
+* stays below the linear trough of the pair source at 1.8 V and under. Each
+* floor draws from its own side's drain, so an input device driven off keeps
+* its drain about 0.4 V under vdd through the load. That holds both its drain
+* to source and its gate to drain under 1.8 V when the input overshoots.
+xfloorp pd_p floor sp sp sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6 as=7 pd=46 ps=52
+xfloorn pd_n floor sn sn sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6 as=7 pd=46 ps=52
 xrfloortop vdd floor vss sky130_fd_pr__res_high_po w=0.35 l=45
 xrfloorbot floor vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 
@@ -117,8 +117,6 @@ cwpdn pd_n vss 20f
 cwsp sp vss 10f
 cwsn sn vss 10f
 cwrsw rsw vss 5f
-cwfloordp floordp vss 5f
-cwfloordn floordn vss 5f
 cwfloor floor vss 5f
 cwtp2 tp2 vss 3f
 cwtn2 tn2 vss 3f

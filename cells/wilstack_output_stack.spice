@@ -58,16 +58,13 @@ xrkp keep lg_p vss sky130_fd_pr__res_high_po w=0.35 l=506
 xrkn keep lg_n vss sky130_fd_pr__res_high_po w=0.35 l=506
 
 * well diodes
-* lower p-well 40 x 20 um, upper p-wells 30 x 20 um, one deep n-well under all
-xdwl tail dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=800 perim=120
-xdwp mid_p dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
-xdwn mid_n dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
-xdnw vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=220
+* lower p-well 40 x 20 um, upper p-wells 30 x 20 um, one deep n-well under all,
+* tied to vddo
+xdwl tail vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=800 perim=120
+xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
+xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100
+xdnw vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=220
 
-* deep n-well tap to vddo, resistance estimate
-* Keep the tap resistance in. With the three well diodes tied straight to the
-* vddo source, ngspice in HSPICE mode stops every transient on a too-small step.
-rdnw vddo dnw 10
 
 * wire estimates
 cwop outp vss 20f

@@ -1,0 +1,56 @@
+"""Well-diode list of the testbenches"""
+
+import os
+import re
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL_CARDS = {
+    "sky130_fd_pr__model__parasitic__diode_pw2dn": "diodeint",
+    "sky130_fd_pr__model__parasitic__diode_ps2dn": "sky130_fd_pr__model__parasitic__diode_ps2dn_diode",
+}
+
+
+def lines(path):
+    with open(os.path.join(ROOT, path)) as handle:
+        return [line.split() for line in handle if line.strip() and not line.startswith("*")]
+
+
+def cell_diodes(cell):
+    found = []
+    for fields in lines(f"cells/{cell}.spice"):
+        for model, card in MODEL_CARDS.items():
+            if fields[0].lower().startswith("x") and model in fields:
+                found.append(f"{fields[0].lower()}:{card}")
+    return found
+
+
+def expected_models():
+    names = []
+    for fields in lines("cells/wilstack.spice"):
+        if fields[0].lower().startswith("x"):
+            instance, cell = fields[0].lower(), fields[-1]
+            names += [f"xdut.{instance}.{diode}" for diode in cell_diodes(cell)]
+    return names
+
+
+def listed_models():
+    with open(os.path.join(ROOT, "benches/fixture.inc")) as handle:
+        text = handle.read()
+    match = re.search(r"^set wellmodels = \((.*?)\)", text, re.S | re.M)
+    assert match, "benches/fixture.inc sets no wellmodels list"
+    return [word for word in match.group(1).split() if word != "+"]
+
+
+def test_list_names_every_well_diode():
+    print(f"comparing {len(expected_models())} well diodes in the cells with the bench list")
+    assert sorted(listed_models()) == sorted(expected_models())
+
+
+def test_every_reset_is_followed_by_the_fix():
+    for name in sorted(os.listdir(os.path.join(ROOT, "benches"))):
+        if not name.endswith(".sp"):
+            continue
+        text = open(os.path.join(ROOT, "benches", name)).read()
+        resets = len(re.findall(r"^\s*reset\s*$", text, re.M))
+        fixes = len(re.findall(r"^\s*foreach m \$wellmodels\s*\n\s*altermod \$m rs=0\s*\n\s*end", text, re.M))
+        assert fixes >= max(resets, 1), f"{name}: {resets} resets, {fixes} well-diode fixes"
