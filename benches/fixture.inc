@@ -14,7 +14,9 @@ Vdd vdd 0 pwl(0 {vdd*vdd_from} {ramp_time} {vdd*vdd_on})
 Vddo vddo 0 pwl(0 {vddo*vddo_from} {ramp_time} {vddo*vddo_on})
 
 * reference current with a real source impedance
-Iref 0 iref {100u*iref_on}
+* The source is a mirror on vdd, so it loses its current as iref comes within
+* 0.3 V of vdd and gives none while vdd is down.
+Biref 0 iref i = {100u*iref_on}*min(1, max(0, (v(vdd) - v(iref))/0.3))
 Rref iref 0 1meg
 Cref iref 0 0.2p
 
