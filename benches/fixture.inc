@@ -21,13 +21,16 @@ Rref iref 0 1meg
 Cref iref 0 0.2p
 
 * static pins through 1 kohm
-Vrange range_src 0 pwl(0 {vdd*rng} {t_toggle} {vdd*rng} {t_toggle+0.2n} {vdd*(rng+toggle*(1-2*rng))})
+* Each pin is driven from the core rail, as the logic that sets it would be.
+.param bit2={floor(trim/4)} bit1={floor(trim/2)-2*floor(trim/4)} bit0={trim-2*floor(trim/2)}
+.param flip={toggle*(1-2*rng)}
+Brange range_src 0 v = v(vdd)*(rng + flip*min(1, max(0, (time - t_toggle)/0.2n)))
 Rrange range_src range 1k
-Vtrim2 trim2_src 0 {vdd*floor(trim/4)}
+Btrim2 trim2_src 0 v = v(vdd)*bit2
 Rtrim2 trim2_src trim2 1k
-Vtrim1 trim1_src 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+Btrim1 trim1_src 0 v = v(vdd)*bit1
 Rtrim1 trim1_src trim1 1k
-Vtrim0 trim0_src 0 {vdd*(trim-2*floor(trim/2))}
+Btrim0 trim0_src 0 v = v(vdd)*bit0
 Rtrim0 trim0_src trim0 1k
 
 * input from 50 ohm per side
@@ -62,6 +65,8 @@ set wellmodels = (
 + xdut.xpair.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
 + xdut.xpair.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
 + xdut.xpair.xwellr:diodeint
++ xdut.xpair.xwellss:diodeint
++ xdut.xpair.xwellsr:diodeint
 + xdut.xfollow.xwfp:diodeint
 + xdut.xfollow.xwfn:diodeint
 + xdut.xfollow.xsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode

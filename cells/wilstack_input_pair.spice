@@ -61,10 +61,12 @@ xrt0p tp0 pd_p vss sky130_fd_pr__res_high_po w=1 l=31.89
 xrt0n tn0 pd_n vss sky130_fd_pr__res_high_po w=1 l=31.89
 
 * bleeders
-* L = 0.35 keeps the bleeder above 3.5 kohm beside the 460 ohm load, and 200 um
-* carries 1 mA a side at 36 fF of drain
-xbleedp pd_p cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=40 ad=29 as=33 pd=220 ps=250
-xbleedn pd_n cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=40 ad=29 as=33 pd=220 ps=250
+* 300 um at L = 0.35 keeps the bleeder saturated at the top of the pair's swing
+* at ff_hot, about 0.2 V under vdd. 200 um went into triode there and pulled
+* the high-range P1dB down to 1.13 Vpp. The drain adds about 55 fF to the
+* 0.25 pF node.
+xbleedp pd_p cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60 ad=44 as=47 pd=330 ps=360
+xbleedn pd_n cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60 ad=44 as=47 pd=330 ps=360
 
 * common-mode sense
 * 20 kohm a side loads the 400 ohm output by 2%
@@ -75,8 +77,12 @@ xsensen pd_n cmsense vss sky130_fd_pr__res_high_po w=0.35 l=19.5
 * Both loop inputs are shifted down by matched followers so that a PMOS pair
 * can compare them and its NMOS-loaded output can reach the bleeder gate,
 * which falls to about 0.45 V at ss and -20 C.
-xshiftsense vdd cmsense shs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
-xshiftref vdd vcmref shr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* Each sits in its own p-well with its body at its source, because in overdrive
+* the sensed common mode climbs to 1.8 V and more above a body at vss.
+xshiftsense vdd cmsense shs shs sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xshiftref vdd vcmref shr shr sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xwellss shs vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=25 perim=20
+xwellsr shr vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=25 perim=20
 xshsinks shs nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xshsinkr shr nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 

@@ -31,6 +31,10 @@ clgp lgp 0 1p
 clgn lgn 0 1p
 
 .control
+
+* zero the well diodes' series resistance, as the fixture explains
+altermod xbias.xdwr:diodeint rs=0
+altermod xbias.xdnr:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 echo "bias_tb: operating point"
 op
 let i_vdd_ma = -i(vdd)*1e3

@@ -28,6 +28,13 @@ Cloadn pd_n 0 50f
 .control
 set noaskquit
 
+* zero the well diodes' series resistance, as the fixture explains
+altermod x1.xwellp:diodeint rs=0
+altermod x1.xwelln:diodeint rs=0
+altermod x1.xwellr:diodeint rs=0
+altermod x1.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod x1.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+
 * operating point and small signal, per range
 foreach rng 1 0
   if $rng = 1

@@ -36,6 +36,14 @@ xrbn vlg lg_n 0 sky130_fd_pr__res_high_po w=0.5 l=45
 cnbload nbias 0 2.8p
 
 .control
+
+* zero the well diodes' series resistance, as the fixture explains
+altermod xbias.xdwr:diodeint rs=0
+altermod xbias.xdnr:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xstack.xdwl:diodeint rs=0
+altermod xstack.xdwp:diodeint rs=0
+altermod xstack.xdwn:diodeint rs=0
+altermod xstack.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 set fundamental = 200e6
 
 * operating point

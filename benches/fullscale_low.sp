@@ -1,0 +1,46 @@
+* Wilstack low range at full scale
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+
+* differential sine, amp volts peak to peak differential at the source
+.param amp=0.12 freq=100meg
+Vsp src_p 0 dc {vcm} sin({vcm} {amp/4} {freq})
+Vsn src_n 0 dc {vcm} sin({vcm} {-amp/4} {freq})
+
+.control
+alterparam rng=0
+
+* small signal, then the full 1.2 Vpp
+foreach level 0.12 1.2
+  alterparam amp=$level
+  reset
+  foreach m $wellmodels
+    altermod $m rs=0
+  end
+  tran 5p 60n 20n
+  linearize v(outp) v(outn) v(inp) v(inn) v(xdut.pd_p) v(xdut.xpair.sp)
+  let w = 2*pi*100e6
+  let vo = v(outp)-v(outn)
+  let vi = v(inp)-v(inn)
+  let ao = 2*sqrt(mean(vo*sin(w*time))^2 + mean(vo*cos(w*time))^2)
+  let a3 = 2*sqrt(mean(vo*sin(3*w*time))^2 + mean(vo*cos(3*w*time))^2)
+  let ai = 2*sqrt(mean(vi*sin(w*time))^2 + mean(vi*cos(w*time))^2)
+  let gain = ao/ai
+  if $level = 0.12
+    set gsmall = "$&gain"
+  else
+    let compression = db($gsmall/gain)
+    let hd3 = db(a3/ao)
+    let outvpp = 2*ao
+    let vdsmin = vecmin(v(xdut.pd_p)-v(xdut.xpair.sp))
+    let sourcemin = vecmin(v(xdut.xpair.sp))
+    echo "out_vpp = $&outvpp"
+    echo "compression_db = $&compression"
+    echo "hd3_dbc = $&hd3"
+    echo "pair_vds_min_v = $&vdsmin"
+    echo "pair_source_min_v = $&sourcemin"
+  end
+end
+.endc
+.end
