@@ -1,7 +1,7 @@
 # Wilstack
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac p1db hd3 power stress_sine stress_prbs stress_over function eye stability sequencing
+BENCHES := ac p1db hd3 power stress_sine stress_prbs stress_over function eye stability fullscale_low sequencing sequencing_vddo
 PYTHON ?= python3
 
 .PHONY: all sources results test pytest signoff pending clean
@@ -16,11 +16,11 @@ benches/prbs7.inc: scripts/prbs7.tcl
 
 # Run every bench at typical and print its table
 results: sources
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  signoff sim signoff/wilstack.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@for bench in $(BENCHES); do cat build/signoff/wilstack.sim.$$bench/spec/table.md 2>/dev/null; done
+	@rm -rf build/signoff/wilstack.sim.*
+	@status=0; \
+	signoff sim signoff/wilstack.toml $(BENCHES) --corner tt --samples 0 || status=$$?; \
+	cat build/signoff/wilstack.sim.*/spec/table.md; \
+	exit $$status
 
 # Sign off every configuration, then the scripts' own tests
 test: sources signoff pytest pending

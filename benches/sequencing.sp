@@ -8,22 +8,8 @@ Vsp src_p 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})
 Vsn src_n 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})
 
 .control
-* ramp vddo with vdd and iref absent
-alterparam vdd_from=0
-alterparam vdd_on=0
-alterparam iref_on=0
-alterparam vddo_from=0
-alterparam vddo_on=1
-alterparam ramp_time=10u
-reset
-foreach m $wellmodels
-  altermod $m rs=0
-end
-tran 5n 20u
-write seq_vddo_alone.raw
-echo "ran vddo up with vdd and iref absent"
-
 * ramp vdd at the fastest allowed rate with vddo absent
+alterparam vdd_from=0
 alterparam vdd_on=1
 alterparam iref_on=1
 alterparam vddo_from=0

@@ -24,8 +24,9 @@ xsinkn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=44 ad=32 as=35 pd
 * floor draws from its own side's drain, so an input device driven off keeps
 * its drain about 0.4 V under vdd through the load. That holds both its drain
 * to source and its gate to drain under 1.8 V when the input overshoots.
-xfloorp pd_p floor sp sp sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6 as=7 pd=46 ps=52
-xfloorn pd_n floor sn sn sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6 as=7 pd=46 ps=52
+* 120 um holds the source at ss_cold, where 40 um let it fall to 0.14 V.
+xfloorp pd_p floor sp sp sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17 as=19 pd=135 ps=150
+xfloorn pd_n floor sn sn sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17 as=19 pd=135 ps=150
 xrfloortop vdd floor vss sky130_fd_pr__res_high_po w=0.35 l=45
 xrfloorbot floor vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 
