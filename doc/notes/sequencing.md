@@ -1,0 +1,11 @@
+# Power sequencing
+
+The sequencing testbenches hold the driver to the 1.8 V rule in three cases at vdd 1.98 V and vddo 3.45 V: vdd ramped in 10 us with vddo absent, both rails up with iref absent, and vddo ramped in 10 us with vdd absent. The first passes at typical. The other two are open.
+
+## iref absent
+
+With no reference current every sink in the driver is off. The pair drains, the sensed common mode and the common-mode reference's sink drain rise to vdd over gates and bodies at vss, and the worst device sees 1.98 V. A res_high_po of about 600 kohm from vdd into iref was tried as a fallback. It held the sink gates near 0.58 V, but the drains still rose to within 25 mV of vdd, so it was taken out again. The driver needs a start-up bias from vdd that supplies the sinks while iref is missing and steps aside when it is present.
+
+## vddo ramp with vdd absent
+
+The 10 us vddo ramp with vdd held at 0 V stops on 'timestep too small' when vddo reaches about 1.8 V. The follower's source is then floating with its sink off, and its p-well diode is forward biased into the dead vdd rail. Gear integration, tighter and looser tolerances, a 1 ns step limit, 10 ohm in series with both rails and a shunt conductance on every node all stop at the same point or earlier. Removing the follower's or the bias replica's well diodes lets the run finish, which points at the floating follower source. The case has no figure until that node has a defined path.
