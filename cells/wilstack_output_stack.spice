@@ -51,7 +51,7 @@ xcgn ug_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 0.97 pF to vss, about 0.2
 
 * lower-gate keeper, 1.0 V at 10 uA from vddo
 * The keeper holds the lower gates off the tail while the bias tree is down. At
-* 470 kohm against the 30 kohm bias feed it moves the running gate level by about 20 mV.
+* 470 kohm against the 48 kohm R_b it holds the running gate level about 40 mV under vlg.
 xrkt vddo keep vss sky130_fd_pr__res_high_po w=0.35 l=247   $ about 230 kohm, top of the 1.0 V keeper
 xrkb keep vss vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 kohm, bottom of the keeper
 xrkp keep lg_p vss sky130_fd_pr__res_high_po w=0.35 l=506   $ about 470 kohm into the lower gate

@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - A 1 MHz coupling corner droops 3.5% over seven equal PRBS7 bits.
      - minor
      - Coupling corner at or below 0.5 MHz.
-     - function and eye at tt: 0 bit errors in both ranges, eye height 98%.
+     - function and eye at tt: 0 bit errors in both ranges, eye height 98%. The follower block testbench measures the corner at 0.37 MHz at tt and 0.47 MHz at ff_cold.
    * - R13
      - vddo absent and a fast vdd ramp kick the lower gates to 2.1 to 2.7 V.
      - minor

@@ -24,9 +24,9 @@ vd09 d09 0 0.9
 xtail dt ntail 0 0 sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=60 ad=180 as=180 pd=1260 ps=1260
 vdt dt 0 0.3
 
-* lower gates on vlg through the follower block's 30 kohm
-xrbp vlg lgp 0 sky130_fd_pr__res_high_po w=0.5 l=45
-xrbn vlg lgn 0 sky130_fd_pr__res_high_po w=0.5 l=45
+* lower gates on vlg through the follower block's 48 kohm
+xrbp vlg lgp 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn vlg lgn 0 sky130_fd_pr__res_high_po w=0.35 l=50
 clgp lgp 0 1p
 clgn lgn 0 1p
 
@@ -40,9 +40,9 @@ op
 let i_vdd_ma = -i(vdd)*1e3
 let i_vddo_ma = -i(vddo)*1e3
 let vdd_minus_vcmref = v(vdd)-v(vcmref)
-let i_sink02_ua = i(vd02)*1e6
-let i_sink09_ua = i(vd09)*1e6
-let i_tail_ma = i(vdt)*1e3
+let i_sink02_ua = -i(vd02)*1e6
+let i_sink09_ua = -i(vd09)*1e6
+let i_tail_ma = -i(vdt)*1e3
 let v_reptail = v(xbias.repts)
 print v(nbias) v(iref) v(ntail) vdd_minus_vcmref v(vlg) v_reptail v(xbias.vcas)
 print i_vdd_ma i_vddo_ma i_sink02_ua i_sink09_ua i_tail_ma

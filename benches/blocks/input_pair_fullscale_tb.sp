@@ -33,6 +33,8 @@ set noaskquit
 altermod x1.xwellp:diodeint rs=0
 altermod x1.xwelln:diodeint rs=0
 altermod x1.xwellr:diodeint rs=0
+altermod x1.xwellss:diodeint rs=0
+altermod x1.xwellsr:diodeint rs=0
 altermod x1.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod x1.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 

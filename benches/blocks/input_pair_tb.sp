@@ -32,6 +32,8 @@ set noaskquit
 altermod x1.xwellp:diodeint rs=0
 altermod x1.xwelln:diodeint rs=0
 altermod x1.xwellr:diodeint rs=0
+altermod x1.xwellss:diodeint rs=0
+altermod x1.xwellsr:diodeint rs=0
 altermod x1.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod x1.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 
@@ -133,12 +135,12 @@ let worst = (worst + s2d + abs(worst - s2d))/2
 echo "stress_sink_v = $&worst"
 
 let s1a = vecmax(abs(v(x1.floor)-v(x1.sp)))
-let s1b = vecmax(abs(v(x1.floor)-v(x1.floordp)))
-let s1c = vecmax(abs(v(x1.floordp)-v(x1.sp)))
+let s1b = vecmax(abs(v(x1.floor)-v(pd_p)))
+let s1c = vecmax(abs(v(pd_p)-v(x1.sp)))
 let s1d = vecmax(abs(v(x1.floor)-v(x1.sp)))
 let s2a = vecmax(abs(v(x1.floor)-v(x1.sn)))
-let s2b = vecmax(abs(v(x1.floor)-v(x1.floordn)))
-let s2c = vecmax(abs(v(x1.floordn)-v(x1.sn)))
+let s2b = vecmax(abs(v(x1.floor)-v(pd_n)))
+let s2c = vecmax(abs(v(pd_n)-v(x1.sn)))
 let s2d = vecmax(abs(v(x1.floor)-v(x1.sn)))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2

@@ -25,12 +25,12 @@ rsp fp cp 40
 rsn fn cn 40
 
 * coupling caps and bias feeds, as in the follower block
-xccp cp cpm sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xccn cn cnm sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xccp cp cpm sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+xccn cn cnm sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 vmp cpm lg_p 0
 vmn cnm lg_n 0
-xrbp vlg lg_p 0 sky130_fd_pr__res_high_po w=0.5 l=45
-xrbn vlg lg_n 0 sky130_fd_pr__res_high_po w=0.5 l=45
+xrbp vlg lg_p 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrbn vlg lg_n 0 sky130_fd_pr__res_high_po w=0.35 l=50
 
 * consumer gates on nbias
 cnbload nbias 0 2.8p
@@ -77,19 +77,28 @@ echo "stack_f3db_mhz = $&f3db_mhz"
 echo "coupling_corner_mhz = $&fhp_mhz"
 echo "lower_gate_cap_ff = $&cgate_ff"
 
+* keep the ac figures for the transient runs
+set gtotal100 = "$&gtotal100"
+
 * compression at 200 MHz, 1 dB steps of drive
+* The sweep vectors live in the const plot, which every later plot can read.
+* Each transient's figures leave its plot as variables, and the plot is
+* destroyed before the next step.
 echo "output_stack_tb: p1db at 200 MHz"
-let steps = 20
-let amp = 0.05*10^(vector(20)/20)
-let gain_fund = vector(20)
-let out_vpp = vector(20)
+setplot const
+let steps = 24
+let amp = 0.05*10^(vector(24)/20)
+let gain_fund = vector(24)
+let out_vpp = vector(24)
 let k = 0
 while k < steps
   let a = amp[k]
   alter @vsp[sin] = [ 0.6 $&a 200e6 0 0 0 ]
   alter @vsn[sin] = [ 0.6 $&a 200e6 0 0 180 ]
   tran 10p 40n 0 10p
+  set tranplot = $curplot
   linearize v(outp) v(outn)
+  set linplot = $curplot
   let n = length(time)
   let lo = n - 2501
   let hi = n - 2
@@ -98,9 +107,11 @@ while k < steps
   let c1 = 2*mean(y*sin(2*pi*200e6*tt))
   let s1 = 2*mean(y*cos(2*pi*200e6*tt))
   let fund = sqrt(c1^2+s1^2)
+  set fund = "$&fund"
   setplot const
-  let out_vpp[k] = 2*fund
-  let gain_fund[k] = fund/(2*amp[k])
+  destroy $linplot $tranplot
+  let out_vpp[k] = 2*$fund
+  let gain_fund[k] = $fund/(2*amp[k])
   let vpp = out_vpp[k]
   let g = gain_fund[k]
   echo "  drive $&a V a side: out $&vpp Vpp diff, gain $&g"
@@ -118,18 +129,24 @@ while k < steps
   end
   let k = k + 1
 end
-echo "p1db_out_vpp = $&p1db"
+if p1db < 0
+  echo "p1db_out_vpp not reached, gain falls by under 1 dB up to the last drive step"
+else
+  echo "p1db_out_vpp = $&p1db"
+end
 
 * third harmonic at 0.8 Vpp diff out, 100 MHz
 echo "output_stack_tb: hd3 at 100 MHz"
-let a_hd3 = 0.2/gtotal100
+let a_hd3 = 0.2/$gtotal100
 let pass = 0
 while pass < 2
   let a = a_hd3
   alter @vsp[sin] = [ 0.6 $&a 100e6 0 0 0 ]
   alter @vsn[sin] = [ 0.6 $&a 100e6 0 0 180 ]
   tran 10p 80n 0 10p
+  set tranplot = $curplot
   linearize v(outp) v(outn)
+  set linplot = $curplot
   let n = length(time)
   let lo = n - 5001
   let hi = n - 2
@@ -137,10 +154,13 @@ while pass < 2
   let tt = time[lo,hi]
   let h1 = sqrt((2*mean(y*sin(2*pi*100e6*tt)))^2 + (2*mean(y*cos(2*pi*100e6*tt)))^2)
   let h3 = sqrt((2*mean(y*sin(6*pi*100e6*tt)))^2 + (2*mean(y*cos(6*pi*100e6*tt)))^2)
+  set h1 = "$&h1"
+  set h3 = "$&h3"
   setplot const
-  let a_hd3 = a_hd3*0.4/h1
-  let vpp = 2*h1
-  let hd3 = db(h3/h1)
+  destroy $linplot $tranplot
+  let a_hd3 = a_hd3*0.4/$h1
+  let vpp = 2*$h1
+  let hd3 = db($h3/$h1)
   echo "  drive $&a V a side: out $&vpp Vpp diff, hd3 $&hd3 dBc"
   let pass = pass + 1
 end
