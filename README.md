@@ -20,28 +20,28 @@ These figures come from `make` on the schematic netlists at tt (27 °C, vdd 1.8 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differential gain, low range (transistors) | at least -1.5, at most 1.5 | 0.47857 | dB | tt | 0.47857 | 0.47857 | met on the schematic |
-| Differential gain, high range (transistors) | at least 8, at most 11 | 9.6973 | dB | tt | 9.6973 | 9.6973 | met on the schematic |
-| -3 dB bandwidth, low range (transistors) | at least 700 | 3072.3 | MHz | tt | 3072.3 | 3072.3 | met on the schematic |
-| -3 dB bandwidth, high range (transistors) | at least 700 | 1175.1 | MHz | tt | 1175.1 | 1175.1 | met on the schematic |
-| -3 dB bandwidth, low range, stretch (transistors) | at least 1000 | 3072.3 | MHz | tt | 3072.3 | 3072.3 | met on the schematic (stretch) |
-| -3 dB bandwidth, high range, stretch (transistors) | at least 1000 | 1175.1 | MHz | tt | 1175.1 | 1175.1 | met on the schematic (stretch) |
+| Differential gain, low range (transistors) | at least -1.5, at most 1.5 | 0.56605 | dB | tt | 0.56605 | 0.56605 | met on the schematic |
+| Differential gain, high range (transistors) | at least 8, at most 11 | 9.7848 | dB | tt | 9.7848 | 9.7848 | met on the schematic |
+| -3 dB bandwidth, low range (transistors) | at least 700 | 3064.8 | MHz | tt | 3064.8 | 3064.8 | met on the schematic |
+| -3 dB bandwidth, high range (transistors) | at least 700 | 1174.5 | MHz | tt | 1174.5 | 1174.5 | met on the schematic |
+| -3 dB bandwidth, low range, stretch (transistors) | at least 1000 | 3064.8 | MHz | tt | 3064.8 | 3064.8 | met on the schematic (stretch) |
+| -3 dB bandwidth, high range, stretch (transistors) | at least 1000 | 1174.5 | MHz | tt | 1174.5 | 1174.5 | met on the schematic (stretch) |
 | Worst MOS terminal voltage, 1.2 Vpp 500 MHz sine, both ranges (transistors) | at most 1.8 | 1.6159 | V | tt vdd=1.98 vddo=3.45 | 1.6159 | 1.6159 | met on the schematic |
 | Worst junction reverse bias over the supply, 1.2 Vpp 500 MHz sine (transistors) | at most 1 | 1 |  | tt vdd=1.98 vddo=3.45 | 1 | 1 | met on the schematic |
 | Worst MOS terminal voltage, PRBS7 at 1.25 Gb/s and 1.2 Vpp, both ranges (transistors) | at most 1.8 | 1.6165 | V | tt vdd=1.98 vddo=3.45 | 1.6165 | 1.6165 | met on the schematic |
 | Worst junction reverse bias over the supply, PRBS7 (transistors) | at most 1 | 1 |  | tt vdd=1.98 vddo=3.45 | 1 | 1 | met on the schematic |
-| Worst MOS terminal voltage, input 6 dB past compression, both ranges (transistors) | at most 1.8 | 1.7466 | V | tt vdd=1.98 vddo=3.45 | 1.7466 | 1.7466 | met on the schematic |
+| Worst MOS terminal voltage, input 6 dB past compression, both ranges (transistors) | at most 1.8 | 1.7465 | V | tt vdd=1.98 vddo=3.45 | 1.7465 | 1.7465 | met on the schematic |
 | Worst junction reverse bias over the supply, input 6 dB past compression (transistors) | at most 1 | 1 |  | tt vdd=1.98 vddo=3.45 | 1 | 1 | met on the schematic |
-| Output 1 dB compression, differential, 200 MHz, high range (transistors) | at least 1.2 | 1.5229 | Vpp | tt | 1.5229 | 1.5229 | met on the schematic |
-| HD3 at 0.8 Vpp differential out, 100 MHz, high range (transistors) | at most -35 | -45.449 | dBc | tt | -45.449 | -45.449 | met on the schematic |
+| Output 1 dB compression, differential, 200 MHz, high range (transistors) | at least 1.2 | 1.5364 | Vpp | tt | 1.5364 | 1.5364 | met on the schematic |
+| HD3 at 0.8 Vpp differential out, 100 MHz, high range (transistors) | at most -35 | -45.629 | dBc | tt | -45.629 | -45.629 | met on the schematic |
 | Total power from both rails, high range (transistors) | at most 160 | 103.26 | mW | tt temp=27 vdd=1.8 vddo=3.3 | 103.26 | 103.26 | met on the schematic |
 | PRBS7 at 1.25 Gb/s reproduced bit for bit in both ranges (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| PRBS7 eye height at the eye centre, share of the swing (transistors) | at least 70 | 98.17 | % | tt | 98.17 | 98.17 | met on the schematic |
+| PRBS7 eye height at the eye centre, share of the swing (transistors) | at least 70 | 98.37 | % | tt | 98.37 | 98.37 | met on the schematic |
 | Phase margin of the input pair's common-mode loop (transistors) | at least 45 | 72.788 | deg | tt | 72.788 | 72.788 | met on the schematic |
 | Worst MOS terminal voltage over vdd alone in 10 us and iref absent (transistors) | at most 1.8 | 1.98 | V | tt vdd=1.98 vddo=3.45 | 1.98 | 1.98 | missed on the schematic |
 | Worst MOS terminal voltage over vddo alone in 10 us (transistors) | at most 1.8 |  | V |  |  |  | not measured |
-| Low-range compression at 1.2 Vpp in, 100 MHz, ff_hot at vdd 1.62 V (transistors) | at most 1 | 0.39646 | dB | tt vdd=1.62 | 0.39646 | 0.39646 | met on the schematic |
-| Low-range compression at 1.2 Vpp in, 100 MHz, ss_cold at vdd 1.98 V (transistors) | at most 1 | 0.46217 | dB | tt vdd=1.98 | 0.46217 | 0.46217 | met on the schematic |
+| Low-range compression at 1.2 Vpp in, 100 MHz, ff_hot at vdd 1.62 V (transistors) | at most 1 | 0.3984 | dB | tt vdd=1.62 | 0.3984 | 0.3984 | met on the schematic |
+| Low-range compression at 1.2 Vpp in, 100 MHz, ss_cold at vdd 1.98 V (transistors) | at most 1 | 0.46385 | dB | tt vdd=1.98 | 0.46385 | 0.46385 | met on the schematic |
 
 The two last rows hold the low range at full scale at the supplies of their corners (vdd 1.62 V and 1.98 V), here run at tt. The whole `signoff run` over the five corners ends SIGNOFF OPEN, with the misses listed below.
 
