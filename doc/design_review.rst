@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - ff_hot with fixed bleeder currents: R_L low after trim leaves the bleeder 0.08 V, so P1dB and HD3 miss.
      - serious
      - A common-mode loop servos the bleeders so the pair outputs sit 0.42 V below vdd. Its phase margin is a row.
-     - p1db, hd3 and stability at all five corners: P1dB at least 1.28 Vpp, HD3 at most -40.5 dBc, phase margin at least 70°.
+     - p1db, hd3 and stability at all five corners: P1dB at least 1.29 Vpp, HD3 at most -40.7 dBc, phase margin at least 70°.
    * - R4
      - ss_cold at 1.62 V, low range at full scale, with the input common mode at 1.2 or 1.4 V.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - Cascoded sinks and a replica fed from the core rail leave triode at ss_cold.
      - serious
      - Single-device sinks, cascodes only on the reference side, replica fed from vddo through res_high_po.
-     - p1db at ss_cold (1.39 Vpp) and the bias block testbench.
+     - p1db at ss_cold (1.40 Vpp) and the bias block testbench.
    * - R6
      - ff_hot after a 27 °C trim reads below 8.0 dB in the high range.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - Leg off at 3.45 V: the upper device's own Cgd lifts its gate, mid rises to 2.15 V.
      - serious
      - About 1 pF of cap_mim_m3_1 from each upper gate to vss with a small cap from the output.
-     - stress_sine and stress_over at all five corners. The stack's devices reach at most 1.56 V in stress_sine and 1.78 V in stress_over (a lower device at ff_hot).
+     - stress_sine and stress_over at all five corners. The stack's devices reach at most 1.56 V in stress_sine and 1.79 V in stress_over (a lower device at ff_hot).
    * - R8
      - ss_hot after extraction: the pair output pole falls to 0.86 GHz with a wide bleeder.
      - serious
      - Single bleeder near 8 µA/µm, node budget 0.25 pF.
-     - ac at ss_hot on the schematic, 1084 MHz in the high range. The extracted run waits for the layouts.
+     - ac at ss_hot on the schematic, 1033 MHz in the high range. The extracted run waits for the layouts.
    * - R9
      - vddo up with vdd or iref absent: mid settles near 1.9 V against a lower device at 0 V.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - Low range 6 dB past compression needs about ±1.0 V a side, beyond a bench clipped at the rails.
      - serious
      - The overdrive bench drives the 50 Ω sources as far as the level needs and prints the level beside the compression point.
-     - stress_over prints p1db_in_range0 and applied_range0 (1.56 and 3.11 Vpp differential at tt).
+     - stress_over prints p1db_in_range0 and applied_range0 (1.55 and 3.11 Vpp differential at tt).
    * - R11
      - ss_cold at 1.98 V, high range overdriven: the follower sees 1.8 to 1.9 V drain to source.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - Body effect on the degeneration lowers the stack gain to 1.54.
      - minor
      - Folded into R6.
-     - ac at tt, 9.70 dB in the high range.
+     - ac at tt, 9.78 dB in the high range.
 
 Second review
 -------------

@@ -67,7 +67,7 @@ The cells are cells/wilstack.spice (top level) and its four leaves: wilstack_inp
 | `make` | runs every testbench at tt through `signoff sim` and prints the results table |
 | `make test` | runs `signoff run` on every configuration in signoff/, then the pytest cases, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending |
 
-`make test` is what CI runs (.ci/run). A whole run takes about 3 minutes on two cores. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make test` is what CI runs (.ci/run). The whole of CI (.ci/run from a clean clone with an empty HOME) took 3 min 13 s on this machine's two cores. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Tools
 
@@ -86,7 +86,7 @@ The testbenches zero the series resistance of the kit's well diodes after each r
 
 signoff/pending lists every row that misses at some corner, with its figure and reason, and every part not built yet. In short:
 
-- The gain rows miss at ff_cold (1.94 dB low range, 11.51 dB high range), because the output stage's gain follows the poly resistance. The trim search that sets the code per corner is not built.
+- The gain rows miss at ff_cold (2.04 dB low range, 11.61 dB high range), because the output stage's gain follows the poly resistance. The trim search that sets the code per corner is not built.
 - stress_over reads 1.837 V at ss_cold on a follower just after the range toggles under overdrive.
 - With iref absent, drains rise to vdd over gates at vss and the worst device sees 1.98 V. The vddo ramp with vdd absent stops on 'timestep too small' and has no figure.
 - The Verilog-A model and its two rows, the trim search, the crossing runs, the layouts of the output stack and input pair, the planted faults and the datasheet are not built.

@@ -8,7 +8,7 @@ Every testbench now sets the series resistance of each well-diode model to zero 
       altermod $m rs=0
     end
 
-benches/fixture.inc sets `wellmodels` to every well diode under `xdut`, and a test compares that list with the cells, so a new p-well must be added there too. The block testbenches name their own diodes. With the fix, a 5 ns transient of the whole driver takes 1.5 s instead of 66 s, and the output swing agrees with a run without the diodes to 0.1 mV. A whole `signoff run` takes under 3 minutes on two cores.
+benches/fixture.inc sets `wellmodels` to every well diode under `xdut`, and a test compares that list with the cells, so a new p-well must be added there too. The block testbenches name their own diodes. With the fix, a 5 ns transient of the whole driver takes 1.5 s instead of 66 s, and the output swing agrees with a run without the diodes to 0.1 mV. A whole `signoff run` takes about 3 minutes on two cores.
 
 Setting the resistance to the value the card seems to intend (900 ohm square microns, 3.6 ohm for a 250 um² well) was tried too. It kept the inner node and made the sequencing runs slower still.
 
