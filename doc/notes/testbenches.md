@@ -17,3 +17,5 @@ The overdrive search kept the range's full scale in a control variable named `sc
 The range and trim pins were driven at the corner's vdd even while the vdd rail was ramped from 0 V, and the reference current flowed into iref with no compliance, which drove iref to 99 V with vdd absent. The pins now follow the vdd rail, as the logic that sets them would. The reference is a mirror on vdd that loses its current as iref comes within 0.3 V of vdd.
 
 An expression in braces inside a B-source is not bracketed when ngspice substitutes it, so `v(vdd)*{trim-2*floor(trim/2)}` drove trim0 at 7.9 V. The pin levels are now plain parameters.
+
+The offset, bit errors and pin voltage are from function and stress_over runs at tt through scripts/spice_run, on the schematic, on 2026-12-22.

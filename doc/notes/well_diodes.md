@@ -13,3 +13,5 @@ benches/fixture.inc sets `wellmodels` to every well diode under `xdut`, and a te
 Setting the resistance to the value the card seems to intend (900 ohm square microns, 3.6 ohm for a 250 um² well) was tried too. It kept the inner node and made the sequencing runs slower still.
 
 Before this fix the deep n-wells were tied to their rails through ideal 10 and 50 ohm resistors, which helped some transients through. They are not kit devices, and the displacement current through them lifted a deep n-well 0.6 mV over vddo, a junction ratio of 1.0002. The wells now tie straight to their rails.
+
+The timings and the swing comparison are from a 5 ns transient of the whole driver at tt through scripts/spice_run, on the schematic, on 2026-12-22. The 6086 s and the 3 minutes are whole CI runs of the same day.
