@@ -65,8 +65,8 @@ set wellmodels = (
 + xdut.xpair.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
 + xdut.xpair.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
 + xdut.xpair.xwellr:diodeint
-+ xdut.xpair.xwellss:diodeint
-+ xdut.xpair.xwellsr:diodeint
++ xdut.xloop.xwellss:diodeint
++ xdut.xloop.xwellsr:diodeint
 + xdut.xfollow.xwfp:diodeint
 + xdut.xfollow.xwfn:diodeint
 + xdut.xfollow.xsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode

@@ -17,15 +17,20 @@ foreach range 0 1
   ac lin 1 100meg 100meg
   let vin = mag(v(inp)-v(inn))
   let vpd = mag(v(xdut.pd_p)-v(xdut.pd_n))
+  let vrs = mag(v(xdut.xpair.sp)-v(xdut.xpair.sn))
   let vfs = mag(v(xdut.xfollow.sp)-v(xdut.xfollow.sn))
   let vlg = mag(v(xdut.lg_p)-v(xdut.lg_n))
   let vout = mag(v(outp)-v(outn))
   let pair = db(vpd/vin)
+  let source = db(vrs/vin)
+  let load = db(vpd/vrs)
   let follower = db(vfs/vpd)
   let coupling = db(vlg/vfs)
   let stack = db(vout/vlg)
   let total = db(vout/vin)
   echo "pair_db_r$range = $&pair"
+  echo "source_db_r$range = $&source"
+  echo "load_db_r$range = $&load"
   echo "follower_db_r$range = $&follower"
   echo "coupling_db_r$range = $&coupling"
   echo "stack_db_r$range = $&stack"

@@ -2,10 +2,12 @@
 
 .subckt wilstack inp inn outp outn range trim2 trim1 trim0 iref vdd vddo vss
 
-* input pair and its common-mode loop
-* The loop's amplifier output and the bleeder gates are separate ports, joined
-* here, so that the stability testbench can break the loop at this wire.
-xpair inp inn pd_p pd_n range trim2 trim1 trim0 cmfb cmfb nbias vcmref vdd vss wilstack_input_pair
+* input pair
+xpair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nbias vdd vss wilstack_input_pair
+
+* common-mode loop and pin dividers
+* The stability testbench breaks the loop on the wire cmfb between these two.
+xloop pd_p pd_n cmfb vcmref nbias range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd vss wilstack_cm_loop
 
 * followers and coupling into the lower gates
 xfollow pd_p pd_n lg_p lg_n vlg nbias vdd vss wilstack_follower

@@ -20,7 +20,8 @@ Rsrcp srcp inp 50
 Rsrcn srcn inn 50
 
 * pair with follower loads
-x1 inp inn pd_p pd_n range trim2 trim1 trim0 cmfb cmfb nb vcmref vdd 0 wilstack_input_pair
+x1 inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nb vdd 0 wilstack_input_pair
+xloop pd_p pd_n cmfb vcmref nb range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd 0 wilstack_cm_loop
 Cloadp pd_p 0 50f
 Cloadn pd_n 0 50f
 
@@ -33,8 +34,8 @@ set noaskquit
 altermod x1.xwellp:diodeint rs=0
 altermod x1.xwelln:diodeint rs=0
 altermod x1.xwellr:diodeint rs=0
-altermod x1.xwellss:diodeint rs=0
-altermod x1.xwellsr:diodeint rs=0
+altermod xloop.xwellss:diodeint rs=0
+altermod xloop.xwellsr:diodeint rs=0
 altermod x1.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod x1.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 

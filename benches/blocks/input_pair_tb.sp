@@ -19,7 +19,8 @@ Rsrcp srcp inp 50
 Rsrcn srcn inn 50
 
 * pair with follower loads
-x1 inp inn pd_p pd_n range trim2 trim1 trim0 cmfb cmfb nb vcmref vdd 0 wilstack_input_pair
+x1 inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nb vdd 0 wilstack_input_pair
+xloop pd_p pd_n cmfb vcmref nb range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd 0 wilstack_cm_loop
 Cloadp pd_p 0 50f
 Cloadn pd_n 0 50f
 
@@ -32,8 +33,8 @@ set noaskquit
 altermod x1.xwellp:diodeint rs=0
 altermod x1.xwelln:diodeint rs=0
 altermod x1.xwellr:diodeint rs=0
-altermod x1.xwellss:diodeint rs=0
-altermod x1.xwellsr:diodeint rs=0
+altermod xloop.xwellss:diodeint rs=0
+altermod xloop.xwellsr:diodeint rs=0
 altermod x1.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod x1.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 
@@ -153,10 +154,10 @@ let worst = (worst + s2c + abs(worst - s2c))/2
 let worst = (worst + s2d + abs(worst - s2d))/2
 echo "stress_floor_v = $&worst"
 
-let s1a = vecmax(abs(v(x1.rangeg)-v(x1.sp)))
-let s1b = vecmax(abs(v(x1.rangeg)-v(x1.rsw)))
+let s1a = vecmax(abs(v(rangeg)-v(x1.sp)))
+let s1b = vecmax(abs(v(rangeg)-v(x1.rsw)))
 let s1c = vecmax(abs(v(x1.rsw)-v(x1.sp)))
-let s1d = vecmax(abs(v(x1.rangeg)-v(x1.sp)))
+let s1d = vecmax(abs(v(rangeg)-v(x1.sp)))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
 let worst = (worst + s1b + abs(worst - s1b))/2
@@ -164,30 +165,30 @@ let worst = (worst + s1c + abs(worst - s1c))/2
 let worst = (worst + s1d + abs(worst - s1d))/2
 echo "stress_range_switch_v = $&worst"
 
-let s1a = vecmax(abs(v(x1.trimg2)-v(vdd)))
-let s1b = vecmax(abs(v(x1.trimg2)-v(x1.tp2)))
+let s1a = vecmax(abs(v(trimg2)-v(vdd)))
+let s1b = vecmax(abs(v(trimg2)-v(x1.tp2)))
 let s1c = vecmax(abs(v(x1.tp2)-v(vdd)))
-let s1d = vecmax(abs(v(x1.trimg2)-v(vdd)))
-let s2a = vecmax(abs(v(x1.trimg2)-v(vdd)))
-let s2b = vecmax(abs(v(x1.trimg2)-v(x1.tn2)))
+let s1d = vecmax(abs(v(trimg2)-v(vdd)))
+let s2a = vecmax(abs(v(trimg2)-v(vdd)))
+let s2b = vecmax(abs(v(trimg2)-v(x1.tn2)))
 let s2c = vecmax(abs(v(x1.tn2)-v(vdd)))
-let s2d = vecmax(abs(v(x1.trimg2)-v(vdd)))
-let s3a = vecmax(abs(v(x1.trimg1)-v(vdd)))
-let s3b = vecmax(abs(v(x1.trimg1)-v(x1.tp1)))
+let s2d = vecmax(abs(v(trimg2)-v(vdd)))
+let s3a = vecmax(abs(v(trimg1)-v(vdd)))
+let s3b = vecmax(abs(v(trimg1)-v(x1.tp1)))
 let s3c = vecmax(abs(v(x1.tp1)-v(vdd)))
-let s3d = vecmax(abs(v(x1.trimg1)-v(vdd)))
-let s4a = vecmax(abs(v(x1.trimg1)-v(vdd)))
-let s4b = vecmax(abs(v(x1.trimg1)-v(x1.tn1)))
+let s3d = vecmax(abs(v(trimg1)-v(vdd)))
+let s4a = vecmax(abs(v(trimg1)-v(vdd)))
+let s4b = vecmax(abs(v(trimg1)-v(x1.tn1)))
 let s4c = vecmax(abs(v(x1.tn1)-v(vdd)))
-let s4d = vecmax(abs(v(x1.trimg1)-v(vdd)))
-let s5a = vecmax(abs(v(x1.trimg0)-v(vdd)))
-let s5b = vecmax(abs(v(x1.trimg0)-v(x1.tp0)))
+let s4d = vecmax(abs(v(trimg1)-v(vdd)))
+let s5a = vecmax(abs(v(trimg0)-v(vdd)))
+let s5b = vecmax(abs(v(trimg0)-v(x1.tp0)))
 let s5c = vecmax(abs(v(x1.tp0)-v(vdd)))
-let s5d = vecmax(abs(v(x1.trimg0)-v(vdd)))
-let s6a = vecmax(abs(v(x1.trimg0)-v(vdd)))
-let s6b = vecmax(abs(v(x1.trimg0)-v(x1.tn0)))
+let s5d = vecmax(abs(v(trimg0)-v(vdd)))
+let s6a = vecmax(abs(v(trimg0)-v(vdd)))
+let s6b = vecmax(abs(v(trimg0)-v(x1.tn0)))
 let s6c = vecmax(abs(v(x1.tn0)-v(vdd)))
-let s6d = vecmax(abs(v(x1.trimg0)-v(vdd)))
+let s6d = vecmax(abs(v(trimg0)-v(vdd)))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
 let worst = (worst + s1b + abs(worst - s1b))/2
@@ -234,21 +235,21 @@ let worst = (worst + s2c + abs(worst - s2c))/2
 let worst = (worst + s2d + abs(worst - s2d))/2
 echo "stress_bleeder_v = $&worst"
 
-let s1a = vecmax(abs(v(x1.cmsense)-v(x1.shs)))
-let s1b = vecmax(abs(v(x1.cmsense)-v(vdd)))
-let s1c = vecmax(abs(v(vdd)-v(x1.shs)))
-let s1d = vecmax(abs(v(x1.cmsense)-0))
-let s2a = vecmax(abs(v(vcmref)-v(x1.shr)))
+let s1a = vecmax(abs(v(xloop.cmsense)-v(xloop.shs)))
+let s1b = vecmax(abs(v(xloop.cmsense)-v(vdd)))
+let s1c = vecmax(abs(v(vdd)-v(xloop.shs)))
+let s1d = vecmax(abs(v(xloop.cmsense)-0))
+let s2a = vecmax(abs(v(vcmref)-v(xloop.shr)))
 let s2b = vecmax(abs(v(vcmref)-v(vdd)))
-let s2c = vecmax(abs(v(vdd)-v(x1.shr)))
+let s2c = vecmax(abs(v(vdd)-v(xloop.shr)))
 let s2d = vecmax(abs(v(vcmref)-0))
 let s3a = vecmax(abs(v(nb)-0))
-let s3b = vecmax(abs(v(nb)-v(x1.shs)))
-let s3c = vecmax(abs(v(x1.shs)-0))
+let s3b = vecmax(abs(v(nb)-v(xloop.shs)))
+let s3c = vecmax(abs(v(xloop.shs)-0))
 let s3d = vecmax(abs(v(nb)-0))
 let s4a = vecmax(abs(v(nb)-0))
-let s4b = vecmax(abs(v(nb)-v(x1.shr)))
-let s4c = vecmax(abs(v(x1.shr)-0))
+let s4b = vecmax(abs(v(nb)-v(xloop.shr)))
+let s4c = vecmax(abs(v(xloop.shr)-0))
 let s4d = vecmax(abs(v(nb)-0))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
@@ -269,26 +270,26 @@ let worst = (worst + s4c + abs(worst - s4c))/2
 let worst = (worst + s4d + abs(worst - s4d))/2
 echo "stress_loop_shift_v = $&worst"
 
-let s1a = vecmax(abs(v(x1.shs)-v(x1.cmtail)))
-let s1b = vecmax(abs(v(x1.shs)-v(x1.cmmirror)))
-let s1c = vecmax(abs(v(x1.cmmirror)-v(x1.cmtail)))
-let s1d = vecmax(abs(v(x1.shs)-v(vdd)))
-let s2a = vecmax(abs(v(x1.shr)-v(x1.cmtail)))
-let s2b = vecmax(abs(v(x1.shr)-v(cmfb)))
-let s2c = vecmax(abs(v(cmfb)-v(x1.cmtail)))
-let s2d = vecmax(abs(v(x1.shr)-v(vdd)))
-let s3a = vecmax(abs(v(x1.cmmirror)-0))
-let s3b = vecmax(abs(v(x1.cmmirror)-v(x1.cmmirror)))
-let s3c = vecmax(abs(v(x1.cmmirror)-0))
-let s3d = vecmax(abs(v(x1.cmmirror)-0))
-let s4a = vecmax(abs(v(x1.cmmirror)-0))
-let s4b = vecmax(abs(v(x1.cmmirror)-v(cmfb)))
+let s1a = vecmax(abs(v(xloop.shs)-v(xloop.cmtail)))
+let s1b = vecmax(abs(v(xloop.shs)-v(xloop.cmmirror)))
+let s1c = vecmax(abs(v(xloop.cmmirror)-v(xloop.cmtail)))
+let s1d = vecmax(abs(v(xloop.shs)-v(vdd)))
+let s2a = vecmax(abs(v(xloop.shr)-v(xloop.cmtail)))
+let s2b = vecmax(abs(v(xloop.shr)-v(cmfb)))
+let s2c = vecmax(abs(v(cmfb)-v(xloop.cmtail)))
+let s2d = vecmax(abs(v(xloop.shr)-v(vdd)))
+let s3a = vecmax(abs(v(xloop.cmmirror)-0))
+let s3b = vecmax(abs(v(xloop.cmmirror)-v(xloop.cmmirror)))
+let s3c = vecmax(abs(v(xloop.cmmirror)-0))
+let s3d = vecmax(abs(v(xloop.cmmirror)-0))
+let s4a = vecmax(abs(v(xloop.cmmirror)-0))
+let s4b = vecmax(abs(v(xloop.cmmirror)-v(cmfb)))
 let s4c = vecmax(abs(v(cmfb)-0))
-let s4d = vecmax(abs(v(x1.cmmirror)-0))
-let s5a = vecmax(abs(v(x1.pbias)-v(vdd)))
-let s5b = vecmax(abs(v(x1.pbias)-v(x1.cmtail)))
-let s5c = vecmax(abs(v(x1.cmtail)-v(vdd)))
-let s5d = vecmax(abs(v(x1.pbias)-v(vdd)))
+let s4d = vecmax(abs(v(xloop.cmmirror)-0))
+let s5a = vecmax(abs(v(xloop.pbias)-v(vdd)))
+let s5b = vecmax(abs(v(xloop.pbias)-v(xloop.cmtail)))
+let s5c = vecmax(abs(v(xloop.cmtail)-v(vdd)))
+let s5d = vecmax(abs(v(xloop.pbias)-v(vdd)))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
 let worst = (worst + s1b + abs(worst - s1b))/2
@@ -313,13 +314,13 @@ let worst = (worst + s5d + abs(worst - s5d))/2
 echo "stress_loop_amp_v = $&worst"
 
 let s1a = vecmax(abs(v(nb)-0))
-let s1b = vecmax(abs(v(nb)-v(x1.pbias)))
-let s1c = vecmax(abs(v(x1.pbias)-0))
+let s1b = vecmax(abs(v(nb)-v(xloop.pbias)))
+let s1c = vecmax(abs(v(xloop.pbias)-0))
 let s1d = vecmax(abs(v(nb)-0))
-let s2a = vecmax(abs(v(x1.pbias)-v(vdd)))
-let s2b = vecmax(abs(v(x1.pbias)-v(x1.pbias)))
-let s2c = vecmax(abs(v(x1.pbias)-v(vdd)))
-let s2d = vecmax(abs(v(x1.pbias)-v(vdd)))
+let s2a = vecmax(abs(v(xloop.pbias)-v(vdd)))
+let s2b = vecmax(abs(v(xloop.pbias)-v(xloop.pbias)))
+let s2c = vecmax(abs(v(xloop.pbias)-v(vdd)))
+let s2d = vecmax(abs(v(xloop.pbias)-v(vdd)))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
 let worst = (worst + s1b + abs(worst - s1b))/2
