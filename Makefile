@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac p1db hd3 power stress_sine stress_prbs stress_over function eye stability fullscale_low sequencing sequencing_vddo
 PYTHON ?= python3
 
-.PHONY: all sources results test pytest signoff pending clean
+.PHONY: all sources results test pytest signoff pending crossings clean
 
 all: results
 
@@ -45,6 +45,18 @@ pytest:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Run the crossings and the trim table once, outside CI
+CROSSING_BENCHES := input_pair_tb follower_tb output_stack_tb bias_tb stability ac fullscale_low
+
+crossings: sources
+	@rm -rf build/crossings
+	signoff sim crossings/wilstack_crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings/corners
+	signoff sim crossings/wilstack_corners.toml ac fullscale_low --corner ss_cold --samples 0 --at vcm=1.27,1.33 --out build/crossings/common_mode
+	for corner in ss_hot tt ff_cold; do \
+	  signoff sim crossings/wilstack_corners.toml trims --corner $$corner --samples 0 \
+	    --at temp=27 --at vdd=1.8 --at vddo=3.3 --out build/crossings/trims_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

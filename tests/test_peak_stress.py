@@ -222,7 +222,7 @@ def test_no_raw_file_fails(tmp_path):
 # Scan a real simulation
 
 def kit_header(models):
-    """Return the tt model lines that scripts/spice_run places under the title."""
+    """Return the tt model lines of a run folder, placed under the title."""
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     for part in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
                  "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
@@ -244,7 +244,7 @@ def test_real_run(tmp_path):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
 
-    # write the run folder as spice_run does
+    # write a run folder with the kit header
     deck = (CASES / "real_deck.sp").read_text().splitlines()
     (tmp_path / "run.sp").write_text("\n".join([deck[0], *kit_header(models), *deck[1:]]) + "\n")
     shutil.copy(CASES / "real_cells.spice", tmp_path / "cells.spice")

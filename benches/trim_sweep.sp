@@ -1,0 +1,22 @@
+* Wilstack gain at every trim code
+.include cells/wilstack.spice
+.include $ROOT/benches/fixture.inc
+xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+Vsp src_p 0 dc {vcm} ac 0.5
+Vsn src_n 0 dc {vcm} ac -0.5
+.control
+foreach range 0 1
+  alterparam rng=$range
+  foreach code 0 1 2 3 4 5 6 7
+    alterparam trim=$code
+    reset
+    foreach m $wellmodels
+      altermod $m rs=0
+    end
+    ac lin 1 100meg 100meg
+    let g = db(mag(v(outp)-v(outn))/mag(v(inp)-v(inn)))
+    echo "gain_r{$range}_c$code = $&g"
+  end
+end
+.endc
+.end

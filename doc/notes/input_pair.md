@@ -14,4 +14,4 @@ With 200 um bleeders, the high-range P1dB fell to 1.13 Vpp at ff_hot and 1.17 Vp
 
 The two followers that shift the common-mode loop's inputs had their bodies at vss. Under overdrive the sensed common mode rose to 1.80 V, which was the worst gate-to-body voltage in stress_over at typical. They now sit in their own p-wells with their bodies at their sources.
 
-The figures are from stress_over, p1db and ac runs through scripts/spice_run at the corners named, on the schematic, on 2026-12-22, and from the CI run of that day where it says so.
+The figures are from stress_over, p1db and ac runs through the block runner that `signoff sim` has since replaced at the corners named, on the schematic, on 2026-12-22, and from the CI run of that day where it says so.

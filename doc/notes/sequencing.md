@@ -10,4 +10,4 @@ With no reference current every sink in the driver is off. The pair drains, the 
 
 The 10 us vddo ramp with vdd held at 0 V stops on 'timestep too small', at 5.26 us with 7.2 pF coupling caps and at 0.94 us with the present 9.0 pF. The follower's source is then floating with its sink off, and its p-well diode is forward biased into the dead vdd rail. Gear integration, tighter and looser tolerances, a 1 ns step limit, 10 ohm in series with both rails and a shunt conductance on every node all stop at the same point or earlier. Removing the follower's or the bias replica's well diodes lets the run finish, which points at the floating follower source. The case has no figure until that node has a defined path.
 
-The figures are from the sequencing testbenches at tt through scripts/spice_run and the CI run, on the schematic, on 2026-12-22.
+The figures are from the sequencing testbenches at tt through the block runner that `signoff sim` has since replaced and the CI run, on the schematic, on 2026-12-22.

@@ -18,4 +18,4 @@ The range and trim pins were driven at the corner's vdd even while the vdd rail 
 
 An expression in braces inside a B-source is not bracketed when ngspice substitutes it, so `v(vdd)*{trim-2*floor(trim/2)}` drove trim0 at 7.9 V. The pin levels are now plain parameters.
 
-The offset, bit errors and pin voltage are from function and stress_over runs at tt through scripts/spice_run, on the schematic, on 2026-12-22.
+The offset, bit errors and pin voltage are from function and stress_over runs at tt through the block runner that `signoff sim` has since replaced, on the schematic, on 2026-12-22.

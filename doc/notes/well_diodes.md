@@ -14,4 +14,4 @@ Setting the resistance to the value the card seems to intend (900 ohm square mic
 
 Before this fix the deep n-wells were tied to their rails through ideal 10 and 50 ohm resistors, which helped some transients through. They are not kit devices, and the displacement current through them lifted a deep n-well 0.6 mV over vddo, a junction ratio of 1.0002. The wells now tie straight to their rails.
 
-The timings and the swing comparison are from a 5 ns transient of the whole driver at tt through scripts/spice_run, on the schematic, on 2026-12-22. The 6086 s and the 3 minutes are whole CI runs of the same day.
+The timings and the swing comparison are from a 5 ns transient of the whole driver at tt through the block runner that `signoff sim` has since replaced, on the schematic, on 2026-12-22. The 6086 s and the 3 minutes are whole CI runs of the same day.
