@@ -37,5 +37,20 @@ end
 tran 1n 2u
 write seq_no_iref.raw
 echo "ran both rails with iref absent"
+
+* ramp vdd with vddo and iref absent, so the default bias starts from zero
+alterparam vdd_from=0
+alterparam vdd_on=1
+alterparam vddo_from=0
+alterparam vddo_on=0
+alterparam iref_on=0
+alterparam ramp_time=10u
+reset
+foreach m $wellmodels
+  altermod $m rs=0
+end
+tran 5n 20u
+write seq_no_iref_ramp.raw
+echo "ran vdd up in 10 us with vddo and iref absent"
 .endc
 .end

@@ -25,6 +25,21 @@ xmp0 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 p
 xmp2 vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ 20 uA for the cascode gate
 xmp1 ntail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=32 pd=220 ps=240   $ 1 mA for the tail reference
 
+* default bias while iref is absent
+* xmds sinks a fixed current from dgate, xmdk returns a copy of the reference
+* current to the same node, and xmdg supplies the difference, which xmdf copies
+* four times into the reference diode. Without iref this holds the reference
+* near 36 uA at 1.98 V, enough to keep every sink's drain off vdd. With iref
+* present xmdk alone exceeds the sink, dgate rises to within 0.13 V of vdd and
+* xmdf is cut off.
+xrdr vdd dref vss sky130_fd_pr__res_high_po w=1 l=63   $ about 21 kohm, 55 uA at 1.98 V
+xmdr dref dref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ sink reference diode
+xmds dsink dref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ sink, 1:1 with xmdr, well under xmdk's 100 uA
+xrds dgate dsink vss sky130_fd_pr__res_high_po w=1 l=18   $ about 6 kohm, keeps xmds under 1.6 V with dgate near vdd
+xmdk dgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21 ps=42   $ copy of xmp0, 100 uA with iref present
+xmdg dgate dgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ default diode
+xmdf iref dgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.4 as=4.6 pd=18 ps=36   $ four times xmdg, loop gain of 4
+
 * tail reference, 1 mA
 * Same 20 uA/um as the tail sink, so the 24 mA tail is a ratio of 24.
 xmt reft ntail vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=5 ad=7.3 as=8.7 pd=55 ps=66   $ 20 uA/um, 1/24 of the tail sink
@@ -58,6 +73,8 @@ cwnb nbias vss 20f
 cwnt ntail vss 20f
 cwvc vcas vss 10f
 cwpg pgate vss 10f
+cwdf dgate vss 5f
+cwdr dref vss 5f
 cwcm vcmref vss 10f
 cwlg vlg vss 10f
 cwrs reps vss 5f
