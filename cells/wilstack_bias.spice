@@ -63,6 +63,13 @@ xmrs repts ntail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.5 as=1.5 pd=10.6
 xmsh vlg reps vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.3 pd=44 ps=58   $ shunt, takes the feed's excess
 xcvlg vlg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, holds vlg against the coupling
 
+* replica p-well bleed
+* With vdd down the replica sink is off. vddo's rise then couples the replica's
+* source up to 0.76 V with the replica device off, and the shunt pulls vlg down
+* to 0.3 V, under the keeper's level. The bleed keeps the replica device
+* conducting, so vlg settles near 1.3 V, two gate-source drops over vss.
+xrbl repts vss vss sky130_fd_pr__res_high_po w=0.35 l=210   $ about 210 kohm, 2.6 uA in use
+
 * replica well diodes, deep n-well at vddo
 xdwr repts vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26   $ replica p-well, 8 x 5 um
 xdnr vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=100 perim=40   $ replica deep n-well, 10 x 10 um

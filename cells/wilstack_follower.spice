@@ -23,6 +23,14 @@ xsub vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120   $ 
 xmsp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=270 ps=270   $ 250 um at 10 uA/um gives 2.5 mA
 xmsn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=270 ps=270   $ 250 um at 10 uA/um gives 2.5 mA
 
+* source bleeds
+* With vdd down the sinks are off and C_c lifts each source as the lower gate
+* rises with vddo. The bleed holds the source under 0.17 V in a 10 us vddo ramp,
+* below the 0.27 V of forward bias on the p-well diode where ngspice's sidewall
+* charge stops the transient on 'timestep too small'.
+xrlp sp vss vss sky130_fd_pr__res_high_po w=0.35 l=52   $ about 53 kohm, 18 uA in use
+xrln sn vss vss sky130_fd_pr__res_high_po w=0.35 l=52   $ about 53 kohm, 18 uA in use
+
 * coupling into the lower gates
 * C_c is about 24 times the lower gate capacitance, and R_b with C_c puts the
 * coupling corner below 0.5 MHz at every corner, so a PRBS7 run of seven bits
