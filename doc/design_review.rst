@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - vddo up with vdd or iref absent: mid settles near 1.9 V against a lower device at 0 V.
      - serious
      - A lower-gate keeper from vddo holds the lower gates near 1.0 V while the bias tree is off.
-     - sequencing_vddo at tt, which stops on 'timestep too small' near vddo 1.8 V and has no figure yet (pending).
+     - sequencing_vddo at all five corners, at most 1.44 V (ss_cold), once the follower sources and the replica's p-well have bleeds to vss (design note on power sequencing).
    * - R10
      - Low range 6 dB past compression needs about ±1.0 V a side, beyond a bench clipped at the rails.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - vddo absent and a fast vdd ramp kick the lower gates to 2.1 to 2.7 V.
      - minor
      - A minimum vdd ramp time of 10 µs, which the sequencing bench uses.
-     - sequencing at tt. The 10 µs vdd ramp stays under 1.8 V, but with iref absent the row reads 1.98 V (pending).
+     - sequencing at all five corners. The 10 µs vdd ramp peaks at 1.62 V, and with iref absent the bias tree's default bias holds the worst device at 1.67 V.
    * - R14
      - Body effect on the degeneration lowers the stack gain to 1.54.
      - minor
