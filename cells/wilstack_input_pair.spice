@@ -32,6 +32,11 @@ xfloorn pd_n floor sn sn sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17 as=19 
 xrfloortop vdd floor vss sky130_fd_pr__res_high_po w=0.35 l=45   $ about 42 kohm, floor gate at 0.47 vdd
 xrfloorbot floor vss vss sky130_fd_pr__res_high_po w=0.35 l=40   $ about 37 kohm
 
+* floor gate decoupling
+* Without it the floor devices' own Cgd pulled the gate 70 mV down in overdrive, and
+* an input device reached 1.81 V drain to source at ss_cold after the range toggle.
+xcfloor floor vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 0.97 pF, holds the floor gate against its drains
+
 * degeneration, low range branch
 * 1.05 kohm, with the sinks' output conductance beside it, sets 0.81 low-range gain
 xrslow sp sn vss sky130_fd_pr__res_high_po w=5.73 l=20.0   $ R_S, low range
