@@ -8,7 +8,7 @@ Vsn src_n 0 dc {vcm} ac -0.5
 
 * test target for the high range
 * Trimmed to 9.60 dB at 27 C, 1.8 V and 3.3 V, the five corners land between
-* 8.55 and 10.45 dB, symmetric inside the 8 to 11 dB window (design note on
+* 8.59 and 10.45 dB, near the middle of the 8 to 11 dB window (design note on
 * gain accuracy).
 .param target_db=9.60
 .csparam target=target_db

@@ -238,11 +238,11 @@ echo "stress_bleeder_v = $&worst"
 let s1a = vecmax(abs(v(xloop.cmsense)-v(xloop.shs)))
 let s1b = vecmax(abs(v(xloop.cmsense)-v(vdd)))
 let s1c = vecmax(abs(v(vdd)-v(xloop.shs)))
-let s1d = vecmax(abs(v(xloop.cmsense)-0))
+let s1d = vecmax(abs(v(xloop.cmsense)-v(xloop.shs)))
 let s2a = vecmax(abs(v(vcmref)-v(xloop.shr)))
 let s2b = vecmax(abs(v(vcmref)-v(vdd)))
 let s2c = vecmax(abs(v(vdd)-v(xloop.shr)))
-let s2d = vecmax(abs(v(vcmref)-0))
+let s2d = vecmax(abs(v(vcmref)-v(xloop.shr)))
 let s3a = vecmax(abs(v(nb)-0))
 let s3b = vecmax(abs(v(nb)-v(xloop.shs)))
 let s3c = vecmax(abs(v(xloop.shs)-0))
