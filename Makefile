@@ -3,10 +3,24 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac p1db hd3 power stress_sine stress_prbs stress_over function eye stability fullscale_low sequencing sequencing_vddo
 PYTHON ?= python3
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sources results test pytest signoff pending clean
+.PHONY: all sources layout results test pytest signoff pending clean
 
-all: results
+all: layout results
+
+# Draw every layout with Magic, no GUI
+# Magic ends with status 0 even when the script fails, so the GDS, which
+# the script deletes first, is the proof that it ran to the end.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "== magic $<"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1; \
+	grep "^layout:\|^well:\|rror" build/layout/$*.log || true; \
+	test -s $@ || { echo "make: $< wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 # Regenerate the PRBS7 source
 sources: benches/prbs7.inc
@@ -23,7 +37,7 @@ results: sources
 	exit $$status
 
 # Sign off every configuration, then the scripts' own tests
-test: sources signoff pytest pending
+test: layout sources signoff pytest pending
 
 signoff:
 	@mkdir -p build
