@@ -56,8 +56,8 @@ Cln outn 0 0.5p
 *   foreach m $wellmodels
 *     altermod $m rs=0
 *   end
-* The list holds every well diode under xdut, and the tests compare it with the
-* cells.
+* The list holds every well diode under xdut, in the leaves and in the top
+* level, and the tests compare it with the cells.
 .control
 set wellmodels = (
 + xdut.xpair.xwellp:diodeint
@@ -70,10 +70,10 @@ set wellmodels = (
 + xdut.xfollow.xwfp:diodeint
 + xdut.xfollow.xwfn:diodeint
 + xdut.xfollow.xsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
-+ xdut.xstack.xdwl:diodeint
-+ xdut.xstack.xdwp:diodeint
-+ xdut.xstack.xdwn:diodeint
-+ xdut.xstack.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
++ xdut.xdwl:diodeint
++ xdut.xdwp:diodeint
++ xdut.xdwn:diodeint
++ xdut.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
 + xdut.xbias.xdwr:diodeint
 + xdut.xbias.xdnr:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
 + )

@@ -1,5 +1,8 @@
 * Wilstack low range at full scale
 .include cells/wilstack.spice
+.include cells/wilstack_input_pair.spice
+.include cells/wilstack_follower.spice
+.include cells/wilstack_bias.spice
 .include $ROOT/benches/fixture.inc
 xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 

@@ -1,4 +1,8 @@
 * Wilstack common-mode loop stability
+.include cells/wilstack_input_pair.spice
+.include cells/wilstack_follower.spice
+.include cells/wilstack_bias.spice
+.include cells/wilstack_output_stack.spice
 .include $ROOT/benches/fixture.inc
 
 * driver with the common-mode loop brought out
@@ -7,7 +11,11 @@
 .subckt wilstack_open_loop inp inn outp outn range trim2 trim1 trim0 iref vdd vddo vss cmfb_out cmfb_gate
 xpair inp inn pd_p pd_n range trim2 trim1 trim0 cmfb_out cmfb_gate nbias vcmref vdd vss wilstack_input_pair
 xfollow pd_p pd_n lg_p lg_n vlg nbias vdd vss wilstack_follower
-xstack lg_p lg_n outp outn ntail vddo vss wilstack_output_stack
+xstack lg_p lg_n outp outn ntail vddo vss tail mid_p mid_n wilstack_output_stack
+xdwl tail vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=718 perim=138
+xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
+xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
+xdnw vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192
 xbias iref nbias ntail vcmref vlg vdd vddo vss wilstack_bias
 .ends wilstack_open_loop
 

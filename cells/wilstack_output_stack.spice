@@ -1,6 +1,6 @@
 * Wilstack output stack
 
-.subckt wilstack_output_stack lg_p lg_n outp outn ntail vddo vss
+.subckt wilstack_output_stack lg_p lg_n outp outn ntail vddo vss tail mid_p mid_n
 
 * upper devices, each in its own p-well with body at source
 * 360 um at 33 uA/um puts mid near 1.4 V and keeps the output node under 0.55 pF
@@ -56,28 +56,5 @@ xrkt vddo keep vss sky130_fd_pr__res_high_po w=0.35 l=247   $ about 230 kohm, to
 xrkb keep vss vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 kohm, bottom of the keeper
 xrkp keep lg_p vss sky130_fd_pr__res_high_po w=0.35 l=506   $ about 470 kohm into the lower gate
 xrkn keep lg_n vss sky130_fd_pr__res_high_po w=0.35 l=506   $ about 470 kohm into the lower gate
-
-* well diodes
-* lower p-well 40 x 20 um, upper p-wells 30 x 20 um, one deep n-well under all,
-* tied to vddo
-xdwl tail vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=800 perim=120   $ lower p-well, 40 x 20 um
-xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100   $ upper p-well, 30 x 20 um
-xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=600 perim=100   $ upper p-well, 30 x 20 um
-xdnw vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=220   $ deep n-well under all three
-
-
-* wire estimates
-cwop outp vss 20f
-cwon outn vss 20f
-cwmp mid_p vss 10f
-cwmn mid_n vss 10f
-cwsp src_p vss 10f
-cwsn src_n vss 10f
-cwt tail vss 20f
-cwgp ug_p vss 5f
-cwgn ug_n vss 5f
-cwlp lg_p vss 10f
-cwln lg_n vss 10f
-cwk keep vss 5f
 
 .ends wilstack_output_stack

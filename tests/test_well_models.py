@@ -27,9 +27,14 @@ def cell_diodes(cell):
 def expected_models():
     names = []
     for fields in lines("cells/wilstack.spice"):
-        if fields[0].lower().startswith("x"):
-            instance, cell = fields[0].lower(), fields[-1]
-            names += [f"xdut.{instance}.{diode}" for diode in cell_diodes(cell)]
+        if not fields[0].lower().startswith("x"):
+            continue
+        instance = fields[0].lower()
+        cards = [card for model, card in MODEL_CARDS.items() if model in fields]
+        if cards:
+            names.append(f"xdut.{instance}:{cards[0]}")
+        else:
+            names += [f"xdut.{instance}.{diode}" for diode in cell_diodes(fields[-1])]
     return names
 
 
