@@ -19,7 +19,7 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@echo "== magic $<"
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1; \
-	grep "^layout:\|^well:\|rror" build/layout/$*.log || true; \
+	grep "^layout:\|^well:\|Error" build/layout/$*.log || true; \
 	test -s $@ || { echo "make: $< wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 # Regenerate the PRBS7 source
