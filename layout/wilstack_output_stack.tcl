@@ -623,7 +623,7 @@ set keep_trunk [list [expr {$ntail_y - 0.6 - 1.2 - $trunk}] [expr {$ntail_y - 0.
 set wing_edges {}
 
 foreach sign {-1 1} leg {p n} upper [list $upper_p $upper_n] keeper {top bottom} keeper_net {vddo vss} {
-    set x0 [expr {$sign*($core_right + 1.5)}]
+    set x0 [expr {$sign*($core_right + 2.5)}]
     set column [list [expr {$x0 + $sign*1.5}] $x0]
 
     # caps: output cap at the top beside the drain, gate cap below it
@@ -717,9 +717,9 @@ foreach sign {-1 1} leg {p n} upper [list $upper_p $upper_n] keeper {top bottom}
     via via1 {*}[xy $xs [list [expr {$b + 0.1}] [expr {$d - 0.1}]]]
     stack 2 4 {*}[xy $xs [list $t1 $t2]]
     set edge [expr {$sign < 0 ? $core_left : $core_right}]
-    set landing [list [expr {$edge - $sign*1.5}] $edge]
+    set landing [list [expr {$edge + $sign*0.3}] [expr {$edge + $sign*1.5}]]
     rect metal4 {*}[xy [list [expr {$xc + $sign*0.4}] [lindex $landing 0]] [list $t1 $t2]]
-    rect metal3 {*}[xy $landing [list $t1 $t2]]
+    rect metal3 {*}[xy [list $edge [lindex $landing 1]] [list $t1 $t2]]
     via via3 {*}[xy $landing [list $t1 $t2]]
     port lg_$leg metal3 {*}[xy $landing [list $t1 $t2]]
 
