@@ -294,6 +294,7 @@ proc series {geometry} {
 # Generate the upper and lower devices, the sink and the resistors
 
 drc off
+units internal
 snap internal
 load $cell
 
