@@ -27,5 +27,20 @@ end
 tran 5n 20u
 write seq_vddo_alone.raw
 echo "ran vddo up with vdd and iref absent"
+
+* ramp vdd with vddo already up, from the state vddo alone settles to
+alterparam vdd_from=0
+alterparam vdd_on=1
+alterparam iref_on=1
+alterparam vddo_from=1
+alterparam vddo_on=1
+alterparam ramp_time=10u
+reset
+foreach m $wellmodels
+  altermod $m rs=0
+end
+tran 5n 20u
+write seq_vdd_after_vddo.raw
+echo "ran vdd up in 10 us with vddo already up"
 .endc
 .end

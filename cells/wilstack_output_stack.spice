@@ -16,6 +16,12 @@ xln mid_n lg_n src_n tail sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=36 ad=54 as=54
 * 24 mA at 20 uA/um and L = 0.5 keeps Vdsat near 0.15 V against 0.3 V of tail
 xtail tail ntail vss vss sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=60 ad=180 as=180 pd=1260 ps=1260   $ 24 mA at 20 uA/um
 
+* tail bleed
+* With vdd down the sink is off, and leakage lifted the tail to 1.94 V at
+* ss_cold, so a vdd ramp then put 2.03 V across the sink. 50 kohm holds the
+* tail near the keeper's level less a threshold and draws 6 uA in operation.
+xrbleed tail vss vss sky130_fd_pr__res_high_po w=0.35 l=53   $ about 50 kohm, tail to vss while vdd is down
+
 * degeneration, R_D/2 a leg
 * Eight 5.73 x 1.5 um strips in parallel give 19.7 ohm and keep 1.5 mA in each strip.
 xrdp1 src_p tail vss sky130_fd_pr__res_high_po w=5.73 l=1.5   $ one of eight strips, 1.5 mA each

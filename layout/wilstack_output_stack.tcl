@@ -22,6 +22,9 @@ set keeper_w 0.35
 set keeper_top_l 247
 set keeper_bottom_l 107
 set keeper_gate_l 506
+set bleed_w 0.35
+set bleed_l 53
+set bleed_strip_max 7
 
 # drawing choices (um)
 set bus 1.5
@@ -764,6 +767,31 @@ set wing_left [lindex $wing_edges 0]
 set wing_right [lindex $wing_edges 1]
 rect metal3 {*}[xy [list $wing_left $wing_right] $vss_trunk]
 rect metal3 {*}[xy [list $wing_left $wing_right] $keep_trunk]
+
+# Tail bleed under the trunks: the last strip's end sits under the right
+# sink's drain bus, which comes down to it, and the first rises to vss
+lassign [strips $bleed_l $bleed_strip_max] n l
+set bleed_device [generate sky130_fd_pr__res_high_po_0p35 [list w $bleed_w l $l nx $n]]
+set geometry [lindex $bleed_device 1]
+set top [tcl::mathfunc::max {*}[lmap c [dict get $geometry xpolycontact] {lindex $c 3}]]
+lassign [lindex [ends $geometry -1] end] a b c d
+set x [expr {($dr1 + $dr3 - $a - $c)/2.0}]
+set bleed [place $bleed_device xrbleed $x [expr {[lindex $keep_trunk 0] - 2.0 - $top}]]
+lassign [series $bleed] first last
+foreach contact [list $first $last] {
+    lassign $contact a b c d
+    set xc [expr {($a + $c)/2.0}]
+    set xs [list [expr {$xc - 0.4}] [expr {$xc + 0.4}]]
+    rect metal1 {*}[xy $xs [list [expr {$b + 0.1}] [expr {$d - 0.1}]]]
+    via via1 {*}[xy $xs [list [expr {$b + 0.1}] [expr {$d - 0.1}]]]
+}
+lassign $first a b c d
+set xc [expr {($a + $c)/2.0}]
+set xs [list [expr {$xc - 0.4}] [expr {$xc + 0.4}]]
+rect metal2 {*}[xy $xs [list [expr {$b + 0.1}] $v2]]
+via via2 {*}[xy $xs [list $v1 $v2]]
+lassign $last a b c d
+rect metal2 $dr1 [expr {$b + 0.1}] $dr3 [expr {$dr2 + 0.5}]
 
 # Ports
 port vddo metal1 {*}$vddo_bar

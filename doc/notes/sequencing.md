@@ -1,6 +1,6 @@
 # Power sequencing
 
-The sequencing testbenches hold every MOS in the driver to 1.8 V at vdd 1.98 V and vddo 3.45 V, at all five corners, in four cases:
+The sequencing testbenches hold every MOS in the driver to 1.8 V at vdd 1.98 V and vddo 3.45 V, at all five corners, in five cases:
 
 | Testbench | Case | Raw file |
 |---|---|---|
@@ -8,6 +8,7 @@ The sequencing testbenches hold every MOS in the driver to 1.8 V at vdd 1.98 V a
 | sequencing | both rails up, iref absent | seq_no_iref.raw |
 | sequencing | vdd ramped in 10 us with vddo and iref absent, which shows the default bias starting from zero | seq_no_iref_ramp.raw |
 | sequencing_vddo | vddo ramped in 10 us with vdd and iref absent | seq_vddo_alone.raw |
+| sequencing_vddo | vdd ramped in 10 us with vddo already up, from the state vddo alone settles to | seq_vdd_after_vddo.raw |
 
 The peak-stress scan reads every raw file of the run, so the row takes the worst case.
 
@@ -15,11 +16,11 @@ The peak-stress scan reads every raw file of the run, so the row takes the worst
 
 | Corner | sequencing (V) | Worst device | sequencing_vddo (V) | Worst device |
 |---|---|---|---|---|
-| tt | 1.668 | xbias.xmscm, iref absent | 1.328 | xstack.xtail |
-| ss_cold | 1.675 | xbias.xmscm, iref absent | 1.443 | xbias.xmsh |
-| ss_hot | 1.667 | xbias.xmscm, iref absent | 1.305 | xbias.xmsh |
-| ff_cold | 1.667 | xbias.xmscm, iref absent | 1.324 | xbias.xmsh |
-| ff_hot | 1.661 | xbias.xmscm, iref absent | 1.272 | xstack.xun |
+| tt | 1.668 | xbias.xmscm, iref absent | 1.683 | xstack.xup, vdd after vddo |
+| ss_cold | 1.675 | xbias.xmscm, iref absent | 1.754 | xstack.xun, vdd after vddo |
+| ss_hot | 1.667 | xbias.xmscm, iref absent | 1.686 | xstack.xun, vdd after vddo |
+| ff_cold | 1.667 | xbias.xmscm, iref absent | 1.675 | xstack.xun, vdd after vddo |
+| ff_hot | 1.661 | xbias.xmscm, iref absent | 1.602 | xstack.xun, vdd after vddo |
 
 The vdd ramp with iref present peaks at 1.614 to 1.617 V, on a trim switch's gate. Every junction ratio is 1.000.
 
@@ -57,8 +58,10 @@ The run then finished, but read 1.99 V between gate and drain of the lower outpu
 
 The extra 0.25 mW is 0.12 mA more from vdd, for the default bias's sink and reference and for the follower bleeds.
 
-## Open: vdd ramped after vddo
+## vdd ramped after vddo
 
-None of the cases holds vddo up before vdd ramps. With vdd absent the output stack's tail has no path to vss, and at ss_cold the operating point leaves it at 1.94 V (mid at 2.95 V), so the tail sink already sees 1.94 V drain to source before vdd arrives. The 20 us transient of sequencing_vddo does not reach that state, because only leakage charges the tail there. Ramping vdd in 10 us from that state peaks at 2.02 V on the tail sink with iref present and 1.99 V with iref absent. Before the bleeds were added the same ramp peaked at 2.69 V on the lower devices, with vlg pulled down by the replica. At tt the same ramp peaks at 1.68 V with iref present and 1.73 V with iref absent, on the upper devices, where the tail gate overshoots to 1.0 V for about 100 ns as the bias tree starts. A path for the stack's tail while vdd is down is the likely fix.
+With vdd absent the output stack's tail had no path to vss, because the tail sink's gate sits at 0 V. Leakage lifted it, and at ss_cold the operating point with vddo alone left the tail at 1.94 V with mid at 2.95 V, so the tail sink already saw 1.94 V drain to source before vdd arrived. A 10 us vdd ramp from that state peaked at 2.03 V on the tail sink (the second case of sequencing_vddo, which starts the transient from that operating point). The 20 us vddo ramp does not reach that state, since only leakage charges the tail there.
 
-The figures are from the sequencing and sequencing_vddo testbenches through `signoff sim` at each corner, with the ac, power and stress_sine testbenches at tt, on the schematic, on 2026-12-22. The currents, the iref step, the kick and the vdd-after-vddo ramps are from transients and operating points of the sequencing testbench's netlist run in ngspice on the same day.
+A res_high_po of about 50 kohm (xrbleed) from the tail to vss now holds the tail at 0.88 V at ss_cold with vddo alone (mid at 1.83 V, the lower gates at 1.41 V). It draws about 6 uA in normal operation, against 24 mA in the sink. The same ramp then peaks at 1.754 V at ss_cold, drain to source on the n-side upper device 5.0 us into the ramp. The bleed is drawn as eight 0.35 um strips under the stack's trunks, tied to the right sink's drain bus and to the vss trunk.
+
+The figures are from the sequencing and sequencing_vddo testbenches through `signoff sim signoff/wilstack.toml sequencing sequencing_vddo --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` on 2026-12-22, after the tail bleed went in, with the ac, power and stress_sine testbenches at tt on the schematic before it. The currents, the iref step, the kick and the vdd-after-vddo ramps are from transients and operating points of the sequencing testbench's netlist run in ngspice on the same day.
