@@ -44,9 +44,13 @@ xrslow sp sn vss sky130_fd_pr__res_high_po w=5.73 l=20.0   $ R_S, low range
 * degeneration, high range branch
 * The switch's resistance follows temperature, vdd and the input common mode,
 * and 80 um put 15 to 73 ohm of it in series with the 336 ohm branch, which
-* moved the high range by 1 dB between corners. 400 um holds it to 3 to 15 ohm.
-xrange rsw rangeg sp sp sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=60 as=65 pd=460 ps=500   $ range switch, 3 to 15 ohm on
-xwellr sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=160 perim=60   $ range switch p-well, 16 x 10 um
+* moved the high range by 1 dB between corners. Off in the low range, its
+* junctions bypass R_S: at 400 um with the body on sp the low range peaked by
+* 4.3 to 5.2 dB. 160 um on a p-well of its own, tied to sp through 100 kohm
+* so that the body floats at signal frequencies, holds the peak to 1.6 dB.
+xrange rsw rangeg sp bsw sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=24 as=26 pd=184 ps=200   $ range switch, 7 to 37 ohm on
+xrbsw bsw sp vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 kohm, switch body to sp at DC only
+xwellr bsw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40   $ range switch p-well, 10 x 10 um
 xrshigh rsw sn vss sky130_fd_pr__res_high_po w=5.73 l=4.87   $ R_S branch, high range
 
 * loads

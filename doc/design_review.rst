@@ -107,3 +107,103 @@ A second reading of the plan raised two cases in the low range at full scale. Bo
      - serious
      - Did not hold. The pair source falls to 0.21 V, where the floor only begins to conduct, and the output compresses 0.24 dB at full scale. A stronger floor that would hold the source higher in overdrive would reach this trough.
      - fullscale_low_slow, ss_cold at vdd 1.98 V
+
+Review of the first circuit
+---------------------------
+
+The first landed circuit was reviewed by reading its netlists and testbenches and by running it over the five corners, over temperature, supplies, trim code and input common mode, and stage by stage. The design note on gain accuracy gives the split behind T1 and T2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - T1
+     - ff_cold against ss_hot at one trim code: 11.61 against 8.58 dB in the high range, a 3.03 dB spread, and 2.04 against -0.22 dB in the low range. The processes agreed at 27 °C, so a trim at test could not help.
+     - serious
+     - Range switch widened to 400 µm, input devices lengthened to 0.18 µm, R_S, R_L and the trim branches rescaled, and the code found at test as test would find it (T1 and R6 together).
+     - TABLE_T1
+   * - T2
+     - vdd 1.62 to 1.98 V moved the high range by +1.01 dB at tt, and the input common mode 1.27 to 1.33 V by -0.48 dB at ss_cold, through the range switch's on-resistance.
+     - serious
+     - The 400 µm switch holds its on-resistance to 3 to 15 Ω against the 336 Ω branch.
+     - `make crossings` at ss_cold, 1.27 and 1.33 V: 10.08 and 9.99 dB in the high range (1.5 dB/V), 0.76 and 0.55 dB in the low range (3.5 dB/V, over the 2 dB/V aim, 0.1 dB over the ±0.03 V tolerance).
+   * - T3
+     - stress_over at ss_cold, vdd 1.98 V: a follower reached 1.837 V just after the range toggled under overdrive.
+     - serious
+     - The source floor's gate is decoupled to vss with 0.97 pF of cap_mim_m3_1, so the floor devices' own Cgd no longer pulls it down in overdrive and the input devices keep their drains off the rail.
+     - TABLE_T3
+   * - T4
+     - iref absent put 1.98 V across idle sinks, and the vddo ramp with vdd absent stopped on 'timestep too small' with no figure.
+     - serious
+     - A default bias in the bias tree that steps aside when iref arrives, bleeds on the follower sources and the replica's p-well, and a bleed on the output stack's tail for vdd ramped after vddo.
+     - TABLE_T4
+   * - T5
+     - P1dB at ss_hot was 1.29 Vpp on the schematic.
+     - minor
+     - Kept in view while resizing.
+     - TABLE_T5
+   * - T6
+     - The README called the stack's gain a resistor ratio, while 2/gm is about 30% of it.
+     - minor
+     - The README now gives the gain as 100 Ω over (1 + η)R_D + 2/gm.
+     - the README's description of the driver
+   * - T7
+     - scripts/spice_run assembled models and corners beside `signoff sim`.
+     - minor
+     - Block testbenches and crossings run through `signoff sim` on configurations under crossings/, and the runner is gone.
+     - `make crossings` (design note on crossings): every block and row holds at the four crossings.
+
+Review of the revised plan
+--------------------------
+
+The first revision of the gain-accuracy plan asked for a stack gain near 1.0, R_D/2 of 40 Ω, lower devices near 1000 µm and a 10 mA pair. A review of it found the cases below, and the plan now states the measured split and these bounds instead of sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Shown by
+   * - P1
+     - ss_cold, 1.62 V, 1.2 Vpp with a stack gain of 1.05: the bleeder and the follower sink keep under 0.1 V.
+     - serious
+     - Stack gain at least 1.37.
+     - The stack was kept (360 µm lower devices, R_D/2 of 19.7 Ω). `make crossings` reads a stack gain of 1.37 to 1.50 at the four crossings.
+   * - P2
+     - vddo 3.0 V with R_D/2 of 40 Ω leaves 0.02 V across a lower device.
+     - serious
+     - R_D/2 at about 32 Ω or less.
+     - R_D/2 is 19.7 Ω (eight 5.73 x 1.5 µm strips a leg), unchanged.
+   * - P3
+     - Overdrive at ss_cold with R_D/2 of 40 Ω puts 1.78 to 1.83 V gate to body on a lower device.
+     - serious
+     - Same bound on R_D/2.
+     - TABLE_P3
+   * - P4
+     - The stated gm shares were out of reach at the stated sizes, and gm explained about half of the drift.
+     - serious
+     - Measure the drift stage by stage before resizing.
+     - benches/gain_split.sp and the design note on gain accuracy, which names the range switch and the input devices' drain conductance as the largest pair terms.
+   * - P5
+     - Follower and mid-node poles were left out of the bandwidth estimate.
+     - serious
+     - Every pole budgeted at ss_hot with the highest trim code.
+     - TABLE_P5
+   * - P6
+     - A 3% rule on shunting conductances is out of reach with single devices.
+     - minor
+     - Rule dropped, shunts measured and counted in the spread.
+     - The operating-point table of the design note on gain accuracy (sinks, bleeders and floor beside R_L and R_S).
+   * - P7
+     - The 0.3 V source floor would conduct on every cycle at ff_cold in the low range.
+     - minor
+     - Covered by the fullscale_low rows.
+     - TABLE_P7
