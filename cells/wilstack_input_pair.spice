@@ -1,6 +1,6 @@
 * Wilstack input pair
 
-.subckt wilstack_input_pair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb_gate nbias vdd vss
+.subckt wilstack_input_pair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb_gate nbias vdd vss sp sn
 
 * input devices
 * At L = 0.15 the drain conductance, fed back by the 400 ohm load, moved the
@@ -9,11 +9,8 @@
 xinp pd_p inp sp sp sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=30 ad=26 as=30 pd=198 ps=228   $ 180 um at 12.5 uA/um, 1/gm near 35 ohm
 xinn pd_n inn sn sn sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=30 ad=26 as=30 pd=198 ps=228   $ 180 um at 12.5 uA/um, 1/gm near 35 ohm
 
-* isolated p-wells of the input devices
-xwellp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=220 perim=70   $ p-well of xinp
-xwelln sn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=220 perim=70   $ p-well of xinn
-xdeepp vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=80   $ deep n-well of xinp
-xdeepn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=80   $ deep n-well of xinn
+* Each input device sits in isolated p-wells tied to its source, which
+* come out as the ports sp and sn. Their junctions are placed one level up.
 
 * tail sinks
 * 220 um at L = 0.5 gives 2.1 mA a side from nbias, half the pair's 4.3 mA
@@ -41,13 +38,16 @@ xrslow sp sn vss sky130_fd_pr__res_high_po w=5.73 l=20.0   $ R_S, low range
 * and 80 um put 15 to 73 ohm of it in series with the 336 ohm branch, which
 * moved the high range by 1 dB between corners. 400 um holds it to 3 to 15 ohm.
 xrange rsw rangeg sp sp sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=60 as=65 pd=460 ps=500   $ range switch, 3 to 15 ohm on
-xwellr sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=160 perim=60   $ range switch p-well, 16 x 10 um
 xrshigh rsw sn vss sky130_fd_pr__res_high_po w=5.73 l=4.87   $ R_S branch, high range
 
 * loads
 * 640 ohm with trim branch 2 on, the bleeder and the sense give about 400 ohm at code 011
-xrlp vdd pd_p vss sky130_fd_pr__res_high_po w=5.73 l=9.2   $ R_L main branch
-xrln vdd pd_n vss sky130_fd_pr__res_high_po w=5.73 l=9.2   $ R_L main branch
+* Each side is two strips in parallel, drawn p n n p, which give the 594 ohm
+* of one 5.73 um strip 9.2 um long.
+xrlp_a vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=9.17   $ R_L main branch, half
+xrlp_b vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=9.17   $ R_L main branch, half
+xrln_a vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=9.17   $ R_L main branch, half
+xrln_b vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=9.17   $ R_L main branch, half
 
 * trim branches
 * Conductances step 4:2:1 of 5% of the main load, about 0.27 dB a step.
@@ -58,12 +58,23 @@ xtsw1p tp1 trimg1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.4 
 xtsw1n tn1 trimg1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.4 pd=10 ps=20   $ trim switch, 2 units
 xtsw0p tp0 trimg0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ trim switch, 1 unit
 xtsw0n tn0 trimg0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ trim switch, 1 unit
-xrt2p tp2 pd_p vss sky130_fd_pr__res_high_po w=1 l=6.53   $ trim branch, 4 units
-xrt2n tn2 pd_n vss sky130_fd_pr__res_high_po w=1 l=6.53   $ trim branch, 4 units
-xrt1p tp1 pd_p vss sky130_fd_pr__res_high_po w=1 l=14.13   $ trim branch, 2 units
-xrt1n tn1 pd_n vss sky130_fd_pr__res_high_po w=1 l=14.13   $ trim branch, 2 units
-xrt0p tp0 pd_p vss sky130_fd_pr__res_high_po w=1 l=29.34   $ trim branch, 1 unit
-xrt0n tn0 pd_n vss sky130_fd_pr__res_high_po w=1 l=29.34   $ trim branch, 1 unit
+
+* Every branch is built from one 2.5 kohm strip, 1.41 um being a width the
+* kit draws: one strip for 4 units, two in series for 2, four for 1.
+xrt2p tp2 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 4 units
+xrt2n tn2 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 4 units
+xrt1p_a tp1 mp1 vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 2 units
+xrt1p_b mp1 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 2 units
+xrt1n_a tn1 mn1 vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 2 units
+xrt1n_b mn1 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 2 units
+xrt0p_a tp0 mp0a vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
+xrt0p_b mp0a mp0b vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
+xrt0p_c mp0b mp0c vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
+xrt0p_d mp0c pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
+xrt0n_a tn0 mn0a vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
+xrt0n_b mn0a mn0b vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
+xrt0n_c mn0b mn0c vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
+xrt0n_d mn0c pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
 
 * bleeders
 * 300 um at L = 0.35 keeps the bleeder saturated at the top of the pair's swing
@@ -72,20 +83,5 @@ xrt0n tn0 pd_n vss sky130_fd_pr__res_high_po w=1 l=29.34   $ trim branch, 1 unit
 * 0.25 pF node.
 xbleedp pd_p cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60 ad=44 as=47 pd=330 ps=360   $ bleeder, saturated to vdd - 0.2 V
 xbleedn pd_n cmfb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.35 nf=60 ad=44 as=47 pd=330 ps=360   $ bleeder, saturated to vdd - 0.2 V
-
-* wire estimates
-cwpdp pd_p vss 20f
-cwpdn pd_n vss 20f
-cwsp sp vss 10f
-cwsn sn vss 10f
-cwrsw rsw vss 5f
-cwfloor floor vss 5f
-cwtp2 tp2 vss 3f
-cwtn2 tn2 vss 3f
-cwtp1 tp1 vss 3f
-cwtn1 tn1 vss 3f
-cwtp0 tp0 vss 3f
-cwtn0 tn0 vss 3f
-cwcmfbgate cmfb_gate vss 20f
 
 .ends wilstack_input_pair
