@@ -3,10 +3,24 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac p1db hd3 power stress_sine stress_prbs stress_over function eye stability fullscale_low sequencing sequencing_vddo
 PYTHON ?= python3
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sources results test pytest signoff pending clean
+.PHONY: all sources layout results test pytest signoff pending crossings clean
 
-all: results
+all: layout results
+
+# Draw every layout with Magic, no GUI
+# Magic ends with status 0 even when the script fails, so the GDS, which
+# the script deletes first, is the proof that it ran to the end.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "== magic $<"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1; \
+	grep "^layout:\|^well:\|Error" build/layout/$*.log || true; \
+	test -s $@ || { echo "make: $< wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 # Regenerate the PRBS7 source
 sources: benches/prbs7.inc
@@ -23,7 +37,7 @@ results: sources
 	exit $$status
 
 # Sign off every configuration, then the scripts' own tests
-test: sources signoff pytest pending
+test: layout sources signoff pytest pending
 
 signoff:
 	@mkdir -p build
@@ -45,6 +59,18 @@ pytest:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Run the crossings and the trim table once, outside CI
+CROSSING_BENCHES := input_pair_tb follower_tb output_stack_tb bias_tb stability ac fullscale_low
+
+crossings: sources
+	@rm -rf build/crossings
+	signoff sim crossings/wilstack_crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings/corners
+	signoff sim crossings/wilstack_corners.toml ac fullscale_low --corner ss_cold --samples 0 --at vcm=1.27,1.33 --out build/crossings/common_mode
+	for corner in ss_hot tt ff_cold; do \
+	  signoff sim crossings/wilstack_corners.toml trims --corner $$corner --samples 0 \
+	    --at temp=27 --at vdd=1.8 --at vddo=3.3 --out build/crossings/trims_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

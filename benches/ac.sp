@@ -1,5 +1,10 @@
 * Wilstack gain and bandwidth with the test-time trim
 .include cells/wilstack.spice
+.include cells/wilstack_input_pair.spice
+.include cells/wilstack_cm_loop.spice
+.include cells/wilstack_follower.spice
+.include cells/wilstack_bias.spice
+.include cells/wilstack_output_stack.spice
 .include $ROOT/benches/fixture.inc
 xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
@@ -8,7 +13,7 @@ Vsn src_n 0 dc {vcm} ac -0.5
 
 * test target for the high range
 * Trimmed to 9.60 dB at 27 C, 1.8 V and 3.3 V, the five corners land between
-* 8.55 and 10.45 dB, symmetric inside the 8 to 11 dB window (design note on
+* 8.59 and 10.45 dB, near the middle of the 8 to 11 dB window (design note on
 * gain accuracy).
 .param target_db=9.60
 .csparam target=target_db

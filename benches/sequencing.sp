@@ -1,5 +1,10 @@
 * Wilstack power sequencing
 .include cells/wilstack.spice
+.include cells/wilstack_input_pair.spice
+.include cells/wilstack_cm_loop.spice
+.include cells/wilstack_follower.spice
+.include cells/wilstack_bias.spice
+.include cells/wilstack_output_stack.spice
 .include $ROOT/benches/fixture.inc
 xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
@@ -37,5 +42,20 @@ end
 tran 1n 2u
 write seq_no_iref.raw
 echo "ran both rails with iref absent"
+
+* ramp vdd with vddo and iref absent, so the default bias starts from zero
+alterparam vdd_from=0
+alterparam vdd_on=1
+alterparam vddo_from=0
+alterparam vddo_on=0
+alterparam iref_on=0
+alterparam ramp_time=10u
+reset
+foreach m $wellmodels
+  altermod $m rs=0
+end
+tran 5n 20u
+write seq_no_iref_ramp.raw
+echo "ran vdd up in 10 us with vddo and iref absent"
 .endc
 .end
