@@ -417,7 +417,7 @@ riser [res_x xrt 2] [expr {[res_y xrt -1] - 0.5}] $y_pdn
 set y_up [expr {[get xrt cy] + [get xrt hh] + 1.0}]
 set up_tracks {pd_p pd_n tp0n tp0p tp1n tp1p tp2n tp2p}
 set up_y [dict create pd_p $y_up pd_n [expr {$y_up + 1.3}]]
-set y $y_up
+set y [dict get $up_y pd_n]
 foreach net [lrange $up_tracks 2 end] {
     set y [expr {$y + ($net eq "tp0n" ? 1.0 : 0.8)}]
     dict set up_y $net $y
@@ -558,6 +558,7 @@ riser $x_sn_right $y_sn $y_rshigh_bottom
 foreach x [list $x_rslow $x_rshigh] y [list $y_rslow_bottom $y_rshigh_bottom] {
     via1 $x $y
     hwire metal2 $y $x $x_sn_right
+    via2 $x_sn_right $y
 }
 
 # rsw: the range switch drains out to the high-range branch
