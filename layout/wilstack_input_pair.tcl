@@ -30,6 +30,7 @@ set rshigh_l 4.87
 set divider_w 0.35
 set divider_top_l 45
 set divider_bottom_l 40
+set cap_floor 22
 
 # drawing choices (um)
 set island_gap 2.5
@@ -498,6 +499,10 @@ foreach bit {2 1 0} nf $switch_nf trimg {trimg2 trimg1 trimg0} {
 # one n-well over the switches and the gap to the bleeders
 set y_switch [get xtsw2p cy]
 set hh_switch [get xtsw2p hh]
+
+# vdd: the switches' rings to the bleeders' ring on metal1, since the
+# well alone would be their only path
+hwire metal1 $y_switch [expr {$x_right + $hw_bleed - 0.1}] [expr {$x_right + $hw_bleed + 0.7}] 0.5
 rect nwell [expr {$x_right + $hw_bleed - 0.5}] [expr {$y_switch - $hh_switch - 0.35}] [expr {$switch_x + 0.35}] [expr {$y_switch + $hh_switch + 0.35}]
 
 # upper channel tracks
@@ -624,6 +629,32 @@ set y_div_vss [res_y xrdiv_bottom -1]
 via1 [expr {$x_div - 2.0}] $y_div_vss
 vwire metal2 [expr {$x_div - 2.0}] $y_div_vss $y_vss
 hwire metal2 $y_vss [expr {$x_div - 2.25}] [expr {-2*$hw_sink}] 0.6
+
+# Floor cap left of the divider, top plate to the floor riser on metal4
+# The generator's bottom-plate tab runs down the cap's right edge on metal4,
+# so the top plate leaves over the cap's top edge instead.
+set cap_name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $cap_floor l $cap_floor]]]
+load $cell
+set cap_plate [expr {$cap_floor/2.0 + 0.93}]
+set cap_x [expr {$x_div - 2.0 - 0.74 - 1.5 - $cap_plate}]
+set cap_y [expr {$y_div - 4.0 - $cap_plate}]
+box values [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
+getcell $cap_name child 0 0 parent [um $cap_x] [um $cap_y]
+identify xcfloor
+set y_cap_top [expr {$cap_y + $cap_floor/2.0 + 0.2}]
+set y_cap_bottom [expr {$cap_y - $cap_floor/2.0 - 0.2}]
+set y_cap_link [expr {$y_cap_top + 1.5}]
+rect metal4 [expr {$cap_x - 1.0}] [expr {$y_cap_top - 2.0}] [expr {$cap_x + 1.0}] [expr {$y_cap_link + 0.3}]
+rect metal4 [expr {$cap_x - 1.0}] [expr {$y_cap_link - 0.3}] [expr {$x_div - 0.7}] [expr {$y_cap_link + 0.3}]
+rect metal3 [expr {$x_div - 1.25}] [expr {$y_cap_link - 0.3}] [expr {$x_div - 0.75}] [expr {$y_cap_link + 0.3}]
+contact via3 [expr {$x_div - 1.0}] $y_cap_link 0.16
+
+# bottom plate down to the vss bar on a metal3 tab
+set x_cap_vss [expr {$cap_x + $cap_plate - 2.0}]
+vwire metal3 $x_cap_vss [expr {$y_vss - 0.3}] [expr {$y_cap_bottom + 0.5}] 1.0
+foreach dx {-0.25 0.25} { via2 [expr {$x_cap_vss + $dx}] $y_vss }
+hwire metal2 $y_vss [expr {$x_cap_vss - 0.5}] [expr {$x_div - 2.0}] 0.6
 
 # vdd trunk: bleeders, R_L, the deep n-well's taps and the divider
 set y_bleed_vdd [expr {$y_low - 1.5}]
