@@ -60,11 +60,9 @@ Cln outn 0 0.5p
 * level, and the tests compare it with the cells.
 .control
 set wellmodels = (
-+ xdut.xpair.xwellp:diodeint
-+ xdut.xpair.xwelln:diodeint
-+ xdut.xpair.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
-+ xdut.xpair.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
-+ xdut.xpair.xwellr:diodeint
++ xdut.xdwsp:diodeint
++ xdut.xdwsn:diodeint
++ xdut.xdnwpair:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
 + xdut.xloop.xwellss:diodeint
 + xdut.xloop.xwellsr:diodeint
 + xdut.xfollow.xwfp:diodeint

@@ -24,7 +24,7 @@ foreach level 0.12 1.2
     altermod $m rs=0
   end
   tran 5p 60n 20n
-  linearize v(outp) v(outn) v(inp) v(inn) v(xdut.pd_p) v(xdut.xpair.sp)
+  linearize v(outp) v(outn) v(inp) v(inn) v(xdut.pd_p) v(xdut.sp)
   let w = 2*pi*100e6
   let vo = v(outp)-v(outn)
   let vi = v(inp)-v(inn)
@@ -38,8 +38,8 @@ foreach level 0.12 1.2
     let compression = db($gsmall/gain)
     let hd3 = db(a3/ao)
     let outvpp = 2*ao
-    let vdsmin = vecmin(v(xdut.pd_p)-v(xdut.xpair.sp))
-    let sourcemin = vecmin(v(xdut.xpair.sp))
+    let vdsmin = vecmin(v(xdut.pd_p)-v(xdut.sp))
+    let sourcemin = vecmin(v(xdut.sp))
     echo "out_vpp = $&outvpp"
     echo "compression_db = $&compression"
     echo "hd3_dbc = $&hd3"

@@ -22,7 +22,7 @@ foreach range 0 1
   ac lin 1 100meg 100meg
   let vin = mag(v(inp)-v(inn))
   let vpd = mag(v(xdut.pd_p)-v(xdut.pd_n))
-  let vrs = mag(v(xdut.xpair.sp)-v(xdut.xpair.sn))
+  let vrs = mag(v(xdut.sp)-v(xdut.sn))
   let vfs = mag(v(xdut.xfollow.sp)-v(xdut.xfollow.sn))
   let vlg = mag(v(xdut.lg_p)-v(xdut.lg_n))
   let vout = mag(v(outp)-v(outn))

@@ -9,8 +9,9 @@
 xinp pd_p inp sp sp sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=30 ad=26 as=30 pd=198 ps=228   $ 180 um at 12.5 uA/um, 1/gm near 35 ohm
 xinn pd_n inn sn sn sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=30 ad=26 as=30 pd=198 ps=228   $ 180 um at 12.5 uA/um, 1/gm near 35 ohm
 
-* Each input device sits in isolated p-wells tied to its source, which
-* come out as the ports sp and sn. Their junctions are placed one level up.
+* The input devices, floors and range switch sit in isolated p-wells tied to
+* their sources, which come out as the ports sp and sn, in a deep n-well on
+* vdd. Magic extracts no well diodes, so their junctions are placed one level up.
 
 * tail sinks
 * 220 um at L = 0.5 gives 2.1 mA a side from nbias, half the pair's 4.3 mA

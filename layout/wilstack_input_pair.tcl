@@ -366,10 +366,18 @@ foreach y [list $y_tap_top $y_tap_bottom] {
     tap n [expr {-$dn_x + 0.5}] [expr {$y - 0.085}] [expr {$dn_x - 0.5}] [expr {$y + 0.085}]
 }
 
-# Print each well's junction for the diodes one level up.
+# Print each well's junction, and each net's sum for the diodes one level up.
+set junction [dict create sp {0 0} sn {0 0}]
 foreach island $islands name {sp sn sp sp sn sp} {
     lassign $island a b c d
-    puts [format "well: %s p-well %.1f x %.1f um, area %.1f, perimeter %.1f" $name [expr {$c - $a}] [expr {$d - $b}] [expr {($c - $a)*($d - $b)}] [expr {2*($c - $a + $d - $b)}]]
+    set area [expr {($c - $a)*($d - $b)}]
+    set perimeter [expr {2*($c - $a + $d - $b)}]
+    puts [format "well: %s p-well %.1f x %.1f um, area %.1f, perimeter %.1f" $name [expr {$c - $a}] [expr {$d - $b}] $area $perimeter]
+    lassign [dict get $junction $name] sum_area sum_perimeter
+    dict set junction $name [list [expr {$sum_area + $area}] [expr {$sum_perimeter + $perimeter}]]
+}
+dict for {name sums} $junction {
+    puts [format "well: %s p-wells together, area %.0f, perimeter %.0f" $name {*}$sums]
 }
 set w [expr {2*$dn_x + 0.8}]
 set h [expr {$dn_top - $dn_bottom + 0.8}]

@@ -20,10 +20,15 @@ Rsrcp srcp inp 50
 Rsrcn srcn inn 50
 
 * pair with follower loads
-x1 inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nb vdd 0 wilstack_input_pair
+x1 inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nb vdd 0 sp sn wilstack_input_pair
 xloop pd_p pd_n cmfb vcmref nb range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd 0 wilstack_cm_loop
 Cloadp pd_p 0 50f
 Cloadn pd_n 0 50f
+
+* the pair's well junctions, as in the driver
+xdwsp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=601 perim=219
+xdwsn sn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=249 perim=94
+xdnwpair 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1508 perim=158
 
 .options interp
 
@@ -31,13 +36,11 @@ Cloadn pd_n 0 50f
 set noaskquit
 
 * zero the well diodes' series resistance, as the fixture explains
-altermod x1.xwellp:diodeint rs=0
-altermod x1.xwelln:diodeint rs=0
-altermod x1.xwellr:diodeint rs=0
+altermod xdwsp:diodeint rs=0
+altermod xdwsn:diodeint rs=0
 altermod xloop.xwellss:diodeint rs=0
 altermod xloop.xwellsr:diodeint rs=0
-altermod x1.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod x1.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xdnwpair:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 
 * small signal reference, 0.03 V a side
 tran 5p 80n 60n
@@ -52,8 +55,8 @@ set gref = "$&gsmall"
 alter @Vsrcp[sin] = [ 1.3 0.3 100e6 0 0 0 ]
 alter @Vsrcn[sin] = [ 1.3 0.3 100e6 0 0 180 ]
 tran 5p 80n 60n
-let sourcemin = vecmin(v(x1.sp))
-let vdsmin = vecmin(v(pd_p) - v(x1.sp))
+let sourcemin = vecmin(v(sp))
+let vdsmin = vecmin(v(pd_p) - v(sp))
 let vout = v(pd_p) - v(pd_n)
 let phase = 2*pi*100e6*time
 let first = 2*sqrt(mean(vout*cos(phase))^2 + mean(vout*sin(phase))^2)

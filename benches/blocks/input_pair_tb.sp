@@ -19,10 +19,15 @@ Rsrcp srcp inp 50
 Rsrcn srcn inn 50
 
 * pair with follower loads
-x1 inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nb vdd 0 wilstack_input_pair
+x1 inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nb vdd 0 sp sn wilstack_input_pair
 xloop pd_p pd_n cmfb vcmref nb range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd 0 wilstack_cm_loop
 Cloadp pd_p 0 50f
 Cloadn pd_n 0 50f
+
+* the pair's well junctions, as in the driver
+xdwsp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=601 perim=219
+xdwsn sn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=249 perim=94
+xdnwpair 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1508 perim=158
 
 .csparam vdd_v={vdd}
 
@@ -30,13 +35,11 @@ Cloadn pd_n 0 50f
 set noaskquit
 
 * zero the well diodes' series resistance, as the fixture explains
-altermod x1.xwellp:diodeint rs=0
-altermod x1.xwelln:diodeint rs=0
-altermod x1.xwellr:diodeint rs=0
+altermod xdwsp:diodeint rs=0
+altermod xdwsn:diodeint rs=0
 altermod xloop.xwellss:diodeint rs=0
 altermod xloop.xwellsr:diodeint rs=0
-altermod x1.xdeepp:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod x1.xdeepn:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xdnwpair:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 
 * operating point and small signal, per range
 foreach rng 1 0
@@ -50,7 +53,7 @@ foreach rng 1 0
   op
   let cm_err = (v(pd_p) + v(pd_n))/2 - v(vcmref)
   let idd = -i(Vdd)
-  let vsrc = v(x1.sp)
+  let vsrc = v(sp)
   echo "range $rname : pair output common mode error $&cm_err V, vdd current $&idd A, pair source $&vsrc V"
   ac dec 40 1e6 50e9
   let gain = mag(v(pd_p) - v(pd_n))
@@ -97,14 +100,14 @@ let vinmax = vecmax(v(inp))
 echo "overdrive: inp from $&vinmin to $&vinmax V"
 
 * worst terminal voltages, per device group
-let s1a = vecmax(abs(v(inp)-v(x1.sp)))
+let s1a = vecmax(abs(v(inp)-v(sp)))
 let s1b = vecmax(abs(v(inp)-v(pd_p)))
-let s1c = vecmax(abs(v(pd_p)-v(x1.sp)))
-let s1d = vecmax(abs(v(inp)-v(x1.sp)))
-let s2a = vecmax(abs(v(inn)-v(x1.sn)))
+let s1c = vecmax(abs(v(pd_p)-v(sp)))
+let s1d = vecmax(abs(v(inp)-v(sp)))
+let s2a = vecmax(abs(v(inn)-v(sn)))
 let s2b = vecmax(abs(v(inn)-v(pd_n)))
-let s2c = vecmax(abs(v(pd_n)-v(x1.sn)))
-let s2d = vecmax(abs(v(inn)-v(x1.sn)))
+let s2c = vecmax(abs(v(pd_n)-v(sn)))
+let s2d = vecmax(abs(v(inn)-v(sn)))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
 let worst = (worst + s1b + abs(worst - s1b))/2
@@ -117,12 +120,12 @@ let worst = (worst + s2d + abs(worst - s2d))/2
 echo "stress_input_v = $&worst"
 
 let s1a = vecmax(abs(v(nb)-0))
-let s1b = vecmax(abs(v(nb)-v(x1.sp)))
-let s1c = vecmax(abs(v(x1.sp)-0))
+let s1b = vecmax(abs(v(nb)-v(sp)))
+let s1c = vecmax(abs(v(sp)-0))
 let s1d = vecmax(abs(v(nb)-0))
 let s2a = vecmax(abs(v(nb)-0))
-let s2b = vecmax(abs(v(nb)-v(x1.sn)))
-let s2c = vecmax(abs(v(x1.sn)-0))
+let s2b = vecmax(abs(v(nb)-v(sn)))
+let s2c = vecmax(abs(v(sn)-0))
 let s2d = vecmax(abs(v(nb)-0))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
@@ -135,14 +138,14 @@ let worst = (worst + s2c + abs(worst - s2c))/2
 let worst = (worst + s2d + abs(worst - s2d))/2
 echo "stress_sink_v = $&worst"
 
-let s1a = vecmax(abs(v(x1.floor)-v(x1.sp)))
+let s1a = vecmax(abs(v(x1.floor)-v(sp)))
 let s1b = vecmax(abs(v(x1.floor)-v(pd_p)))
-let s1c = vecmax(abs(v(pd_p)-v(x1.sp)))
-let s1d = vecmax(abs(v(x1.floor)-v(x1.sp)))
-let s2a = vecmax(abs(v(x1.floor)-v(x1.sn)))
+let s1c = vecmax(abs(v(pd_p)-v(sp)))
+let s1d = vecmax(abs(v(x1.floor)-v(sp)))
+let s2a = vecmax(abs(v(x1.floor)-v(sn)))
 let s2b = vecmax(abs(v(x1.floor)-v(pd_n)))
-let s2c = vecmax(abs(v(pd_n)-v(x1.sn)))
-let s2d = vecmax(abs(v(x1.floor)-v(x1.sn)))
+let s2c = vecmax(abs(v(pd_n)-v(sn)))
+let s2d = vecmax(abs(v(x1.floor)-v(sn)))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
 let worst = (worst + s1b + abs(worst - s1b))/2
@@ -154,10 +157,10 @@ let worst = (worst + s2c + abs(worst - s2c))/2
 let worst = (worst + s2d + abs(worst - s2d))/2
 echo "stress_floor_v = $&worst"
 
-let s1a = vecmax(abs(v(rangeg)-v(x1.sp)))
+let s1a = vecmax(abs(v(rangeg)-v(sp)))
 let s1b = vecmax(abs(v(rangeg)-v(x1.rsw)))
-let s1c = vecmax(abs(v(x1.rsw)-v(x1.sp)))
-let s1d = vecmax(abs(v(rangeg)-v(x1.sp)))
+let s1c = vecmax(abs(v(x1.rsw)-v(sp)))
+let s1d = vecmax(abs(v(rangeg)-v(sp)))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
 let worst = (worst + s1b + abs(worst - s1b))/2
