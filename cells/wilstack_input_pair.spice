@@ -65,22 +65,23 @@ xtsw1n tn1 trimg1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.4 
 xtsw0p tp0 trimg0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ trim switch, 1 unit
 xtsw0n tn0 trimg0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ trim switch, 1 unit
 
-* Every branch is built from one 2.5 kohm strip, 1.41 um being a width the
-* kit draws: one strip for 4 units, two in series for 2, four for 1.
-xrt2p tp2 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 4 units
-xrt2n tn2 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 4 units
-xrt1p_a tp1 mp1 vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 2 units
-xrt1p_b mp1 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 2 units
-xrt1n_a tn1 mn1 vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 2 units
-xrt1n_b mn1 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 2 units
-xrt0p_a tp0 mp0a vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
-xrt0p_b mp0a mp0b vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
-xrt0p_c mp0b mp0c vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
-xrt0p_d mp0c pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
-xrt0n_a tn0 mn0a vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
-xrt0n_b mn0a mn0b vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
-xrt0n_c mn0b mn0c vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
-xrt0n_d mn0c pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.66   $ trim branch, 1 unit
+* Every branch is built from one 2.44 kohm strip, 1.41 um being a width the
+* kit draws: one strip for 4 units, two in series for 2, four for 1. At 9.6 um
+* each branch is within 0.6% of the resistance that the trim steps were set with.
+xrt2p tp2 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 4 units
+xrt2n tn2 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 4 units
+xrt1p_a tp1 mp1 vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 2 units
+xrt1p_b mp1 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 2 units
+xrt1n_a tn1 mn1 vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 2 units
+xrt1n_b mn1 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 2 units
+xrt0p_a tp0 mp0a vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
+xrt0p_b mp0a mp0b vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
+xrt0p_c mp0b mp0c vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
+xrt0p_d mp0c pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
+xrt0n_a tn0 mn0a vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
+xrt0n_b mn0a mn0b vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
+xrt0n_c mn0b mn0c vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
+xrt0n_d mn0c pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
 
 * bleeders
 * 300 um at L = 0.35 keeps the bleeder saturated at the top of the pair's swing

@@ -23,7 +23,7 @@ set switch_nf {4 2 1}
 set load_w 2.85
 set load_l 9.17
 set trim_w 1.41
-set trim_l 9.66
+set trim_l 9.6
 set rs_w 5.73
 set rslow_l 20.0
 set rshigh_l 4.87
