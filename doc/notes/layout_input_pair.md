@@ -6,7 +6,7 @@ The input pair is drawn by layout/wilstack_input_pair.tcl, which places the kit'
 
 ## Floorplan
 
-The cell is 97.1 x 91.5 um. One deep n-well in the middle holds three rows of nfet_01v8, each group in an isolated p-well of its own:
+The cell is 97.1 x 91.4 um (8877 um²). One deep n-well in the middle holds three rows of nfet_01v8, each group in an isolated p-well of its own:
 
 - The input devices form a common-centroid quad in the order inp, inn, inn, inp, with a two-finger dummy at both ends. The dummies share the outer p-wells and have every terminal on the p-well tap. The drain tracks run above the quad, and the source and gate tracks below it.
 - The two source floors sit below the quad, each in a p-well tied to its own side's source.
@@ -14,7 +14,7 @@ The cell is 97.1 x 91.5 um. One deep n-well in the middle holds three rows of nf
 
 The deep n-well has an n-tap strip along its top and bottom edges, which the vdd trunk on the left reaches on metal1.
 
-Above the deep n-well, R_L and the trim branches are two arrays of res_high_po strips. R_L is six 2.85 um strips, a dummy at each end and the four halves between them in the order p, n, n, p. The trim array is sixteen 1.41 um strips, with a dummy at each end and the 2.5 kohm units of the three branches interleaved p and n between them (one unit for bit 2, two in series for bit 1, four for bit 0). A channel above the arrays carries pd_p, pd_n and the six trim nodes on metal2. The bleeders sit above it as four halves, p and n over n and p, and the six trim switches to their right share one n-well.
+Above the deep n-well, R_L and the trim branches are two arrays of res_high_po strips. R_L is six 2.85 um strips, a dummy at each end and the four halves between them in the order p, n, n, p. The trim array is sixteen 1.41 um strips, with a dummy at each end and the 2.44 kohm units of the three branches interleaved p and n between them (one unit for bit 2, two in series for bit 1, four for bit 0). A channel above the arrays carries pd_p, pd_n and the six trim nodes on metal2. The bleeders sit above it as four halves, p and n over n and p, and the six trim switches to their right share one n-well.
 
 R_S is to the right of the deep n-well: the low-range strip over the high-range strip, each beside a dummy. The tail sinks are below the deep n-well in the substrate, as four halves in the order p and n over n and p, with nbias on metal3 between them.
 
@@ -38,17 +38,17 @@ xdwsp takes the sum of its four p-wells (area 601 um², perimeter 219 um), xdwsn
 
 ## Verification
 
-`signoff run signoff/wilstack_input_pair.toml --out /tmp/pair_full -j 3`, run on 2026-12-22 with signoff 1.6c, passed every check (SIGNOFF PASS). DRC found no violation in the kit's KLayout deck or in Magic's full rules, LVS matched the schematic, and the extraction holds 1103 fF of wiring (wiring_fF). The bandwidth row on the extracted pair reads as follows.
+`signoff run signoff/wilstack_input_pair.toml --out /tmp/pair_full2 -j 3`, run on 2026-12-22 with signoff 1.6c, passed every check (SIGNOFF PASS). DRC found no violation in the kit's KLayout deck or in Magic's full rules, LVS matched the schematic, and the extraction holds 1103 fF of wiring (wiring_fF). The bandwidth row on the extracted pair reads as follows.
 
 | Corner | bw_high (MHz) |
 | --- | --- |
-| tt | 967.7 |
-| ss_cold | 824.3 |
-| ss_hot | 787.1 |
-| ff_cold | 1223.2 |
-| ff_hot | 1143.1 |
+| tt | 968.3 |
+| ss_cold | 824.6 |
+| ss_hot | 787.3 |
+| ff_cold | 1224.1 |
+| ff_hot | 1144.0 |
 
-The limit is at least 700 MHz, so the margin at ss_hot is 87 MHz. The same ac bench on the schematic, which holds no wire loads now, gave 1084.1 MHz at ss_hot (`signoff sim` of the pair's configuration with `layout = ""`, `ac --corner ss_hot`, 2026-12-22). Most of the 297 MHz lost is on the drain nodes. pd_p carries 144 fF of wiring and pd_n 141 fF, of which about 55 fF each is coupling to its own side's source in the finger straps, 46 fF is to vdd (the load and trim arrays and the bleeders), 12 fF is to cmfb_gate and 10 fF is between the two drains. The sources carry 288 fF (sp) and 164 fF (sn). sp is larger because the range switch and its drain rsw sit on that side.
+The limit is at least 700 MHz, so the margin at ss_hot is 87 MHz. The same ac bench on the schematic, which holds no wire loads now, gave 1084.5 MHz at ss_hot (`signoff sim` of the pair's configuration with `layout = ""`, `ac --corner ss_hot`, 2026-12-22). Most of the 297 MHz lost is on the drain nodes. pd_p carries 144 fF of wiring and pd_n 141 fF, of which about 55 fF each is coupling to its own side's source, mostly inside the input devices and floors where drain and source fingers alternate, 46 fF is to vdd (the load and trim arrays and the bleeders), 12 fF is to cmfb_gate and 10 fF is between the two drains. The sources carry 288 fF (sp) and 164 fF (sn). sp is larger because the range switch and its drain rsw sit on that side.
 
 `signoff sim signoff/wilstack.toml stress_over --corner ss_cold --out /tmp/pair_so`, with both drawn blocks extracted (2026-12-22), read 1.788 V against the 1.8 V limit. The worst device is the p-side follower, drain to source, in the high-range run at trim code 7. The input pair's own worst is 1.619 V, gate to source and gate to drain.
 
