@@ -59,3 +59,23 @@ def test_every_reset_is_followed_by_the_fix():
         resets = len(re.findall(r"^\s*reset\s*$", text, re.M))
         fixes = len(re.findall(r"^\s*foreach m \$wellmodels\s*\n\s*altermod \$m rs=0\s*\n\s*end", text, re.M))
         assert fixes >= max(resets, 1), f"{name}: {resets} resets, {fixes} well-diode fixes"
+
+
+def test_block_benches_zero_their_own_diodes():
+    folder = os.path.join(ROOT, "benches", "blocks")
+    for name in sorted(os.listdir(folder)):
+        if not name.endswith(".sp"):
+            continue
+        text = open(os.path.join(folder, name)).read()
+        placed = []
+        for line in text.splitlines():
+            fields = line.split()
+            if not fields or not fields[0].lower().startswith("x"):
+                continue
+            for model, card in MODEL_CARDS.items():
+                if model in fields:
+                    placed.append(f"{fields[0].lower()}:{card}")
+        zeroed = [word.lower() for word in re.findall(r"^\s*altermod\s+(\S+)\s+rs=0", text, re.M)]
+        print(f"{name}: {len(placed)} well diodes placed, {len(zeroed)} zeroed")
+        for diode in placed:
+            assert diode in zeroed, f"{name}: {diode} keeps the kit's series resistance"
