@@ -38,7 +38,7 @@ xdwsp takes the sum of its four p-wells (area 601 um², perimeter 219 um), xdwsn
 
 ## Verification
 
-`signoff run signoff/wilstack_input_pair.toml --out /tmp/pair_full2 -j 3`, run on 2026-12-22 with signoff 1.6c, passed every check (SIGNOFF PASS). DRC found no violation in the kit's KLayout deck or in Magic's full rules, LVS matched the schematic, and the extraction holds 1103 fF of wiring (wiring_fF). The bandwidth row on the extracted pair reads as follows.
+`signoff run signoff/wilstack_input_pair.toml --out /tmp/pair_full3 -j 2`, run on 2026-12-22 with signoff 1.6c, passed every check (SIGNOFF PASS). DRC found no violation in the kit's KLayout deck or in Magic's full rules, LVS matched the schematic, and the extraction holds 1103 fF of wiring (wiring_fF). The bandwidth row on the extracted pair reads as follows.
 
 | Corner | bw_high (MHz) |
 | --- | --- |
@@ -49,6 +49,8 @@ xdwsp takes the sum of its four p-wells (area 601 um², perimeter 219 um), xdwsn
 | ff_hot | 1144.0 |
 
 The limit is at least 700 MHz, so the margin at ss_hot is 87 MHz. The same ac bench on the schematic, which holds no wire loads now, gave 1084.5 MHz at ss_hot (`signoff sim` of the pair's configuration with `layout = ""`, `ac --corner ss_hot`, 2026-12-22). Most of the 297 MHz lost is on the drain nodes. pd_p carries 144 fF of wiring and pd_n 141 fF, of which about 55 fF each is coupling to its own side's source, mostly inside the input devices and floors where drain and source fingers alternate, 46 fF is to vdd (the load and trim arrays and the bleeders), 12 fF is to cmfb_gate and 10 fF is between the two drains. The sources carry 288 fF (sp) and 164 fF (sn). sp is larger because the range switch and its drain rsw sit on that side.
+
+With both drawn blocks extracted in the models configuration, `signoff sim signoff/wilstack.toml ac --corner tt --out /tmp/pair_models_ac_tt` (2026-12-22) read 9.70 dB of high-range gain and 971.3 MHz of high-range bandwidth. That meets the 700 MHz row but misses the 1000 MHz stretch row, which the stack's note records at 1168 MHz with the pair still a schematic. The drain wiring above is where a redraw would win it back.
 
 `signoff sim signoff/wilstack.toml stress_over --corner ss_cold --out /tmp/pair_so`, with both drawn blocks extracted (2026-12-22), read 1.788 V against the 1.8 V limit. The worst device is the p-side follower, drain to source, in the high-range run at trim code 7. The input pair's own worst is 1.619 V, gate to source and gate to drain.
 
