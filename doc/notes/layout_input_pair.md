@@ -52,7 +52,7 @@ The limit is at least 700 MHz, so the margin at ss_hot is 87 MHz. The same ac be
 
 With both drawn blocks extracted in the models configuration, `signoff sim signoff/wilstack.toml ac --corner tt --out /tmp/pair_models_ac_tt` (2026-12-22) read 9.70 dB of high-range gain and 971.3 MHz of high-range bandwidth. That meets the 700 MHz row but misses the 1000 MHz stretch row, which the stack's note records at 1168 MHz with the pair still a schematic. The drain wiring above is where a redraw would win it back.
 
-`signoff sim signoff/wilstack.toml stress_over --corner ss_cold --out /tmp/pair_so`, with both drawn blocks extracted (2026-12-22), read 1.788 V against the 1.8 V limit. The worst device is the p-side follower, drain to source, in the high-range run at trim code 7. The input pair's own worst is 1.619 V, gate to source and gate to drain.
+`signoff sim signoff/wilstack.toml stress_over --corner ss_cold --out /tmp/pair_so3`, with both drawn blocks extracted (2026-12-22), read 1.788 V against the 1.8 V limit. The worst device is the p-side follower, drain to source, in the high-range run at trim code 7. The input pair's own worst is 1.619 V, gate to source and gate to drain.
 
 ## Faults found while drawing
 
