@@ -48,7 +48,7 @@ xdwsp takes the sum of its four p-wells (area 601 um², perimeter 219 um), xdwsn
 | ff_cold | 1224.1 |
 | ff_hot | 1144.0 |
 
-The limit is at least 700 MHz, so the margin at ss_hot is 87 MHz. The same ac bench on the schematic, which holds no wire loads now, gave 1084.5 MHz at ss_hot (`signoff sim` of the pair's configuration with `layout = ""`, `ac --corner ss_hot`, 2026-12-22). Most of the 297 MHz lost is on the drain nodes. pd_p carries 144 fF of wiring and pd_n 141 fF, of which about 55 fF each is coupling to its own side's source, mostly inside the input devices and floors where drain and source fingers alternate, 46 fF is to vdd (the load and trim arrays and the bleeders), 12 fF is to cmfb_gate and 10 fF is between the two drains. The sources carry 288 fF (sp) and 164 fF (sn). sp is larger because the range switch and its drain rsw sit on that side.
+The limit is at least 700 MHz, so the margin at ss_hot is 87 MHz. The same ac bench on the schematic, which holds no wire loads now, gave 1084.5 MHz at ss_hot (`signoff sim` of the pair's configuration with `layout = ""`, `ac --corner ss_hot`, 2026-12-22). Most of the 297 MHz lost is on the drain nodes. pd_p carries 144 fF of wiring and pd_n 141 fF, of which about 55 fF each is coupling to its own side's source, mostly inside the input devices and floors where drain and source fingers alternate, 46 fF is to vdd, 12 fF is to cmfb_gate and 10 fF is between the two drains. The sources carry 288 fF (sp) and 164 fF (sn). sp is larger because the range switch and its drain rsw sit on that side.
 
 With both drawn blocks extracted in the models configuration, `signoff sim signoff/wilstack.toml ac --corner tt --out /tmp/pair_models_ac_tt` (2026-12-22) read 9.70 dB of high-range gain and 971.3 MHz of high-range bandwidth. That meets the 700 MHz row but misses the 1000 MHz stretch row, which the stack's note records at 1168 MHz with the pair still a schematic. The drain wiring above is where a redraw would win it back.
 
