@@ -62,6 +62,7 @@ Cln outn 0 0.5p
 set wellmodels = (
 + xdut.xdwsp:diodeint
 + xdut.xdwsn:diodeint
++ xdut.xdwbsw:diodeint
 + xdut.xdnwpair:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
 + xdut.xloop.xwellss:diodeint
 + xdut.xloop.xwellsr:diodeint

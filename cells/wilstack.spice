@@ -6,9 +6,10 @@
 * The pair is drawn too. Its isolated p-wells are tied to the sources (sp,
 * sn) and its deep n-well to vdd, and their junctions sit here. Sizes are
 * the drawn wells, summed over the p-wells of each net.
-xpair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nbias vdd vss sp sn wilstack_input_pair
-xdwsp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=601 perim=219   $ four p-wells: two input halves, floor, range switch
+xpair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nbias vdd vss sp sn bsw wilstack_input_pair
+xdwsp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=292 perim=121   $ three p-wells: two input halves, floor
 xdwsn sn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=249 perim=94   $ two p-wells: input halves, floor
+xdwbsw bsw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=138 perim=52   $ range switch p-well
 xdnwpair vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1508 perim=158   $ deep n-well under all six, 47.2 x 31.9 um
 
 * common-mode loop and pin dividers

@@ -1,6 +1,6 @@
 * Wilstack input pair
 
-.subckt wilstack_input_pair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb_gate nbias vdd vss sp sn
+.subckt wilstack_input_pair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb_gate nbias vdd vss sp sn bsw
 
 * input devices
 * At L = 0.15 the drain conductance, fed back by the 400 ohm load, moved the
@@ -9,9 +9,10 @@
 xinp pd_p inp sp sp sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=30 ad=26 as=30 pd=198 ps=228   $ 180 um at 12.5 uA/um, 1/gm near 35 ohm
 xinn pd_n inn sn sn sky130_fd_pr__nfet_01v8 w=180 l=0.18 nf=30 ad=26 as=30 pd=198 ps=228   $ 180 um at 12.5 uA/um, 1/gm near 35 ohm
 
-* The input devices, floors and range switch sit in isolated p-wells tied to
-* their sources, which come out as the ports sp and sn, in a deep n-well on
-* vdd. Magic extracts no well diodes, so their junctions are placed one level up.
+* The input devices and floors sit in isolated p-wells tied to their sources,
+* which come out as the ports sp and sn, and the range switch in one of its
+* own (bsw), all in a deep n-well on vdd. Magic extracts no well diodes, so
+* their junctions are placed one level up.
 
 * tail sinks
 * 220 um at L = 0.5 gives 2.1 mA a side from nbias, half the pair's 4.3 mA
@@ -47,7 +48,7 @@ xrslow sp sn vss sky130_fd_pr__res_high_po w=5.73 l=20.0   $ R_S, low range
 * 4.3 to 5.2 dB. 160 um on a p-well of its own, tied to sp through 100 kohm
 * so that the body floats at signal frequencies, holds the peak to 1.6 dB.
 xrange rsw rangeg sp bsw sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=24 as=26 pd=184 ps=200   $ range switch, 7 to 37 ohm on
-xrbsw bsw sp vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 kohm, switch body to sp at DC only
+xrbsw bsw sp vss sky130_fd_pr__res_high_po w=0.35 l=104   $ about 97 kohm, switch body to sp at DC only
 xrshigh rsw sn vss sky130_fd_pr__res_high_po w=5.73 l=4.87   $ R_S branch, high range
 
 * loads

@@ -10,7 +10,7 @@ set floor_l 0.15
 set floor_nf 24
 set range_w 5
 set range_l 0.15
-set range_nf 40
+set range_nf 16
 set sink_w 5
 set sink_l 0.5
 set sink_nf 22
@@ -27,6 +27,9 @@ set trim_l 9.6
 set rs_w 5.73
 set rslow_l 20.0
 set rshigh_l 4.87
+set body_w 0.35
+set body_l 104
+set body_nx 4
 set divider_w 0.35
 set divider_top_l 45
 set divider_bottom_l 40
@@ -317,7 +320,8 @@ foreach name {xfloorp xfloorn} side {-1 1} drain {y_pdp y_pdn} source {y_sp y_sn
     via2 $xg $y_floor
 }
 
-# Row R: range switch, two halves in one p-well
+# Row R: range switch, two halves in one p-well, which is tied to sp only
+# through the body resistor, so its source takes no via to the ring
 set hh_range [expr {$range_w/2.0 + 0.785}]
 set hw_range [expr {($range_nf*0.48 + 1.14)/2.0}]
 set y_range [expr {$y_floor - 1.0 - $hh_range}]
@@ -328,8 +332,6 @@ set y_rsw [expr {$y_range + 1.5}]
 set y_rsp [expr {$y_range - 1.5}]
 hwire metal2 $y_rsw [expr {-$hw_range + 0.5}] [expr {$hw_range - 0.5}] 0.6
 hwire metal2 $y_rsp [expr {-2*$hw_range - 0.16}] [expr {2*$hw_range + 0.16}] 0.6
-via1 [expr {-2*$hw_range}] $y_rsp
-via1 [expr {2*$hw_range}] $y_rsp
 gate_bars xrange_a [expr {[finger_x xrange_a 0] - 0.145}] [expr {[finger_x xrange_b [expr {$range_nf - 1}]] + 0.145}]
 set x_rangeg [finger_x xrange_b [expr {$range_nf - 1}]]
 gate_link xrange_b $x_rangeg
@@ -367,8 +369,8 @@ foreach y [list $y_tap_top $y_tap_bottom] {
 }
 
 # Print each well's junction, and each net's sum for the diodes one level up.
-set junction [dict create sp {0 0} sn {0 0}]
-foreach island $islands name {sp sn sp sp sn sp} {
+set junction [dict create sp {0 0} sn {0 0} bsw {0 0}]
+foreach island $islands name {sp sn sp sp sn bsw} {
     lassign $island a b c d
     set area [expr {($c - $a)*($d - $b)}]
     set perimeter [expr {2*($c - $a + $d - $b)}]
@@ -579,6 +581,27 @@ hwire metal2 $y_rsw [expr {$hw_range}] [expr {$x_rshigh + 0.25}] 0.6
 set y_rshigh_top [res_y xrs_high 1]
 riser $x_rshigh $y_rsw $y_rshigh_top
 via1 $x_rshigh $y_rshigh_top
+
+# Range switch body resistor right of R_S, both ends at the top: sp from
+# the sp track, bsw down a riser and back to the switch's ring
+set body_strip [expr {$body_l/$body_nx}]
+set body_hw [expr {($body_nx - 1)*($body_w + 0.48)/2.0 + $body_w/2.0 + 0.565}]
+set x_body [expr {$x_sn_right + 1.5 + $body_hw}]
+resistors xrbsw $body_w $body_strip $body_nx $x_body [expr {$y_sp - $body_strip/2.0 - 1.0}]
+for {set k 0} {$k < $body_nx - 1} {incr k} {
+    pad_bridge xrbsw $k [expr {$k + 1}] [expr {$k % 2 ? 1 : -1}] 0
+}
+set x_body_sp [res_x xrbsw 0]
+set x_body_bsw [res_x xrbsw [expr {$body_nx - 1}]]
+hwire metal2 $y_sp $x_rslow [expr {$x_body_sp + 0.3}]
+via1 $x_body_sp $y_sp
+set x_bsw_riser [expr {$x_body + $body_hw + 1.0}]
+via1 $x_body_bsw $y_sp
+hwire metal2 $y_sp [expr {$x_body_bsw - 0.3}] $x_bsw_riser
+riser $x_bsw_riser $y_sp $y_range
+hwire metal2 $y_range [expr {2*$hw_range}] $x_bsw_riser
+via1 [expr {2*$hw_range}] $y_range
+pin bsw metal2 [expr {2*$hw_range + 0.5}] [expr {$y_range - 0.25}] [expr {2*$hw_range + 1.5}] [expr {$y_range + 0.25}]
 
 # Sinks below the deep n-well, p n over n p, in the substrate
 set hh_sink [expr {$sink_w/2.0 + 0.785}]

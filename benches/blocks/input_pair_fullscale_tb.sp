@@ -20,14 +20,15 @@ Rsrcp srcp inp 50
 Rsrcn srcn inn 50
 
 * pair with follower loads
-x1 inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nb vdd 0 sp sn wilstack_input_pair
+x1 inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nb vdd 0 sp sn bsw wilstack_input_pair
 xloop pd_p pd_n cmfb vcmref nb range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd 0 wilstack_cm_loop
 Cloadp pd_p 0 50f
 Cloadn pd_n 0 50f
 
 * the pair's well junctions, as in the driver
-xdwsp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=601 perim=219
+xdwsp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=292 perim=121
 xdwsn sn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=249 perim=94
+xdwbsw bsw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=138 perim=52
 xdnwpair 0 vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1508 perim=158
 
 .options interp
@@ -38,6 +39,7 @@ set noaskquit
 * zero the well diodes' series resistance, as the fixture explains
 altermod xdwsp:diodeint rs=0
 altermod xdwsn:diodeint rs=0
+altermod xdwbsw:diodeint rs=0
 altermod xloop.xwellss:diodeint rs=0
 altermod xloop.xwellsr:diodeint rs=0
 altermod xdnwpair:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
