@@ -23,6 +23,19 @@ xsub vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120   $ 
 xmsp sp nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=270 ps=270   $ 250 um at 10 uA/um gives 2.5 mA
 xmsn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=270 ps=270   $ 250 um at 10 uA/um gives 2.5 mA
 
+* source floors
+* When the range toggles under overdrive, the pair drain falls faster than C_c
+* lets the source follow, the follower turns off and its sink pulls the source
+* down while the drain sits at vdd. The follower read 1.83 V drain to source at
+* ss_cold. A clamp from the drain feed, its gate at 0.47 vdd, holds the source
+* near 0.3 V at 1.98 V and stays off in normal operation, and the sink's current
+* through it drops the drain feed too.
+xclp dfp fclamp sp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=46 ps=46   $ source floor, supplies the sink's 2.5 mA
+xcln dfn fclamp sn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=46 ps=46   $ source floor, supplies the sink's 2.5 mA
+xrfct vdd fclamp vss sky130_fd_pr__res_high_po w=0.35 l=45   $ about 42 kohm, floor gate at 0.47 vdd
+xrfcb fclamp vss vss sky130_fd_pr__res_high_po w=0.35 l=40   $ about 37 kohm
+xcfc fclamp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 0.97 pF, holds the floor gate against the clamps' Cgd
+
 * source bleeds
 * With vdd down the sinks are off and C_c lifts each source as the lower gate
 * rises with vddo. The bleed holds the source under 0.17 V in a 10 us vddo ramp,
@@ -47,5 +60,6 @@ cwsp sp vss 20f
 cwsn sn vss 20f
 cwop out_p vss 20f
 cwon out_n vss 20f
+cwfc fclamp vss 5f
 
 .ends wilstack_follower

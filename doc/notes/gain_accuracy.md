@@ -37,7 +37,7 @@ The range switch, whose gate the pin divider holds at 0.82 vdd, was the largest 
 
 | Change | Effect |
 |---|---|
-| range switch 80 → 400 µm | on-resistance 3 to 15 Ω, high-range spread at one code 3.03 → 2.57 dB with no loss of bandwidth (888 MHz at ss_hot, code 111) |
+| range switch 80 → 400 µm, later 160 µm on a floating body (below) | on-resistance 3 to 15 Ω at 400 µm, high-range spread at one code 3.03 → 2.57 dB with no loss of bandwidth (888 MHz at ss_hot, code 111) |
 | input devices L 0.15 → 0.18 µm, 150 → 180 µm wide | the pair's own drift over temperature and supply at one process cut from up to 1.06 dB to 0.22 dB; bandwidth at ss_hot, code 111, 888 → 865 MHz |
 | R_S up 9.6% in both branches, R_L and the trim branches down 8% | places the trim's eight codes across the process spread, lowers the pair's 1/gm share and regains bandwidth |
 | trim searched at 27 °C, 1.8 V and 3.3 V, to 9.60 dB | removes the process part, which is now almost all in the stack |
@@ -70,6 +70,22 @@ The spread at one code did not shrink to 1.9 dB, and it cannot while the stack's
 The stack is now the largest drift term, about ±0.65 dB over temperature, because its 2/gm is about 30% of the degeneration. Lower devices of 540 and 720 µm were tried. They cut the ff drift over temperature only from 1.31 to 1.15 and 1.02 dB, since gm grows far less than the width at these densities, while the coupling loss grew from 0.36 to 0.61 dB and the lower gates' capacitance doubled. The stack was left at 360 µm.
 
 Two other range schemes were tried and dropped. Two degenerated pairs with the tail steered between them removed the switch from the signal path but put a second pair's drains on the pair outputs, and the high range fell to 681 MHz at ss_hot with code 111. The idle pair's sources also floated up to its drains on the p-well leakage, and keepers that held them down made the idle pair conduct and add 0.67 dB to the low range.
+
+## Low-range peaking from the wide switch
+
+The 400 µm switch brought a fault of its own. Off in the low range, its junctions and overlaps carry the signal from sp into rsw, and from there through the 336 Ω branch to sn, so at high frequency the 1.05 kΩ of R_S is bypassed. The low range peaked by 4.3 to 5.2 dB over the corners, and its PRBS7 edges overshot by about 75% at tt (0.95 V against a 0.54 V settled level). The eye row read 70.8% on the extracted stack, at the edge of its 70% limit, because the widest opening then fell at an edge.
+
+Without any switch the low range peaks by 0.18 dB, and with the 80 µm switch of the first circuit by 1.28 dB (tt). The peak follows the switch's off capacitance, which grows with the width that lowers its on-resistance. Tying the switch's body to vss instead of sp left 2.87 dB, and a capacitor on the gate made it worse, since both only move the capacitance to ground. The switch now sits at 160 µm in a p-well of its own, tied to sp through about 100 kΩ of res_high_po. The body then floats at signal frequencies and the source and drain junctions appear in series.
+
+| Switch, trim code 011 | Low-range peak (dB) | High range, ss_hot to ff_cold (dB) |
+|---|---|---|
+| 400 µm, body on sp | 4.26 to 5.19 | 8.43 to 10.86 |
+| 240 µm, floating body | 1.15 to 2.35 | 8.34 to 10.83 |
+| 160 µm, floating body | 0.48 to 1.58 | 8.23 to 10.80 |
+
+The narrower switch costs 0.2 dB at ss_hot and 0.06 dB at ff_cold in the high range at one code, and the trim takes up the rest. With the code found at test, the five corners read 8.42 to 10.35 dB in the high range (spread 1.92 dB) and -1.11 to 0.54 dB in the low range (spread 1.65 dB), and the PRBS7 eye at tt reads 98.5% in the low range.
+
+These figures are from the ac testbench's netlists at the five corners with the analysis replaced by a sweep from 10 MHz to 10 GHz (peak over the gain at 100 MHz), run in ngspice on 2026-12-22 with the drawn stack extracted and the pair on the schematic, and from `signoff sim signoff/wilstack.toml ac --schematic --samples 0` at the five corners and `signoff sim signoff/wilstack.toml eye --corner tt --schematic` on the same day.
 
 ## Runs
 

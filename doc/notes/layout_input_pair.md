@@ -6,11 +6,11 @@ The input pair is drawn by layout/wilstack_input_pair.tcl, which places the kit'
 
 ## Floorplan
 
-The cell is 97.1 x 91.4 um (8877 um²). One deep n-well in the middle holds three rows of nfet_01v8, each group in an isolated p-well of its own:
+The cell is 103.6 x 91.4 um (9468 um²). One deep n-well in the middle holds three rows of nfet_01v8, each group in an isolated p-well of its own:
 
 - The input devices form a common-centroid quad in the order inp, inn, inn, inp, with a two-finger dummy at both ends. The dummies share the outer p-wells and have every terminal on the p-well tap. The drain tracks run above the quad, and the source and gate tracks below it.
 - The two source floors sit below the quad, each in a p-well tied to its own side's source.
-- The range switch is drawn as two halves in one p-well, tied to sp, below the floors.
+- The range switch is drawn as two halves of 16 fingers in one p-well, below the floors. Its p-well (bsw) reaches sp only through the body resistor, four 0.35 um strips of 26 um in series (about 97 kohm) right of R_S, so the body floats at signal frequencies. The source strap therefore takes no via to the ring, and bsw rises from the ring's right edge to the resistor on metal2 and metal3.
 
 The deep n-well has an n-tap strip along its top and bottom edges, which the vdd trunk on the left reaches on metal1.
 
@@ -22,7 +22,7 @@ The floor divider is a pair of 0.35 um strips left of the vdd trunk. The floor c
 
 ## Wells
 
-Magic extracts no well diodes, so the p-wells come out as the ports sp and sn (their ties), the deep n-well is on vdd, and the junctions are placed beside xpair in cells/wilstack.spice and in the two block testbenches. The sizes are the ones that `make layout` prints.
+Magic extracts no well diodes, so the p-wells come out as the ports sp, sn and bsw (their ties), the deep n-well is on vdd, and the junctions are placed beside xpair in cells/wilstack.spice and in the two block testbenches. The sizes are the ones that `make layout` prints.
 
 | Well | Net | Drawn | Diode |
 | --- | --- | --- | --- |
@@ -31,28 +31,26 @@ Magic extracts no well diodes, so the p-wells come out as the ports sp and sn (t
 | inp half and dummy, right | sp | 11.3 x 8.4 um | xdwsp |
 | floor, p side | sp | 13.5 x 7.4 um | xdwsp |
 | floor, n side | sn | 13.5 x 7.4 um | xdwsn |
-| range switch | sp | 41.5 x 7.4 um | xdwsp |
+| range switch | bsw | 18.5 x 7.4 um | xdwbsw |
 | deep n-well with its n-well ring | vdd to vss | 47.2 x 31.9 um | xdnwpair |
 
-xdwsp takes the sum of its four p-wells (area 601 um², perimeter 219 um), xdwsn the sum of its two (249 um², 94 um), and xdnwpair is 1508 um² with a perimeter of 158 um.
+xdwsp takes the sum of its three p-wells (area 292 um², perimeter 121 um), xdwsn the sum of its two (249 um², 94 um), xdwbsw is 138 um² with a perimeter of 52 um, and xdnwpair is 1508 um² with a perimeter of 158 um.
 
 ## Verification
 
-`signoff run signoff/wilstack_input_pair.toml --out /tmp/pair_full3 -j 2`, run on 2026-12-22 with signoff 1.6c, passed every check (SIGNOFF PASS). DRC found no violation in the kit's KLayout deck or in Magic's full rules, LVS matched the schematic, and the extraction holds 1103 fF of wiring (wiring_fF). The bandwidth row on the extracted pair reads as follows.
+`signoff run signoff/wilstack_input_pair.toml`, run on 2026-12-22 after the range switch was narrowed, passed every check (SIGNOFF PASS). DRC found no violation in the kit's KLayout deck or in Magic's full rules, LVS matched the schematic, and the extraction holds 1038 fF of wiring (wiring_fF). The bandwidth row on the extracted pair, with the other blocks on their schematics, reads as follows.
 
-| Corner | bw_high (MHz) |
-| --- | --- |
-| tt | 968.3 |
-| ss_cold | 824.6 |
-| ss_hot | 787.3 |
-| ff_cold | 1224.1 |
-| ff_hot | 1144.0 |
+| Corner | Trim code | bw_high (MHz) |
+| --- | --- | --- |
+| tt | 4 | 964.3 |
+| ss_cold | 6 | 810.5 |
+| ss_hot | 6 | 773.4 |
+| ff_cold | 2 | 1169.8 |
+| ff_hot | 2 | 1096.7 |
 
-The limit is at least 700 MHz, so the margin at ss_hot is 87 MHz. The same ac bench on the schematic, which holds no wire loads now, gave 1084.5 MHz at ss_hot (`signoff sim` of the pair's configuration with `layout = ""`, `ac --corner ss_hot`, 2026-12-22). Most of the 297 MHz lost is on the drain nodes. pd_p carries 144 fF of wiring and pd_n 141 fF, of which about 55 fF each is coupling to its own side's source, mostly inside the input devices and floors where drain and source fingers alternate, 46 fF is to vdd, 12 fF is to cmfb_gate and 10 fF is between the two drains. The sources carry 288 fF (sp) and 164 fF (sn). sp is larger because the range switch and its drain rsw sit on that side.
+The limit is at least 700 MHz. Most of the bandwidth lost to the drawing is on the drain nodes, measured on the first drawn version (400 um switch): pd_p carried 144 fF of wiring and pd_n 141 fF, of which about 55 fF each is coupling to its own side's source, mostly inside the input devices and floors where drain and source fingers alternate, 46 fF is to vdd, 12 fF to cmfb_gate and 10 fF between the two drains. The same ac testbench on the schematic, which holds no wire loads now, gave 1084.5 MHz at ss_hot.
 
-With both drawn blocks extracted in the models configuration, `signoff sim signoff/wilstack.toml ac --corner tt --out /tmp/pair_models_ac_tt` (2026-12-22) read 9.70 dB of high-range gain and 971.3 MHz of high-range bandwidth. That meets the 700 MHz row but misses the 1000 MHz stretch row, which the stack's note records at 1168 MHz with the pair still a schematic. The drain wiring above is where a redraw would win it back.
-
-`signoff sim signoff/wilstack.toml stress_over --corner ss_cold --out /tmp/pair_so3`, with both drawn blocks extracted (2026-12-22), read 1.788 V against the 1.8 V limit. The worst device is the p-side follower, drain to source, in the high-range run at trim code 7. The input pair's own worst is 1.619 V, gate to source and gate to drain.
+With both drawn blocks extracted in the models configuration, the extraction lowers the gain at ss enough that the trim search picks code 7 there, and the high range reads 707.7 MHz at ss_hot. That meets the 700 MHz row at the highest trim code, with 1% to spare, and misses the 1000 MHz stretch row at ss_cold, ss_hot and tt. The drain wiring above is where a redraw would win bandwidth back. Those figures are from `signoff run signoff/wilstack.toml -j 4` on 2026-12-22, before the follower's source floors went in.
 
 ## Faults found while drawing
 
