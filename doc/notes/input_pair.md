@@ -20,9 +20,9 @@ The figures are from stress_over, p1db and ac runs through the block runner that
 
 stress_over toggles the range pin into the high range while the low range is overdriven. At ss_cold and vdd 1.98 V a follower read 1.837 V drain to source, and an input device 1.812 V. The pair's on side pulls its drain toward 0.3 V within a nanosecond, faster than the follower's source can follow through C_c, so the follower turns off and its sink pulls the source down while the drain sits at vdd.
 
-The floor devices' own Cgd first pulled the floor gate 70 mV down in the overdrive, which let the pair sources fall. A 0.97 pF cap_mim_m3_1 from the floor gate to vss holds it, and the schematic then read 1.791 V, on a follower at the start of the high-range overdrive. With both blocks drawn and the range switch narrowed to 160 um on its floating body, the extracted driver read 1.833 V on a follower after the toggle again, and 1.809 V with the switch's body on sp. The narrower switch turns on more slowly, so the pair drain dips further.
+The floor devices' own Cgd first pulled the floor gate 70 mV down in the overdrive, which let the pair sources fall. A 0.97 pF cap_mim_m3_1 from the floor gate to vss holds it, and the schematic then read 1.791 V, on a follower at the start of the high-range overdrive. With both blocks drawn and the range switch narrowed to 160 um on its floating body, the extracted driver read 1.833 V on a follower after the toggle again, and 1.809 V with the switch's body on sp.
 
-Each follower now has a source floor (xclp, xcln): a 40 um nfet_01v8 from the follower's drain feed to its source, its gate at 0.47 vdd from a decoupled res_high_po divider. At 1.98 V it holds the source near 0.3 V and carries the sink's current, which also drops the drain feed by about 0.25 V. At 1.62 V it sits below the source's negative peak. The extracted driver then reads 1.750 V at ss_cold, on an input device, and the follower stays under it.
+Each follower now has a source floor (xclp, xcln): a 40 um nfet_01v8 from the follower's drain feed to its source, its gate at 0.47 vdd from a decoupled res_high_po divider. At 1.98 V it holds the source near 0.3 V and carries the sink's current, which also drops the drain feed by about 0.25 V. At 1.62 V its gate sits at 0.76 V, and the rows that swing the follower furthest moved by under 1% (table below). The extracted driver then reads 1.750 V at ss_cold, on an input device, and the follower stays under it.
 
 | Figure, after the follower's source floors | Before | After |
 |---|---|---|
