@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by working concrete cases through it at the worst corner. Each finding below names the testbench or run that shows its fix, with the figures of the CI `signoff run` of 2026-12-22 over the five corners on the schematic. Where the run does not exist yet, the finding says so and its part stands in signoff/pending.
+The plan was reviewed before any circuit existed by working concrete cases through it at the worst corner. Each finding below names the testbench or run that shows its fix. Unless a row says otherwise, the figures are from the `signoff run signoff/wilstack.toml` of 2026-12-23 (RUNREF) over the five corners, with the output stack and the input pair on their extracted netlists and the other three leaves on their schematics. Where a run does not exist yet, the finding says so and its part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - At vdd 1.98 V a trim pfet, range switch or pin inverter driven rail to rail sees 1.98 V across its gate.
      - serious
      - Each pin reaches its switch through a res_high_po divider that keeps the gate 0.25 V inside the rails; the range switch sits in its own p-well at one pair source.
-     - stress_sine, stress_prbs and stress_over at trim codes 000 and 111, range toggled in stress_over. Met at every corner except stress_over at ss_cold, 1.837 V on a follower after the toggle (pending).
+     - stress_sine, stress_prbs and stress_over at trim codes 000 and 111, range toggled in stress_over. Met at every corner: at most 1.645 V in stress_sine and stress_prbs and 1.750 V in stress_over (ss_cold, an input device), once the floor gate was decoupled and the followers got source floors (T3).
    * - R2
      - Low range overdriven at 1.98 V: the starved sink pulls the off side's source to 0.07 V and the input device sees 1.9 V drain to source.
      - serious
      - A source floor holds each pair source 0.3 V above vss once vdd passes 1.8 V.
-     - stress_over, low range. The floor first drew from vdd and let the off side's drain reach vdd (1.84 V). It now draws from the pair drain and is 120 µm wide. The input devices reach 1.75 V at tt and 1.64 to 1.76 V at ss_hot, ff_cold and ff_hot, but 1.81 V at ss_cold (pending).
+     - stress_over, low range. The floor first drew from vdd and let the off side's drain reach vdd (1.84 V). It now draws from the pair drain, is 120 µm wide and has its gate decoupled. The worst device over the five corners reads 1.673 to 1.750 V, the input devices at most 1.750 V (ss_cold).
    * - R3
      - ff_hot with fixed bleeder currents: R_L low after trim leaves the bleeder 0.08 V, so P1dB and HD3 miss.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - ss_cold at 1.62 V, low range at full scale, with the input common mode at 1.2 or 1.4 V.
      - serious
      - Input common mode 1.30 V ± 0.03 V, pair at 10 to 25 µA/µm, bodies at their sources.
-     - not run yet: needs the crossing runs at 1.27 and 1.33 V, which come with the corner work
+     - `make crossings` at ss_cold with the input common mode at 1.27 and 1.33 V (design note on crossings): every row holds, and the low range's full scale compresses by at most 0.15 dB.
    * - R5
      - Cascoded sinks and a replica fed from the core rail leave triode at ss_cold.
      - serious
@@ -41,22 +41,22 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - ff_hot after a 27 °C trim reads below 8.0 dB in the high range.
      - serious
      - Gain budgeted with gm/Id per corner, output stage gain 1.5, eight trim codes in steps of at most 0.3 dB.
-     - not run yet: needs the trim search, which is on the pending list
+     - ac at every corner with the code found at test: ff_hot reads 8.60 dB in the high range at code 2, against the 8.0 dB limit. The trim table at 27 °C is monotonic at ss, tt and ff, with steps of 0.24 to 0.30 dB in the high range and up to 0.31 dB in the low range (`make crossings`).
    * - R7
      - Leg off at 3.45 V: the upper device's own Cgd lifts its gate, mid rises to 2.15 V.
      - serious
      - About 1 pF of cap_mim_m3_1 from each upper gate to vss with a small cap from the output.
-     - stress_sine and stress_over at all five corners. The stack's devices reach at most 1.56 V in stress_sine and 1.79 V in stress_over (a lower device at ff_hot).
+     - stress_sine and stress_over at all five corners, on the extracted stack. stress_sine reads at most 1.645 V, and in stress_over the stack's worst is 1.737 V (a lower device at ff_hot).
    * - R8
      - ss_hot after extraction: the pair output pole falls to 0.86 GHz with a wide bleeder.
      - serious
      - Single bleeder near 8 µA/µm, node budget 0.25 pF.
-     - ac at ss_hot on the schematic, 1033 MHz in the high range. The extracted run waits for the layouts.
+     - ac at ss_hot, extracted: 707 MHz in the high range at trim code 7, the highest, which the trim search picks at ss once both blocks are drawn. The drain nodes carry about 140 fF of wiring each (design note on the input pair layout).
    * - R9
      - vddo up with vdd or iref absent: mid settles near 1.9 V against a lower device at 0 V.
      - serious
      - A lower-gate keeper from vddo holds the lower gates near 1.0 V while the bias tree is off.
-     - sequencing_vddo at all five corners, at most 1.44 V (ss_cold), once the follower sources and the replica's p-well have bleeds to vss (design note on power sequencing).
+     - sequencing_vddo at all five corners, at most 1.756 V (ss_cold, vdd ramped after vddo), once the follower sources, the replica's p-well and the stack's tail have bleeds to vss (design note on power sequencing).
    * - R10
      - Low range 6 dB past compression needs about ±1.0 V a side, beyond a bench clipped at the rails.
      - serious
@@ -66,22 +66,22 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - ss_cold at 1.98 V, high range overdriven: the follower sees 1.8 to 1.9 V drain to source.
      - serious
      - About 100 Ω of res_high_po in each follower drain, bypassed with cap_mim_m3_1.
-     - stress_over, high range. Met in steady overdrive, but the toggle from the low range's overdrive turns a follower off and it reaches 1.837 V at ss_cold (pending).
+     - stress_over, high range. The toggle from the low range's overdrive turned a follower off, and it reached 1.837 V at ss_cold. Each follower now has a source floor from its drain feed, and the followers stay under the 1.750 V worst of stress_over.
    * - R12
      - A 1 MHz coupling corner droops 3.5% over seven equal PRBS7 bits.
      - minor
      - Coupling corner at or below 0.5 MHz.
-     - function and eye at tt: 0 bit errors in both ranges, eye height 98%. The follower block testbench measures the corner at 0.37 MHz at tt and 0.47 MHz at ff_cold.
+     - function at every corner and eye at tt: 0 bit errors in both ranges, eye height 97.2%. The follower block testbench measures the corner at 0.37 MHz at tt and 0.47 MHz at ff_cold (an earlier run on the schematic).
    * - R13
      - vddo absent and a fast vdd ramp kick the lower gates to 2.1 to 2.7 V.
      - minor
      - A minimum vdd ramp time of 10 µs, which the sequencing bench uses.
-     - sequencing at all five corners. The 10 µs vdd ramp peaks at 1.62 V, and with iref absent the bias tree's default bias holds the worst device at 1.67 V.
+     - sequencing at all five corners. The 10 µs vdd ramp peaks at 1.62 V, and with iref absent the bias tree's default bias holds the worst device at 1.675 V.
    * - R14
      - Body effect on the degeneration lowers the stack gain to 1.54.
      - minor
      - Folded into R6.
-     - ac at tt, 9.78 dB in the high range.
+     - ac at tt, 9.57 dB in the high range at code 4.
 
 Second review
 -------------
@@ -126,27 +126,27 @@ The first landed circuit was reviewed by reading its netlists and testbenches an
      - ff_cold against ss_hot at one trim code: 11.61 against 8.58 dB in the high range, a 3.03 dB spread, and 2.04 against -0.22 dB in the low range. The processes agreed at 27 °C, so a trim at test could not help.
      - serious
      - Range switch widened to 400 µm, input devices lengthened to 0.18 µm, R_S, R_L and the trim branches rescaled, and the code found at test as test would find it (T1 and R6 together).
-     - TABLE_T1
+     - ac at every corner with the code found at test: the high range spreads from 8.60 dB (ff_hot) to 10.52 dB (ff_cold), 1.92 dB, and the low range from -0.87 to 0.77 dB, 1.64 dB, against 3.09 and 1.97 dB for the first circuit. At one code (011) the spread is still about 2.6 and 2.0 dB, over the 1.9 dB aim, because the stack follows the poly (design note on gain accuracy). The 400 µm switch made the low range peak by up to 5.2 dB, and a 160 µm switch on a floating body holds it to 1.6 dB.
    * - T2
      - vdd 1.62 to 1.98 V moved the high range by +1.01 dB at tt, and the input common mode 1.27 to 1.33 V by -0.48 dB at ss_cold, through the range switch's on-resistance.
      - serious
      - The 400 µm switch holds its on-resistance to 3 to 15 Ω against the 336 Ω branch.
-     - `make crossings` at ss_cold, 1.27 and 1.33 V: 10.08 and 9.99 dB in the high range (1.5 dB/V), 0.76 and 0.55 dB in the low range (3.5 dB/V, over the 2 dB/V aim, 0.1 dB over the ±0.03 V tolerance).
+     - `make crossings` at ss_cold, 1.27 and 1.33 V: 9.99 and 9.87 dB in the high range (1.9 dB/V), 0.41 and 0.19 dB in the low range (3.7 dB/V, over the 2 dB/V aim, 0.11 dB over the ±0.03 V tolerance).
    * - T3
      - stress_over at ss_cold, vdd 1.98 V: a follower reached 1.837 V just after the range toggled under overdrive.
      - serious
      - The source floor's gate is decoupled to vss with 0.97 pF of cap_mim_m3_1, so the floor devices' own Cgd no longer pulls it down in overdrive and the input devices keep their drains off the rail.
-     - TABLE_T3
+     - stress_over at every corner: 1.673 to 1.750 V. The floor cap alone left 1.833 V on the extracted driver, and each follower got a source floor (design note on the input pair under overdrive).
    * - T4
      - iref absent put 1.98 V across idle sinks, and the vddo ramp with vdd absent stopped on 'timestep too small' with no figure.
      - serious
      - A default bias in the bias tree that steps aside when iref arrives, bleeds on the follower sources and the replica's p-well, and a bleed on the output stack's tail for vdd ramped after vddo.
-     - TABLE_T4
+     - sequencing at every corner, 1.661 to 1.675 V; sequencing_vddo at every corner, 1.615 to 1.756 V, now with a second case that ramps vdd after vddo.
    * - T5
      - P1dB at ss_hot was 1.29 Vpp on the schematic.
      - minor
      - Kept in view while resizing.
-     - TABLE_T5
+     - p1db at every corner, extracted: 1.289 Vpp at ss_hot and 1.298 Vpp at ff_hot, against 1.2 Vpp.
    * - T6
      - The README called the stack's gain a resistor ratio, while 2/gm is about 30% of it.
      - minor
@@ -186,7 +186,7 @@ The first revision of the gain-accuracy plan asked for a stack gain near 1.0, R_
      - Overdrive at ss_cold with R_D/2 of 40 Ω puts 1.78 to 1.83 V gate to body on a lower device.
      - serious
      - Same bound on R_D/2.
-     - TABLE_P3
+     - stress_over at ss_cold: 1.658 V gate to body on a lower device after the toggle, 8 mV over the plan's 1.65 V line for splitting the lower p-well. The p-well is not split yet; the row's 1.8 V holds with 0.14 V to spare.
    * - P4
      - The stated gm shares were out of reach at the stated sizes, and gm explained about half of the drift.
      - serious
@@ -196,7 +196,7 @@ The first revision of the gain-accuracy plan asked for a stack gain near 1.0, R_
      - Follower and mid-node poles were left out of the bandwidth estimate.
      - serious
      - Every pole budgeted at ss_hot with the highest trim code.
-     - TABLE_P5
+     - ac at ss_hot, extracted, at code 7: 707 MHz in the high range, which is the highest code and the bound the plan sets.
    * - P6
      - A 3% rule on shunting conductances is out of reach with single devices.
      - minor
@@ -206,4 +206,4 @@ The first revision of the gain-accuracy plan asked for a stack gain near 1.0, R_
      - The 0.3 V source floor would conduct on every cycle at ff_cold in the low range.
      - minor
      - Covered by the fullscale_low rows.
-     - TABLE_P7
+     - fullscale_low_fast and fullscale_low_slow at their corners: 0.48 and 0.08 dB of compression, against 1 dB.

@@ -13,25 +13,25 @@ The five corners pair slow devices with high-resistance passives, cold with the 
 
 | Figure | ss_cold_high | ff_hot_low | ss_rlow | ff_rhigh | Limit |
 |---|---|---|---|---|---|
-| trim code found at test | 6 | 1 | 2 | 5 | |
-| gain, high range (dB) | 10.04 | 8.58 | 9.16 | 10.23 | 8 to 11 |
-| gain, low range (dB) | 0.65 | -0.95 | -0.21 | 0.60 | -1.5 to 1.5 |
-| bandwidth, high range (MHz) | 1028 | 1345 | 1372 | 1031 | at least 700 |
-| bandwidth, low range (MHz) | 3486 | 3957 | 3863 | 3698 | at least 700 |
-| common-mode loop phase margin (deg) | 70.1 | 77.1 | 76.3 | 71.5 | at least 45 |
-| low-range compression at 1.2 Vpp (dB) | 0.07 | 0.45 | 0.55 | 0.34 | at most 1 |
-| input pair, worst input device (V) | 1.76 | 1.69 | 1.71 | 1.68 | at most 1.8 |
-| follower gain | 0.919 | 0.874 | 0.902 | 0.904 | |
+| trim code found at test | 6 | 1 | 2 | 6 | |
+| gain, high range (dB) | 9.93 | 8.43 | 8.99 | 10.46 | 8 to 11 |
+| gain, low range (dB) | 0.29 | -1.10 | -0.46 | 0.69 | -1.5 to 1.5 |
+| bandwidth, high range (MHz) | 1115 | 1431 | 1480 | 1075 | at least 700 |
+| bandwidth, low range (MHz) | 3558 | 3731 | 3897 | 3365 | at least 700 |
+| common-mode loop phase margin (deg) | 70.2 | 77.1 | 76.4 | 71.5 | at least 45 |
+| low-range compression at 1.2 Vpp (dB) | 0.04 | 0.47 | 0.54 | 0.33 | at most 1 |
+| input pair, worst input device (V) | 1.75 | 1.68 | 1.69 | 1.68 | at most 1.8 |
+| follower gain | 0.919 | 0.875 | 0.903 | 0.905 | |
 | coupling corner (MHz) | 0.31 | 0.45 | 0.48 | 0.29 | at most 0.5 |
 | stack gain | 1.37 | 1.45 | 1.50 | 1.44 | at least 1.37 |
-| stack P1dB on its own (Vpp) | 2.66 | 2.55 | 2.23 | 2.67 | |
+| stack P1dB on its own (Vpp) | 2.66 | 2.54 | 2.23 | 2.67 | |
 | tail current (mA) | 24.0 | 24.2 | 24.4 | 24.0 | |
 
-Every block works at every crossing and every row holds. The stack's gain reaches its lower bound of 1.37 at ss_cold_high. The low range's HD3 at full scale reads -31.4 dBc at ff_rhigh and -33.9 dBc at ss_rlow, which is information only, because the HD3 row applies to the high range at 0.8 Vpp.
+Every block works at every crossing and every row holds. The stack's gain reaches its lower bound of 1.37 at ss_cold_high. The low range's HD3 at full scale reads -32.4 dBc at ff_rhigh and -34.2 dBc at ss_rlow, which is information only, because the HD3 row applies to the high range at 0.8 Vpp.
 
-At the input common mode's limits, ss_cold gives 10.08 and 9.99 dB in the high range and 0.76 and 0.55 dB in the low range at 1.27 and 1.33 V, with the trim found at each. The low range's full scale then compresses by 0.03 and 0.20 dB, with the pair keeping at least 0.18 V of drain to source.
+At the input common mode's limits, ss_cold gives 9.99 and 9.87 dB in the high range and 0.41 and 0.19 dB in the low range at 1.27 and 1.33 V, with the trim found at each (code 6). That is 1.9 dB/V in the high range and 3.7 dB/V in the low range. The low range's full scale then compresses by -0.04 and 0.15 dB, with the pair keeping at least 0.19 V of drain to source.
 
-The trim table at 27 °C, 1.8 V and 3.3 V is monotonic at ss, tt and ff, with steps from 0.24 to 0.30 dB in the high range (8.06 to 9.94 dB at ss, 8.72 to 10.62 dB at tt, 9.37 to 11.23 dB at ff).
+The trim table at 27 °C, 1.8 V and 3.3 V is monotonic at ss, tt and ff. In the high range the steps are 0.24 to 0.30 dB (7.94 to 9.82 dB at ss, 8.61 to 10.51 dB at tt, 9.25 to 11.12 dB at ff). In the low range they are 0.25 to 0.31 dB, so the largest low-range step is 0.01 dB over the 0.3 dB aim.
 
 ## Failures met
 
@@ -39,4 +39,4 @@ The first run read 1.85 V on the common-mode loop's level shifters in the input 
 
 ## Runs
 
-`make crossings` on the schematic on 2026-12-22 (build/crossings), with the input pair's block testbench run again after its fix.
+`make crossings` on the schematic on 2026-12-23 (build/crossings), after the range switch, the follower source floors and the stack's tail bleed went in. The crossing configurations list the leaves without layouts, so every block runs on its schematic there.

@@ -65,7 +65,7 @@ At one code (011) the stage gains are now as follows.
 | high range, each corner at its own test code | 3.09 dB (computed from the runs at 27 °C) | 1.86 dB (8.59 to 10.45 dB) |
 | low range, each corner at its own test code | 1.97 dB (computed the same way) | 1.63 dB (-0.94 to 0.69 dB) |
 
-The spread at one code did not shrink to 1.9 dB, and it cannot while the stack's gain is a ratio of the on-chip poly to the external line. What the pair no longer cancels is the res corner's ±15% on R_D, which the trim at test removes by design. The spread that the trim cannot remove, the drift of each process from its own 27 °C gain, fell from 3.09 to 1.86 dB in the high range. The input common mode moves the gain by 1.5 dB/V in the high range and 3.5 dB/V in the low range at ss_cold (1.27 against 1.33 V), so the low range misses the aim of 2 dB/V. At the 0.03 V tolerance that is 0.1 dB.
+The spread at one code did not shrink to 1.9 dB, and it cannot while the stack's gain is a ratio of the on-chip poly to the external line. What the pair no longer cancels is the res corner's ±15% on R_D, which the trim at test removes by design. The spread that the trim cannot remove, the drift of each process from its own 27 °C gain, fell from 3.09 to 1.86 dB in the high range. The input common mode moves the gain by 1.9 dB/V in the high range and 3.7 dB/V in the low range at ss_cold (1.27 against 1.33 V, `make crossings` of 2026-12-23, after the switch was narrowed), so the low range misses the aim of 2 dB/V. At the 0.03 V tolerance that is 0.11 dB.
 
 The stack is now the largest drift term, about ±0.65 dB over temperature, because its 2/gm is about 30% of the degeneration. Lower devices of 540 and 720 µm were tried. They cut the ff drift over temperature only from 1.31 to 1.15 and 1.02 dB, since gm grows far less than the width at these densities, while the coupling loss grew from 0.36 to 0.61 dB and the lower gates' capacitance doubled. The stack was left at 360 µm.
 

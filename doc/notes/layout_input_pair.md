@@ -38,19 +38,19 @@ xdwsp takes the sum of its three p-wells (area 292 um², perimeter 121 um), xdws
 
 ## Verification
 
-`signoff run signoff/wilstack_input_pair.toml`, run on 2026-12-22 after the range switch was narrowed, passed every check (SIGNOFF PASS). DRC found no violation in the kit's KLayout deck or in Magic's full rules, LVS matched the schematic, and the extraction holds 1038 fF of wiring (wiring_fF). The bandwidth row on the extracted pair, with the other blocks on their schematics, reads as follows.
+`signoff run signoff/wilstack_input_pair.toml`, run on 2026-12-23 after the range switch was narrowed and the followers got their source floors, passed every check (SIGNOFF PASS). DRC found no violation in the kit's KLayout deck or in Magic's full rules, LVS matched the schematic, and the extraction holds 1038 fF of wiring (wiring_fF). The bandwidth row on the extracted pair, with the other blocks on their schematics, reads as follows.
 
 | Corner | Trim code | bw_high (MHz) |
 | --- | --- | --- |
-| tt | 4 | 964.3 |
-| ss_cold | 6 | 810.5 |
-| ss_hot | 6 | 773.4 |
-| ff_cold | 2 | 1169.8 |
-| ff_hot | 2 | 1096.7 |
+| tt | 4 | 962.9 |
+| ss_cold | 6 | 809.8 |
+| ss_hot | 6 | 772.5 |
+| ff_cold | 2 | 1168.5 |
+| ff_hot | 2 | 1094.6 |
 
 The limit is at least 700 MHz. Most of the bandwidth lost to the drawing is on the drain nodes, measured on the first drawn version (400 um switch): pd_p carried 144 fF of wiring and pd_n 141 fF, of which about 55 fF each is coupling to its own side's source, mostly inside the input devices and floors where drain and source fingers alternate, 46 fF is to vdd, 12 fF to cmfb_gate and 10 fF between the two drains. The same ac testbench on the schematic, which holds no wire loads now, gave 1084.5 MHz at ss_hot.
 
-With both drawn blocks extracted in the models configuration, the extraction lowers the gain at ss enough that the trim search picks code 7 there, and the high range reads 707.7 MHz at ss_hot. That meets the 700 MHz row at the highest trim code, with 1% to spare, and misses the 1000 MHz stretch row at ss_cold, ss_hot and tt. The drain wiring above is where a redraw would win bandwidth back. Those figures are from `signoff run signoff/wilstack.toml -j 4` on 2026-12-22, before the follower's source floors went in.
+With both drawn blocks extracted in the models configuration, the extraction lowers the gain at ss enough that the trim search picks code 7 there, and the high range reads 707.0 MHz at ss_hot. That meets the 700 MHz row at the highest trim code, with 1% to spare, and misses the 1000 MHz stretch row at ss_cold, ss_hot and tt. The drain wiring above is where a redraw would win bandwidth back. Those figures are from `signoff run signoff/wilstack.toml` on 2026-12-23.
 
 ## Faults found while drawing
 
