@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by working concrete cases through it at the worst corner. Each finding below names the testbench or run that shows its fix. Unless a row says otherwise, the figures are from the `signoff run signoff/wilstack.toml` of 2026-12-23 (commit 0583688) over the five corners, with the output stack and the input pair on their extracted netlists and the other three leaves on their schematics. Where a run does not exist yet, the finding says so and its part stands in signoff/pending.
+The plan was reviewed before any circuit existed by working concrete cases through it at the worst corner. Each finding below names the testbench or run that shows its fix. Unless a row says otherwise, the figures are from CI's `signoff run signoff/wilstack.toml` of 2026-12-23 (a clean clone of commit b1f3538) over the five corners, with the output stack and the input pair on their extracted netlists and the other three leaves on their schematics. Where a run does not exist yet, the finding says so and its part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
