@@ -65,12 +65,15 @@ CROSSING_BENCHES := input_pair_tb follower_tb output_stack_tb bias_tb stability 
 
 crossings: sources
 	@rm -rf build/crossings
-	signoff sim crossings/wilstack_crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings/corners
-	signoff sim crossings/wilstack_corners.toml ac fullscale_low --corner ss_cold --samples 0 --at vcm=1.27,1.33 --out build/crossings/common_mode
+	@status=0; \
+	signoff sim crossings/wilstack_crossings.toml $(CROSSING_BENCHES) --samples 0 --out build/crossings/corners || status=1; \
+	signoff sim crossings/wilstack_corners.toml ac fullscale_low --corner ss_cold --samples 0 --at vcm=1.27,1.33 --out build/crossings/common_mode || status=1; \
 	for corner in ss_hot tt ff_cold; do \
 	  signoff sim crossings/wilstack_corners.toml trims --corner $$corner --samples 0 \
-	    --at temp=27 --at vdd=1.8 --at vddo=3.3 --out build/crossings/trims_$$corner || exit 1; \
-	done
+	    --at temp=27 --at vdd=1.8 --at vddo=3.3 --out build/crossings/trims_$$corner || status=1; \
+	done; \
+	test $$status = 0 || echo "make: a crossing row missed or a run failed; see the rows above"; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -10,8 +10,11 @@ xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
 Vsp src_p 0 dc {vcm} ac 0.5
 Vsn src_n 0 dc {vcm} ac -0.5
 .control
+let step_max = 0
+let reversals = 0
 foreach range 0 1
   alterparam rng=$range
+  let previous = -1000
   foreach code 0 1 2 3 4 5 6 7
     alterparam trim=$code
     reset
@@ -21,7 +24,21 @@ foreach range 0 1
     ac lin 1 100meg 100meg
     let g = db(mag(v(outp)-v(outn))/mag(v(inp)-v(inn)))
     echo "gain_r{$range}_c$code = $&g"
+
+    * compare each code with the one below
+    if $code > 0
+      let step = g - previous
+      if step > step_max
+        let step_max = step
+      end
+      if step <= 0
+        let reversals = reversals + 1
+      end
+    end
+    let previous = g
   end
 end
+echo "step_max_db = $&step_max"
+echo "reversals = $&reversals"
 .endc
 .end

@@ -27,11 +27,11 @@ xmsn sn nbias vss vss sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37 as=37 pd=2
 * When the range toggles under overdrive, the pair drain falls faster than C_c
 * lets the source follow, the follower turns off and its sink pulls the source
 * down while the drain sits at vdd. The follower read 1.83 V drain to source at
-* ss_cold. A clamp from the drain feed, its gate at 0.47 vdd, holds the source
-* near 0.3 V at 1.98 V and stays off in normal operation, and the sink's current
-* through it drops the drain feed too.
-xclp dfp fclamp sp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=46 ps=46   $ source floor, supplies the sink's 2.5 mA
-xcln dfn fclamp sn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=46 ps=46   $ source floor, supplies the sink's 2.5 mA
+* ss_cold. A clamp from the drain feed, its gate at 0.47 vdd, conducts once the
+* source falls, and its current through the 100 ohm feed pulls the drain down.
+* At ss_cold the source still reaches 0.07 V, but the feed sits at 1.82 V.
+xclp dfp fclamp sp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=46 ps=46   $ source floor, 40 um pulls the feed 0.17 V down at ss_cold
+xcln dfn fclamp sn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6 as=6 pd=46 ps=46   $ source floor, 40 um pulls the feed 0.17 V down at ss_cold
 xrfct vdd fclamp vss sky130_fd_pr__res_high_po w=0.35 l=45   $ about 42 kohm, floor gate at 0.47 vdd
 xrfcb fclamp vss vss sky130_fd_pr__res_high_po w=0.35 l=40   $ about 37 kohm
 xcfc fclamp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 0.97 pF, holds the floor gate against the clamps' Cgd

@@ -45,9 +45,9 @@ xrslow sp sn vss sky130_fd_pr__res_high_po w=5.73 l=20.0   $ R_S, low range
 * and 80 um put 15 to 73 ohm of it in series with the 336 ohm branch, which
 * moved the high range by 1 dB between corners. Off in the low range, its
 * junctions bypass R_S: at 400 um with the body on sp the low range peaked by
-* 4.3 to 5.2 dB. 160 um on a p-well of its own, tied to sp through 100 kohm
-* so that the body floats at signal frequencies, holds the peak to 1.6 dB.
-xrange rsw rangeg sp bsw sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=24 as=26 pd=184 ps=200   $ range switch, 7 to 37 ohm on
+* 4.3 to 5.2 dB. 160 um on a p-well of its own, tied to sp through about
+* 97 kohm so that the body floats at signal frequencies, holds the peak to 1.6 dB.
+xrange rsw rangeg sp bsw sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=24 as=26 pd=184 ps=200   $ range switch, 2.5 times the on-resistance of the 400 um one
 xrbsw bsw sp vss sky130_fd_pr__res_high_po w=0.35 l=104   $ about 97 kohm, switch body to sp at DC only
 xrshigh rsw sn vss sky130_fd_pr__res_high_po w=5.73 l=4.87   $ R_S branch, high range
 

@@ -19,7 +19,7 @@ xtail tail ntail vss vss sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=60 ad=180 as=18
 * tail bleed
 * With vdd down the sink is off, and leakage lifted the tail to 1.94 V at
 * ss_cold, so a vdd ramp then put 2.03 V across the sink. 50 kohm holds the
-* tail near the keeper's level less a threshold and draws 6 uA in operation.
+* tail at 0.88 V there, and with the tail at 0.37 V in use it draws under 10 uA.
 xrbleed tail vss vss sky130_fd_pr__res_high_po w=0.35 l=53   $ about 50 kohm, tail to vss while vdd is down
 
 * degeneration, R_D/2 a leg

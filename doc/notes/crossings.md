@@ -31,7 +31,7 @@ Every block works at every crossing and every row holds. The stack's gain reache
 
 At the input common mode's limits, ss_cold gives 9.99 and 9.87 dB in the high range and 0.41 and 0.19 dB in the low range at 1.27 and 1.33 V, with the trim found at each (code 6). That is 1.9 dB/V in the high range and 3.7 dB/V in the low range. The low range's full scale then compresses by -0.04 and 0.15 dB, with the pair keeping at least 0.19 V of drain to source.
 
-The trim table at 27 °C, 1.8 V and 3.3 V is monotonic at ss, tt and ff. In the high range the steps are 0.24 to 0.30 dB (7.94 to 9.82 dB at ss, 8.61 to 10.51 dB at tt, 9.25 to 11.12 dB at ff). In the low range they are 0.25 to 0.31 dB, so the largest low-range step is 0.01 dB over the 0.3 dB aim.
+The trim table at 27 °C, 1.8 V and 3.3 V is monotonic at ss, tt and ff. In the high range the steps are 0.24 to 0.30 dB (7.94 to 9.82 dB at ss, 8.61 to 10.51 dB at tt, 9.25 to 11.12 dB at ff). In the low range they are 0.25 to 0.31 dB. `make crossings` checks both aims as rows of crossings/wilstack_corners.toml: trim_monotonic holds at all three, and trim_step misses at all three in the low range (0.309 dB at tt and ss_hot, 0.303 dB at ff_cold), so the target ends with status 1 after running every case. The miss stands in signoff/pending.
 
 ## Failures met
 
@@ -39,4 +39,4 @@ The first run read 1.85 V on the common-mode loop's level shifters in the input 
 
 ## Runs
 
-`make crossings` on the schematic on 2026-12-23 (build/crossings), after the range switch, the follower source floors and the stack's tail bleed went in. The crossing configurations list the leaves without layouts, so every block runs on its schematic there.
+`make crossings` on the schematic on 2026-12-23 (build/crossings; the trim rows from its second run that day), after the range switch, the follower source floors and the stack's tail bleed went in. The crossing configurations list the leaves without layouts, so every block runs on its schematic there.

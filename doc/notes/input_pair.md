@@ -22,7 +22,7 @@ stress_over toggles the range pin into the high range while the low range is ove
 
 The floor devices' own Cgd first pulled the floor gate 70 mV down in the overdrive, which let the pair sources fall. A 0.97 pF cap_mim_m3_1 from the floor gate to vss holds it, and the schematic then read 1.791 V, on a follower at the start of the high-range overdrive. With both blocks drawn and the range switch narrowed to 160 um on its floating body, the extracted driver read 1.833 V on a follower after the toggle again, and 1.809 V with the switch's body on sp.
 
-Each follower now has a source floor (xclp, xcln): a 40 um nfet_01v8 from the follower's drain feed to its source, its gate at 0.47 vdd from a decoupled res_high_po divider. At 1.98 V it holds the source near 0.3 V and carries the sink's current, which also drops the drain feed by about 0.25 V. At 1.62 V its gate sits at 0.76 V, and the rows that swing the follower furthest moved by under 1% (table below). The extracted driver then reads 1.750 V at ss_cold, on an input device, and the follower stays under it.
+Each follower now has a source floor (xclp, xcln): a 40 um nfet_01v8 from the follower's drain feed to its source, its gate at 0.47 vdd from a decoupled res_high_po divider. It does not hold the source up: after the toggle at ss_cold the n-side source still falls to 0.07 V. Its current through the 100 ohm feed pulls the follower's drain to 1.82 V there instead of 1.98 V, so the follower reads 1.746 V. At 1.62 V its gate sits at 0.76 V, and the rows that swing the follower furthest moved by under 1% (table below). The extracted driver then reads 1.750 V at ss_cold, on an input device. The source and drain-feed voltages are read from the stress_over waveforms of CI's run on 2026-12-23 (ss_cold, low range, trim code 7).
 
 | Figure, after the follower's source floors | Before | After |
 |---|---|---|

@@ -62,6 +62,6 @@ The extra 0.25 mW is 0.12 mA more from vdd, for the default bias's sink and refe
 
 With vdd absent the output stack's tail had no path to vss, because the tail sink's gate sits at 0 V. Leakage lifted it, and at ss_cold the operating point with vddo alone left the tail at 1.94 V with mid at 2.95 V, so the tail sink already saw 1.94 V drain to source before vdd arrived. A 10 us vdd ramp from that state peaked at 2.03 V on the tail sink (the second case of sequencing_vddo, which starts the transient from that operating point). The 20 us vddo ramp does not reach that state, since only leakage charges the tail there.
 
-A res_high_po of about 50 kohm (xrbleed) from the tail to vss now holds the tail at 0.88 V at ss_cold with vddo alone (mid at 1.83 V, the lower gates at 1.41 V). It draws about 6 uA in normal operation, against 24 mA in the sink. The same ramp then peaks at 1.754 V at ss_cold, drain to source on the n-side upper device 5.0 us into the ramp. The bleed is drawn as eight 0.35 um strips under the stack's trunks, tied to the right sink's drain bus and to the vss trunk.
+A res_high_po of about 50 kohm (xrbleed) from the tail to vss now holds the tail at 0.88 V at ss_cold with vddo alone (mid at 1.83 V, the lower gates at 1.41 V). Once vdd is up the tail sits at 0.37 V at ss_cold (the end of the vdd-after-vddo waveform in CI's run of 2026-12-23), so the bleed draws under 10 uA against 24 mA in the sink. The same ramp then peaks at 1.754 V at ss_cold, drain to source on the n-side upper device 5.0 us into the ramp. The bleed is drawn as eight 0.35 um strips under the stack's trunks, tied to the right sink's drain bus and to the vss trunk.
 
 The figures are from the sequencing and sequencing_vddo testbenches through `signoff sim signoff/wilstack.toml sequencing sequencing_vddo --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` on 2026-12-22, after the tail bleed went in, with the ac, power and stress_sine testbenches at tt on the schematic before it. The currents, the iref step, the kick and the vdd-after-vddo ramps are from transients and operating points of the sequencing testbench's netlist run in ngspice on the same day.
