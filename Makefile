@@ -1,14 +1,14 @@
 # Wilstack
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac p1db hd3 power stress_sine stress_prbs stress_over function eye stability fullscale_low sequencing sequencing_vddo
+BENCHES := ac model p1db hd3 power stress_sine stress_prbs stress_over function eye stability fullscale_low sequencing sequencing_vddo
 PYTHON ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sources layout results test pytest signoff pending crossings clean
+.PHONY: all sources layout model results test pytest signoff pending crossings clean
 
-all: layout results
+all: layout model results
 
 # Draw every layout with Magic, no GUI
 # Magic ends with status 0 even when the script fails, so the GDS, which
@@ -22,6 +22,13 @@ build/layout/%.gds: layout/%.tcl
 	grep "^layout:\|^well:\|Error" build/layout/$*.log || true; \
 	test -s $@ || { echo "make: $< wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
+# Compile the Verilog-A model
+model: build/model/wilstack.osdi
+
+build/model/wilstack.osdi: model/wilstack.va
+	@mkdir -p build/model
+	openvaf -o $@ $<
+
 # Regenerate the PRBS7 source
 sources: benches/prbs7.inc
 
@@ -29,15 +36,22 @@ benches/prbs7.inc: scripts/prbs7.tcl
 	tclsh $< > $@
 
 # Run every bench at typical and print its table
-results: sources
-	@rm -rf build/signoff/wilstack.sim.*
+# A missed row is reported and counted, and only a row that no bench could
+# measure fails the target.
+results: sources model
+	@rm -rf build/results
 	@status=0; \
-	signoff sim signoff/wilstack.toml $(BENCHES) --corner tt --samples 0 || status=$$?; \
-	cat build/signoff/wilstack.sim.*/spec/table.md; \
-	exit $$status
+	signoff sim signoff/wilstack.toml $(BENCHES) --corner tt --samples 0 --out build/results || status=$$?; \
+	test -s build/results/spec/table.md || { echo "make: signoff sim ended $$status and wrote no table"; exit 1; }; \
+	cat build/results/spec/table.md; \
+	awk -F'|' '/^\| / && NR > 2 { status = $$9; gsub(/^ +| +$$/, "", status); \
+	    if (status ~ /^missed/ && status !~ /stretch/) { missed++; print "missed: " $$2 } \
+	    else if (status !~ /^(met|missed)/) { unrun++; print "not measured: " $$2 } } \
+	  END { printf "make: %d rows missed, %d rows not measured, at tt\n", missed, unrun; exit unrun > 0 }' \
+	  build/results/spec/table.md
 
 # Sign off every configuration, then the scripts' own tests
-test: layout sources signoff pytest pending
+test: layout model sources signoff pytest pending
 
 signoff:
 	@mkdir -p build
