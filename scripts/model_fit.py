@@ -314,3 +314,23 @@ def model_card(name, params):
         raise FitError(f"model card lacks {', '.join(missing)}")
     fields = " ".join(f"{key}={params[key]:.6g}" for key in keys)
     return f".model {name} wilstack {fields}\n"
+
+
+def read_card(path):
+    """Parameters of a .model card written by model_card."""
+    path = Path(path)
+    try:
+        text = path.read_text().replace("\n+", " ")
+    except OSError as error:
+        raise FitError(f"{path}: {error.strerror}")
+    fields = text.split()
+    if len(fields) < 3 or fields[0].lower() != ".model" or fields[2] != "wilstack":
+        raise FitError(f"{path}: not a .model card of wilstack")
+    params = {}
+    for field in fields[3:]:
+        name, equals, value = field.partition("=")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise FitError(f"{path}: unreadable parameter '{field}'")
+    return params

@@ -186,3 +186,18 @@ def test_shape_error_of_a_known_offset():
     response = known_response("high")
     assert model_fit.shape_error_db(FREQUENCY, response, response * 10 ** (0.5 / 20), 2e9) \
         == pytest.approx(0.5, rel=1e-6)
+
+
+def test_card_round_trip(tmp_path):
+    path = tmp_path / "fit.mod"
+    path.write_text(model_fit.model_card("wilstack_fit", KNOWN))
+    params = model_fit.read_card(path)
+    assert params["f0_high"] == pytest.approx(KNOWN["f0_high"], rel=1e-5)
+    assert params["q_low"] == pytest.approx(KNOWN["q_low"], rel=1e-5)
+
+
+def test_garbled_card_fails(tmp_path):
+    path = tmp_path / "fit.mod"
+    path.write_text(model_fit.model_card("wilstack_fit", KNOWN).replace("q_low=", "q_low=x"))
+    with pytest.raises(FitError, match="q_low"):
+        model_fit.read_card(path)
