@@ -13,6 +13,9 @@ Vsp src_p 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})
 Vsn src_n 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})
 
 .control
+* list the flattened devices for the peak-stress scan
+listing e > expanded.lst
+
 * ramp vdd at the fastest allowed rate with vddo absent
 alterparam vdd_from=0
 alterparam vdd_on=1

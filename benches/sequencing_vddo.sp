@@ -13,6 +13,9 @@ Vsp src_p 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})
 Vsn src_n 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})
 
 .control
+* list the flattened devices for the peak-stress scan
+listing e > expanded.lst
+
 * ramp vddo with vdd and iref absent
 alterparam vdd_from=0
 alterparam vdd_on=0

@@ -14,6 +14,9 @@ Vsp src_p 0 dc {vcm} sin({vcm} {amp/4} {freq})
 Vsn src_n 0 dc {vcm} sin({vcm} {-amp/4} {freq})
 
 .control
+* list the flattened devices for the peak-stress scan
+listing e > expanded.lst
+
 foreach range 0 1
   alterparam rng=$range
   alterparam trim=3

@@ -16,6 +16,9 @@ Esp src_p cm bit 0 {amp/4}
 Esn src_n cm bit 0 {-amp/4}
 
 .control
+* list the flattened devices for the peak-stress scan
+listing e > expanded.lst
+
 * both ranges at trim codes 000 and 111
 foreach range 0 1
   foreach code 0 7
