@@ -2,27 +2,32 @@
 """Peak-stress scan"""
 
 import argparse
-import array
-import math
+import csv
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
-MOS_MODELS = {
-    "sky130_fd_pr__nfet_01v8": "nfet",
-    "sky130_fd_pr__pfet_01v8": "pfet",
-}
-DIODE_MODELS = {
-    "sky130_fd_pr__model__parasitic__diode_pw2dn",
-    "sky130_fd_pr__model__parasitic__diode_ps2dn",
-}
-PASSIVE_PREFIXES = ("sky130_fd_pr__res_", "sky130_fd_pr__cap_")
-GROUND = {"0", "gnd"}
-STRESS_KINDS = ("gate-source", "gate-drain", "drain-source", "gate-body")
-MAX_DEPTH = 50
+import numpy as np
 
-PROJECT_ROOT = Path(__file__).resolve().parent.parent
+STRESS_KINDS = {
+    "gate-source": ("g", "s"),
+    "gate-drain": ("g", "d"),
+    "drain-source": ("d", "s"),
+    "gate-body": ("g", "b"),
+}
+POLARITY = {"nmos": "nfet", "pmos": "pfet"}
+LISTING_NAME = "expanded.lst"
+CSV_NAME = "peak_stress.csv"
+LISTING_LINE = re.compile(r"\s*\d+ : (\S.*)")
+KIT_CARD = re.compile(r"[a-z]sky130_fd_pr__\w+")
+BIN_SUFFIX = re.compile(r"\.\d+$")
+BLANKS = re.compile(rb"\s*")
+
+Device = namedtuple("Device", "name kind nodes")
+Peak = namedtuple("Peak", "value device raw time")
+Plot = namedtuple("Plot", "name variables columns")
 
 
 class ScanError(Exception):
@@ -33,254 +38,74 @@ def say(message):
     print(f"peak_stress: {message}", flush=True)
 
 
-# Read the netlist
+# Read the expanded listing
 
-def strip_comment(line):
-    if line.lstrip().startswith("*"):
-        return ""
-    line = line.split(";", 1)[0]
-    line = re.split(r"(?:^|\s)\$", line, maxsplit=1)[0]
-    return line.strip()
-
-
-def tokenize(line):
-    line = re.sub(r"\s*=\s*", "=", line)
-    tokens = []
-    current = ""
-    depth = 0
-    quote = False
-    for char in line:
-        if char == "'":
-            quote = not quote
-        elif char == "{":
-            depth += 1
-        elif char == "}":
-            depth -= 1
-        if char.isspace() and depth <= 0 and not quote:
-            if current:
-                tokens.append(current)
-            current = ""
-        else:
-            current += char
-    if current:
-        tokens.append(current)
-    return tokens
+def readable_name(card):
+    # Flattened cards are named like m.xdut.xstack.xup.msky130_fd_pr__nfet_01v8,
+    # so drop the type letter and the card inside the kit's wrapper.
+    parts = card.split(".")
+    if len(parts) > 1:
+        parts = parts[1:]
+    if len(parts) > 1 and KIT_CARD.fullmatch(parts[-1]):
+        parts = parts[:-1]
+    return ".".join(parts)
 
 
-def pdk_file(path):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if pdk_root:
-        try:
-            path.resolve().relative_to(Path(pdk_root).resolve())
-            return True
-        except ValueError:
-            pass
-    return "libs.tech" in path.parts
-
-
-def resolve_include(name, including_dir, run_dir):
-    name = name.strip("\"'")
-    path = Path(os.path.expandvars(name))
-    if path.is_absolute():
-        return path
-    for base in (including_dir, run_dir, PROJECT_ROOT, Path.cwd()):
-        candidate = base / path
-        if candidate.is_file():
-            return candidate
-    raise ScanError(f"cannot find included file {name} (from {including_dir})")
-
-
-def logical_lines(path, run_dir, is_top, seen):
+def read_listing(path):
     try:
-        text = path.read_text(errors="strict")
+        lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
-        raise ScanError(f"cannot read netlist {path}: {error}") from None
-    if path.resolve() in seen:
-        raise ScanError(f"{path} includes itself")
-    seen = seen | {path.resolve()}
+        raise ScanError(f"cannot read listing {path}: {error}") from None
+    if not lines:
+        raise ScanError(f"listing {path} is empty")
 
-    # join continuation lines
-    joined = []
-    raw_lines = text.splitlines()
-    if is_top and raw_lines:
-        raw_lines = raw_lines[1:]
-    for raw in raw_lines:
-        stripped = raw.strip()
-        if stripped.startswith("+"):
-            if not joined:
-                raise ScanError(f"{path}: continuation line with nothing to continue")
-            joined[-1] += " " + strip_comment(stripped[1:])
+    # split the numbered cards, after the title
+    cards = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
             continue
-        joined.append(strip_comment(raw))
+        match = LISTING_LINE.fullmatch(line)
+        if not match:
+            raise ScanError(f"{path}:{number}: not a line of an ngspice listing: '{line[:60]}'")
+        cards.append((number, match.group(1).split()))
+    if not cards or cards[-1][1] != [".end"]:
+        raise ScanError(f"listing {path} does not end in .end, so it is cut short")
 
-    in_control = False
-    for line in joined:
-        if not line:
-            continue
-        lower = line.lower()
-        word = lower.split()[0]
-        if word == ".control":
-            in_control = True
-            continue
-        if word == ".endc":
-            in_control = False
-            continue
-        if in_control:
-            continue
-        if word == ".end":
-            return
-        if word in (".include", ".inc"):
-            # keep the file name's case, since only the netlist is case-insensitive
-            parts = line.split(None, 1)
-            if len(parts) < 2:
-                raise ScanError(f"{path}: .include without a file")
-            included = resolve_include(parts[1].strip(), path.parent, run_dir)
-            if pdk_file(included):
-                continue
-            yield from logical_lines(included, run_dir, False, seen)
-            continue
-        yield lower, path
+    # collect the model types, binned models also under their base name
+    models = {}
+    for number, tokens in cards:
+        if tokens[0] == ".model" and len(tokens) >= 3:
+            kind = tokens[2].split("(")[0]
+            models[tokens[1]] = kind
+            models.setdefault(BIN_SUFFIX.sub("", tokens[1]), kind)
 
-
-class Netlist:
-    def __init__(self):
-        self.subckts = {}
-        self.top = []
-        self.models = {}
-        self.globals = set()
-
-
-def read_netlist(path, run_dir):
-    netlist = Netlist()
-    current = None
-    for line, source in logical_lines(Path(path), Path(run_dir), True, frozenset()):
-        tokens = tokenize(line)
-        word = tokens[0]
-        if word == ".subckt":
-            if current is not None:
-                raise ScanError(f"{source}: nested .subckt {tokens[1]} is not supported")
-            if len(tokens) < 2:
-                raise ScanError(f"{source}: .subckt without a name")
-            ports = []
-            for token in tokens[2:]:
-                if token == "params:" or "=" in token:
-                    break
-                ports.append(token)
-            current = (tokens[1], ports, [])
-            continue
-        if word == ".ends":
-            if current is None:
-                raise ScanError(f"{source}: .ends without .subckt")
-            netlist.subckts[current[0]] = (current[1], current[2])
-            current = None
-            continue
-        if word == ".model" and len(tokens) >= 3:
-            netlist.models[tokens[1]] = tokens[2].split("(")[0]
-            continue
-        if word == ".global":
-            netlist.globals.update(tokens[1:])
-            continue
-        if word.startswith("."):
-            continue
-        (current[2] if current is not None else netlist.top).append((tokens, source))
-    if current is not None:
-        raise ScanError(f"subcircuit {current[0]} has no .ends")
-    return netlist
-
-
-# Flatten the hierarchy
-
-class Device:
-    def __init__(self, name, kind, nodes):
-        self.name = name
-        self.kind = kind
-        self.nodes = nodes
-
-
-def mos_polarity(model, netlist):
-    kind = netlist.models.get(model, "")
-    if kind in ("nmos", "pmos"):
-        return "nfet" if kind == "nmos" else "pfet"
-    if "nfet" in model or "nmos" in model:
-        return "nfet"
-    if "pfet" in model or "pmos" in model:
-        return "pfet"
-    return None
-
-
-def flatten(netlist):
+    # map the MOS and diode cards
     devices = []
+    for number, tokens in cards:
+        word = tokens[0]
+        if word[0] == "x" or word == ".subckt":
+            raise ScanError(f"{path}:{number}: {word} is not flattened, "
+                            "so the listing was not written with 'listing e'")
+        if word[0] == "m":
+            if len(tokens) < 6:
+                raise ScanError(f"{path}:{number}: cannot map MOS {word}")
+            kind = POLARITY.get(models.get(tokens[5]))
+            if kind is None:
+                raise ScanError(f"{path}:{number}: cannot tell whether {word} ({tokens[5]}) is n or p")
+            devices.append(Device(readable_name(word), kind, dict(zip("dgsb", tokens[1:5]))))
+        elif word[0] == "d":
+            if len(tokens) < 4:
+                raise ScanError(f"{path}:{number}: cannot map diode {word}")
+            devices.append(Device(readable_name(word), "diode", dict(zip("ac", tokens[1:3]))))
 
-    def net_name(local, prefix, port_map):
-        if local in GROUND:
-            return "0"
-        if local in port_map:
-            return port_map[local]
-        if local in netlist.globals or not prefix:
-            return local
-        return f"{prefix}.{local}"
-
-    def walk(lines, prefix, port_map, depth):
-        if depth > MAX_DEPTH:
-            raise ScanError(f"hierarchy deeper than {MAX_DEPTH} levels at {prefix}")
-        for tokens, source in lines:
-            name = tokens[0]
-            full = f"{prefix}.{name}" if prefix else name
-            if name[0] == "m":
-                if len(tokens) < 6:
-                    raise ScanError(f"{source}: cannot map MOS {full}")
-                kind = mos_polarity(tokens[5], netlist)
-                if kind is None:
-                    raise ScanError(f"{source}: cannot tell whether {full} ({tokens[5]}) is n or p")
-                nodes = [net_name(node, prefix, port_map) for node in tokens[1:5]]
-                devices.append(Device(full, kind, dict(zip("dgsb", nodes))))
-                continue
-            if name[0] != "x":
-                continue
-
-            # split nodes from the cell name
-            positional = []
-            for token in tokens[1:]:
-                if "=" in token or token == "params:":
-                    break
-                positional.append(token)
-            if len(positional) < 1:
-                raise ScanError(f"{source}: cannot map instance {full}")
-            cell = positional[-1]
-            nodes = [net_name(node, prefix, port_map) for node in positional[:-1]]
-
-            if cell in MOS_MODELS:
-                if len(nodes) != 4:
-                    raise ScanError(f"{source}: {full} ({cell}) needs 4 nodes, has {len(nodes)}")
-                devices.append(Device(full, MOS_MODELS[cell], dict(zip("dgsb", nodes))))
-            elif cell in DIODE_MODELS:
-                if len(nodes) != 2:
-                    raise ScanError(f"{source}: {full} ({cell}) needs 2 nodes, has {len(nodes)}")
-                devices.append(Device(full, "diode", dict(zip("ac", nodes))))
-            elif cell.startswith(PASSIVE_PREFIXES):
-                continue
-            elif cell in netlist.subckts:
-                ports, body = netlist.subckts[cell]
-                if len(ports) != len(nodes):
-                    raise ScanError(f"{source}: {full} has {len(nodes)} nodes, "
-                                    f"but {cell} has {len(ports)} ports")
-                walk(body, full, dict(zip(ports, nodes)), depth + 1)
-            else:
-                raise ScanError(f"{source}: cannot map instance {full}, "
-                                f"subcircuit {cell} is defined nowhere")
-
-    walk(netlist.top, "", {}, 0)
+    names = [device.name for device in devices]
+    if len(set(names)) != len(names):
+        twice = sorted({name for name in names if names.count(name) > 1})
+        raise ScanError(f"listing {path} maps two devices to {twice[0]}")
     return devices
 
 
 # Read raw files
-
-class Plot:
-    def __init__(self, name, variables, columns):
-        self.name = name
-        self.variables = variables
-        self.columns = columns
-
 
 def vector_key(name):
     name = name.lower()
@@ -297,43 +122,38 @@ def read_raw(path):
         raise ScanError(f"raw file {path} is empty")
 
     plots = []
-    position = 0
-    while True:
-        while position < len(data) and data[position:position + 1].isspace():
-            position += 1
-        if position >= len(data):
-            break
+    position = BLANKS.match(data).end()
+    while position < len(data):
         plot, position = read_plot(path, data, position)
         plots.append(plot)
+        position = BLANKS.match(data, position).end()
     return plots
 
 
-def next_line(path, data, position):
-    end = data.find(b"\n", position)
-    if end < 0:
-        raise ScanError(f"raw file {path} is truncated in its header")
-    try:
-        return data[position:end].decode("ascii").rstrip("\r"), end + 1
-    except UnicodeDecodeError:
-        raise ScanError(f"raw file {path} is garbled (binary text in its header)") from None
-
-
 def read_plot(path, data, position):
-    header = {}
-    line, position = next_line(path, data, position)
-    if not line.startswith("Title:"):
-        raise ScanError(f"raw file {path} is garbled (a plot does not start with Title:)")
+    def next_line():
+        nonlocal position
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise ScanError(f"raw file {path} is truncated in its header")
+        try:
+            text = data[position:end].decode("ascii").strip()
+        except UnicodeDecodeError:
+            raise ScanError(f"raw file {path} is garbled (binary text in its header)") from None
+        position = end + 1
+        return text
 
     # read the header
-    while True:
-        line, position = next_line(path, data, position)
-        key, separator, value = line.partition(":")
-        key = key.strip().lower()
-        if key == "variables":
-            break
-        if not separator or not key or len(header) > 40:
+    if not next_line().startswith("Title:"):
+        raise ScanError(f"raw file {path} is garbled (a plot does not start with Title:)")
+    header = {}
+    line = next_line()
+    while line.lower() != "variables:":
+        key, colon, value = line.partition(":")
+        if not colon or not key or len(header) > 40:
             raise ScanError(f"raw file {path} is garbled (header line '{line[:60]}')")
-        header[key] = value.strip()
+        header[key.strip().lower()] = value.strip()
+        line = next_line()
     try:
         count = int(header["no. variables"])
         points = int(header["no. points"])
@@ -341,125 +161,101 @@ def read_plot(path, data, position):
         raise ScanError(f"raw file {path} is garbled (no variable or point count)") from None
     if count < 1 or points < 0:
         raise ScanError(f"raw file {path} is garbled (bad variable or point count)")
-    flags = header.get("flags", "real").lower().split()
-    width = 2 if "complex" in flags else 1
+    width = 2 if "complex" in header.get("flags", "").lower().split() else 1
 
     # read the variable list
     variables = []
     for index in range(count):
-        line, position = next_line(path, data, position)
+        line = next_line()
         fields = line.split()
         if len(fields) < 3 or fields[0] != str(index):
             raise ScanError(f"raw file {path} is garbled (variable line '{line[:60]}')")
         variables.append(vector_key(fields[1]))
-    line, position = next_line(path, data, position)
-    mode = line.strip().lower()
 
     # read the values
-    total = points * count * width
+    mode = next_line().lower()
+    size = points * count * width
     if mode == "binary:":
-        end = position + 8 * total
-        if end > len(data):
-            raise ScanError(f"raw file {path} is truncated ({points} points announced, "
-                            f"{(len(data) - position) // (8 * count * width)} present)")
-        values = array.array("d")
-        values.frombytes(data[position:end])
-        if sys.byteorder != "little":
-            values.byteswap()
-        position = end
+        present = (len(data) - position) // (8 * count * width)
+        if present < points:
+            raise ScanError(f"raw file {path} is truncated ({points} points announced, {present} present)")
+        values = np.frombuffer(data, "<f8", size, position)
+        position += 8 * size
     elif mode == "values:":
-        values, position = read_ascii_values(path, data, position, points, count, width)
+        end = data.find(b"\nTitle:", position)
+        end = len(data) if end < 0 else end + 1
+        tokens = data[position:end].replace(b",", b" ").split()
+        position = end
+        if len(tokens) < points * (1 + count * width):
+            raise ScanError(f"raw file {path} is truncated ({points} points announced)")
+        if len(tokens) > points * (1 + count * width):
+            raise ScanError(f"raw file {path} is garbled (more values than announced)")
+        table = np.array(tokens).reshape(points, 1 + count * width)
+        try:
+            numbers = table[:, 0].astype(int)
+            values = table[:, 1:].astype(float)
+        except ValueError:
+            raise ScanError(f"raw file {path} is garbled (a value that is not a number)") from None
+        if not np.array_equal(numbers, np.arange(points)):
+            raise ScanError(f"raw file {path} is garbled (points out of order)")
     else:
-        raise ScanError(f"raw file {path} is garbled (expected Binary: or Values:, "
-                        f"found '{line[:60]}')")
+        raise ScanError(f"raw file {path} is garbled (expected Binary: or Values:, found '{mode[:60]}')")
 
-    if not all(math.isfinite(value) for value in values):
+    # keep the real parts, one column per variable
+    values = values.reshape(points, count, width)[:, :, 0]
+    if not np.isfinite(values).all():
         raise ScanError(f"raw file {path} is garbled (values that are not finite)")
-    stride = count * width
     columns = {}
     for index, name in enumerate(variables):
-        columns.setdefault(name, values[index * width::stride])
+        columns.setdefault(name, values[:, index])
     return Plot(header.get("plotname", ""), variables, columns), position
-
-
-def read_ascii_values(path, data, position, points, count, width):
-    values = array.array("d")
-    tokens = []
-    for point_index in range(points):
-        while len(tokens) < count + 1:
-            if position >= len(data):
-                raise ScanError(f"raw file {path} is truncated ({points} points announced)")
-            line, position = next_line_or_end(path, data, position)
-            if line.startswith("Title:"):
-                raise ScanError(f"raw file {path} is truncated ({points} points announced)")
-            tokens.extend(line.split())
-        point = tokens[:count + 1]
-        del tokens[:count + 1]
-        if point[0] != str(point_index):
-            raise ScanError(f"raw file {path} is garbled (point {point_index} is numbered {point[0]})")
-        for token in point[1:]:
-            parts = token.split(",")
-            try:
-                if len(parts) != width:
-                    raise ValueError(token)
-                values.extend(float(part) for part in parts)
-            except ValueError:
-                raise ScanError(f"raw file {path} is garbled (value {token} at point {point_index})") from None
-    if tokens:
-        raise ScanError(f"raw file {path} is garbled (more values than announced)")
-    return values, position
-
-
-def next_line_or_end(path, data, position):
-    if data.find(b"\n", position) < 0:
-        data = data + b"\n"
-    return next_line(path, data, position)
 
 
 # Find the peaks
 
-def peak_abs(first, second):
-    differences = [a - b for a, b in zip(first, second)]
-    high = max(differences)
-    low = min(differences)
-    if high >= -low:
-        return high, differences.index(high)
-    return -low, differences.index(low)
-
-
-def peak_signed(first, second):
-    differences = [a - b for a, b in zip(first, second)]
-    high = max(differences)
-    return high, differences.index(high)
-
-
-class Peak:
-    def __init__(self, value, device, raw, time):
-        self.value = value
-        self.device = device
-        self.raw = raw
-        self.time = time
+def peak_abs(difference):
+    high = int(difference.argmax())
+    low = int(difference.argmin())
+    if difference[high] >= -difference[low]:
+        return float(difference[high]), high
+    return float(-difference[low]), low
 
 
 def better(old, new):
     return new if old is None or new.value > old.value else old
 
 
-def scan(netlist_path, raw_paths, supply, run_dir, supply_volts=None):
-    say(f"reading netlist {netlist_path}")
-    devices = flatten(read_netlist(netlist_path, run_dir))
-    mos = [device for device in devices if device.kind in ("nfet", "pfet")]
+def junction_sides(device, volts):
+    if device.kind == "nfet":
+        return [(volts["d"], volts["b"]), (volts["s"], volts["b"])]
+    if device.kind == "pfet":
+        return [(volts["b"], volts["d"]), (volts["b"], volts["s"])]
+    return [(volts["c"], volts["a"])]
+
+
+def node_volts(plot, node, device, raw_path):
+    if node == "0":
+        return np.zeros(len(plot.columns[plot.variables[0]]))
+    if node not in plot.columns:
+        raise ScanError(f"node {node} of {device.name} is missing from {raw_path}")
+    return plot.columns[node]
+
+
+def scan(listing_path, raw_paths, supply, supply_volts=None):
+    say(f"reading listing {listing_path}")
+    devices = read_listing(listing_path)
+    mos = [device for device in devices if device.kind != "diode"]
     diodes = [device for device in devices if device.kind == "diode"]
-    say(f"mapped {len(mos)} MOS and {len(diodes)} well diodes")
+    say(f"mapped {len(mos)} MOS and {len(diodes)} diodes")
     if not mos:
-        raise ScanError(f"no MOS found in {netlist_path}")
+        raise ScanError(f"no MOS found in {listing_path}")
 
     supply = vector_key(supply)
     result = {
-        "stress": {kind: None for kind in STRESS_KINDS},
+        "stress": dict.fromkeys(STRESS_KINDS),
         "junction": None,
         "ratio": None,
-        "devices": {},
+        "devices": {device.name: {"kind": device.kind} for device in devices},
     }
     for raw_path in raw_paths:
         raw_name = Path(raw_path).name
@@ -469,85 +265,75 @@ def scan(netlist_path, raw_paths, supply, run_dir, supply_volts=None):
         if not transient:
             raise ScanError(f"raw file {raw_path} has no transient plot")
 
-        supply_peak = None
+        supply_peak = supply_volts
         file_junction = None
         for plot in transient:
-            scan_plot(plot, raw_path, raw_name, mos + diodes, result)
-            if supply_volts is not None:
-                supply_peak = supply_volts
-            elif supply not in plot.columns:
-                raise ScanError(f"supply node {supply} is missing from {raw_path}")
-            elif len(plot.columns[supply]):
-                peak = max(plot.columns[supply])
+            time = plot.columns[plot.variables[0]]
+            if len(time) == 0:
+                raise ScanError(f"raw file {raw_path} has a transient plot with no points")
+            if supply_volts is None:
+                if supply not in plot.columns:
+                    raise ScanError(f"supply node {supply} is missing from {raw_path}")
+                peak = float(plot.columns[supply].max())
                 supply_peak = peak if supply_peak is None else max(supply_peak, peak)
-            file_junction = better(file_junction, plot_junction(plot, raw_name, mos + diodes, result))
+
+            for device in mos + diodes:
+                volts = {terminal: node_volts(plot, node, device, raw_path)
+                         for terminal, node in device.nodes.items()}
+                record = result["devices"][device.name]
+
+                # check the four MOS voltages
+                if device.kind != "diode":
+                    for kind, (first, second) in STRESS_KINDS.items():
+                        value, index = peak_abs(volts[first] - volts[second])
+                        peak = Peak(value, device.name, raw_name, float(time[index]))
+                        record[kind] = better(record.get(kind), peak)
+                        result["stress"][kind] = better(result["stress"][kind], peak)
+
+                # check the reverse bias of each junction
+                for first, second in junction_sides(device, volts):
+                    difference = first - second
+                    index = int(difference.argmax())
+                    peak = Peak(float(difference[index]), device.name, raw_name, float(time[index]))
+                    record["junction"] = better(record.get("junction"), peak)
+                    file_junction = better(file_junction, peak)
 
         if supply_peak is None or supply_peak <= 0:
             raise ScanError(f"supply node {supply} never rises above 0 V in {raw_path}")
-        if file_junction is not None:
-            ratio = file_junction.value / supply_peak
-            if result["ratio"] is None or ratio > result["ratio"]:
-                result["ratio"] = ratio
-                result["junction"] = file_junction
-                result["supply_peak"] = supply_peak
+        ratio = file_junction.value / supply_peak
+        if result["ratio"] is None or ratio > result["ratio"]:
+            result["ratio"] = ratio
+            result["junction"] = file_junction
+            result["supply_peak"] = supply_peak
 
     return result
 
 
-def node_vector(plot, node, device, raw_path, points):
-    if node == "0":
-        return array.array("d", bytes(8 * points))
-    if node not in plot.columns:
-        raise ScanError(f"node {node} of {device.name} is missing from {raw_path}")
-    return plot.columns[node]
+# Write the results
 
-
-def scan_plot(plot, raw_path, raw_name, devices, result):
-    time = plot.columns.get(plot.variables[0])
-    points = len(time)
-    if points == 0:
-        raise ScanError(f"raw file {raw_path} has a transient plot with no points")
-    for device in devices:
-        voltages = {terminal: node_vector(plot, node, device, raw_path, points)
-                    for terminal, node in device.nodes.items()}
-        record = result["devices"].setdefault(device.name, {"kind": device.kind})
-        if device.kind == "diode":
+def write_table(result, path):
+    header = ["device", "type", "peak_v"]
+    for kind in STRESS_KINDS:
+        column = kind.replace("-", "_")
+        header += [f"{column}_v", f"{column}_raw", f"{column}_time_ns"]
+    rows = []
+    for name, record in sorted(result["devices"].items()):
+        if record["kind"] == "diode":
             continue
-        pairs = {
-            "gate-source": ("g", "s"),
-            "gate-drain": ("g", "d"),
-            "drain-source": ("d", "s"),
-            "gate-body": ("g", "b"),
-        }
-        for kind, (first, second) in pairs.items():
-            value, index = peak_abs(voltages[first], voltages[second])
-            peak = Peak(value, device.name, raw_name, time[index])
-            record[kind] = better(record.get(kind), peak)
-            result["stress"][kind] = better(result["stress"][kind], peak)
+        peaks = [record[kind] for kind in STRESS_KINDS]
+        row = [name, record["kind"], f"{max(peak.value for peak in peaks):.6f}"]
+        for peak in peaks:
+            row += [f"{peak.value:.6f}", peak.raw, f"{peak.time * 1e9:.6f}"]
+        rows.append(row)
+    try:
+        with open(path, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(header)
+            writer.writerows(rows)
+    except OSError as error:
+        raise ScanError(f"cannot write {path}: {error}") from None
+    say(f"wrote {path} ({len(rows)} MOS)")
 
-
-def plot_junction(plot, raw_name, devices, result):
-    time = plot.columns[plot.variables[0]]
-    worst = None
-    for device in devices:
-        voltages = {terminal: node_vector(plot, node, device, raw_name, len(time))
-                    for terminal, node in device.nodes.items()}
-        if device.kind == "nfet":
-            sides = [(voltages["d"], voltages["b"]), (voltages["s"], voltages["b"])]
-        elif device.kind == "pfet":
-            sides = [(voltages["b"], voltages["d"]), (voltages["b"], voltages["s"])]
-        else:
-            sides = [(voltages["c"], voltages["a"])]
-        for first, second in sides:
-            value, index = peak_signed(first, second)
-            peak = Peak(value, device.name, raw_name, time[index])
-            record = result["devices"][device.name]
-            record["junction"] = better(record.get("junction"), peak)
-            worst = better(worst, peak)
-    return worst
-
-
-# Print the results
 
 def describe(peak):
     return f"{peak.value:.4f} V on {peak.device} in {peak.raw} at {peak.time * 1e9:.4f} ns"
@@ -556,8 +342,7 @@ def describe(peak):
 def report(result):
     for kind in STRESS_KINDS:
         print(f"worst {kind} {describe(result['stress'][kind])}")
-    junction = result["junction"]
-    print(f"worst junction reverse bias {describe(junction)}, "
+    print(f"worst junction reverse bias {describe(result['junction'])}, "
           f"against a supply peak of {result['supply_peak']:.4f} V")
     mos_peak = max(peak.value for peak in result["stress"].values())
     print(f"mos_peak_v = {mos_peak:.4f}")
@@ -567,7 +352,8 @@ def report(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Peak terminal voltages of every MOS and junction")
     parser.add_argument("raw", nargs="*", help="raw files (default: every *.raw in $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", help="simulated netlist (default: $SIGNOFF_DIR/run.sp)")
+    parser.add_argument("--listing", help=f"ngspice's expanded listing (default: $SIGNOFF_DIR/{LISTING_NAME})")
+    parser.add_argument("--csv", help=f"per-device table (default: {CSV_NAME} beside the listing)")
     parser.add_argument("--supply", default="vddo", help="node that scales the junction ratio")
     parser.add_argument("--supply-volts", type=float,
                         help="fixed supply for the junction ratio, for runs where a rail is off")
@@ -576,13 +362,13 @@ def main(argv=None):
 
     try:
         signoff_dir = os.environ.get("SIGNOFF_DIR")
-        if options.netlist:
-            netlist = Path(options.netlist)
+        if options.listing:
+            listing = Path(options.listing)
         elif signoff_dir:
-            netlist = Path(signoff_dir) / "run.sp"
+            listing = Path(signoff_dir) / LISTING_NAME
         else:
-            raise ScanError("no netlist: give --netlist or set SIGNOFF_DIR")
-        run_dir = Path(signoff_dir) if signoff_dir else netlist.parent
+            raise ScanError("no listing: give --listing or set SIGNOFF_DIR")
+        table = Path(options.csv) if options.csv else Path(signoff_dir or listing.parent) / CSV_NAME
 
         if options.raw:
             raws = [Path(raw) for raw in options.raw]
@@ -598,7 +384,9 @@ def main(argv=None):
         if options.supply_volts is not None and options.supply_volts <= 0:
             raise ScanError("--supply-volts must be above 0")
 
-        report(scan(netlist, raws, options.supply, run_dir, options.supply_volts))
+        result = scan(listing, raws, options.supply, options.supply_volts)
+        write_table(result, table)
+        report(result)
     except ScanError as error:
         print(f"peak_stress: error: {error}", file=sys.stderr)
         return 1

@@ -12,6 +12,7 @@ X1 A B C 0 VDDO Stage   ; top-level instance
 Cwire A 0 10f
 
 .control
-run
+listing e > expanded.lst
+quit
 .endc
 .end

@@ -5,7 +5,7 @@ XN d g s sub sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58    $ continued parameters
 Xinner d g2 top deep Inner
 R1 g g2 1k
-xbias g2 0 sky130_fd_pr__res_high_po w=0.35 l=2
+xbias g2 0 sub sky130_fd_pr__res_high_po w=0.35 l=2
 .ends stage
 
 .subckt inner x y hi well

@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
-"""Raw file generator for the peak-stress cases"""
+"""Raw file and listing generator for the peak-stress cases"""
 
+import os
+import shutil
 import struct
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -62,6 +66,56 @@ def raw_text(plots, binary):
     return out
 
 
+def kit_header(models):
+    """Return the tt model lines of a run folder, placed under the title."""
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for part in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
+                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {models}/continuous/{part}.spice")
+    lines += [
+        f".include {models}/corners/tt.spice",
+        f".include {models}/corners/tt/specialized_cells.spice",
+        f".include {models}/rescap/res_typical__cap_typical.spice",
+        f".include {models}/rescap/res_typical__cap_typical__lin.spice",
+        ".temp 27",
+        ".param vdd=1.8",
+        ".param vddo=3.3",
+    ]
+    return lines
+
+
+def simulate(deck, folder):
+    """Run a case deck under the kit header in folder, beside copies of the cell files."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not shutil.which("ngspice"):
+        raise RuntimeError("simulating a case needs ngspice and PDK_ROOT")
+    models = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
+    lines = (HERE / deck).read_text().splitlines()
+    (folder / "run.sp").write_text("\n".join([lines[0], *kit_header(models), *lines[1:]]) + "\n")
+    for cells in HERE.glob("*.spice"):
+        shutil.copy(cells, folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+
+
+def listing_cases(text):
+    """Return listings derived from the hierarchy case's listing, each with one fault."""
+    lines = text.splitlines(keepends=True)
+    nfet = next(line for line in lines if " : m.x1.xn." in line)
+    nfet_model = next(line for line in lines if " : .model x1.xn:" in line)
+    number = nfet.split(":")[0]
+    return {
+        "hier_cut.lst": "".join(lines[:-3]),
+        "hier_error_line.lst": text.replace(nfet, nfet + "Error: unknown parameter (xyz)\n"),
+        "hier_not_flat.lst": text.replace(nfet, f"{number}: x1 a b c 0 vddo stage\n" + nfet),
+        "hier_short_mos.lst": text.replace(nfet, " ".join(nfet.split()[:6]) + "\n"),
+        "hier_no_model.lst": text.replace(nfet_model, ""),
+        "hier_no_mos.lst": "".join(line for line in lines if " : m." not in line),
+        "hier_twice.lst": text.replace(nfet, nfet + nfet),
+        "empty.lst": "",
+    }
+
+
 def cases():
     nodes = HIER_NODES
     tran = transient(nodes, HIER_TIME)
@@ -78,10 +132,25 @@ def cases():
         "hier_no_deep.raw": raw_text([transient(without_deep, HIER_TIME)], False),
         "hier_supply_off.raw": raw_text([transient(supply_off, HIER_TIME)], False),
         "empty.raw": b"",
+        **{name: data.encode() for name, data in listing_cases((HERE / "hier.lst").read_text()).items()},
     }
 
 
+def write_listings():
+    """Simulate the hierarchy and pair cases and keep ngspice's expanded listings."""
+    for deck in ("hier.sp", "pair.sp"):
+        with tempfile.TemporaryDirectory() as folder:
+            result = simulate(deck, Path(folder))
+            if result.returncode != 0:
+                raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout}{result.stderr}")
+            target = HERE / deck.replace(".sp", ".lst")
+            shutil.copy(Path(folder) / "expanded.lst", target)
+        print(f"make_cases: wrote {target.name}")
+
+
 def main():
+    if "--listings" in sys.argv[1:]:
+        write_listings()
     for name, data in cases().items():
         (HERE / name).write_bytes(data)
         print(f"make_cases: wrote {name} ({len(data)} bytes)")

@@ -1,5 +1,5 @@
 * Real-run case for the peak-stress scan
-.include cells.spice
+.include real_cells.spice
 
 * terminal voltages
 Vnd nd 0 1.2
@@ -15,6 +15,7 @@ X1 nd ng ns pd pg ps pb duo
 
 .tran 10p 2n
 .control
+listing e > expanded.lst
 run
 write stress.raw
 .endc

@@ -102,7 +102,7 @@ The cells are cells/wilstack.spice (top level) and its five leaves: wilstack_inp
 | ngspice 45 | every testbench |
 | SKY130 (sky130A under $PDK_ROOT) | device models |
 | Magic, Netgen and KLayout | the layouts, and signoff's DRC, LVS and extraction |
-| Python 3 with pytest | the peak-stress scan, the PRBS check, the results table and their tests |
+| Python 3 with numpy and pytest | the peak-stress scan (numpy), the PRBS check, the results table and their tests |
 | $PYTHON_EXE (Python with KLayout's module) | the layout pictures (scripts/layout_png.py) |
 | tclsh | writes the PRBS7 source (scripts/prbs7.tcl) |
 | make | drives it all |
