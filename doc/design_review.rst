@@ -46,7 +46,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - Leg off at 3.45 V: the upper device's own Cgd lifts its gate, mid rises to 2.15 V.
      - serious
      - About 1 pF of cap_mim_m3_1 from each upper gate to vss with a small cap from the output.
-     - stress_sine and stress_over at all five corners, on the extracted stack. stress_sine reads at most 1.645 V, and in stress_over the stack's worst is 1.737 V (a lower device at ff_hot).
+     - stress_over at all five corners, on the extracted stack, where the stack's worst is 1.737 V (a lower device at ff_hot). stress_sine does not show this fix, because a 1.2 Vpp sine never turns a leg off (M1).
    * - R8
      - ss_hot after extraction: the pair output pole falls to 0.86 GHz with a wide bleeder.
      - serious
@@ -207,3 +207,69 @@ The first revision of the gain-accuracy plan asked for a stack gain near 1.0, R_
      - minor
      - Covered by the fullscale_low rows.
      - fullscale_low_fast and fullscale_low_slow at their corners: 0.48 and 0.08 dB of compression, against 1 dB.
+
+Review of the model, the faults and the stress scan
+---------------------------------------------------
+
+The model, the planted faults and the finished stress scan were reviewed by running each against the transistors and against deliberate slips in scratch copies of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Shown by
+   * - M1
+     - The upper gates' caps to vss (xcgp, xcgn) left out: stress_sine still reads at most 1.53 V on the stack on the schematic (ss_cold), and with all four coupling caps left out 1.67 V, so that testbench cannot catch a missing cap.
+     - serious
+     - None needed in the circuit. stress_over turns a leg off, and with xcgp and xcgn left out it reads 2.106 V drain to source on a lower device at ss_cold. The planted stack fault is aimed at stress_sine with a slip that it does see (the divider lengths swapped).
+     - `signoff sim` of stress_sine at tt and ss_cold and of stress_over at ss_cold, on the schematic, on copies without those caps, 2026-12-23.
+   * - M2
+     - The low range peaks by about 2 dB near 1 GHz through a zero, which two poles cannot follow. A pair fitted to the shape alone read 3771 MHz against the transistors' 3368 MHz at tt (12%).
+     - serious
+     - The pole pair is held to the transistors' -3 dB point and Q is fitted to the shape, so the model shows less peaking than the transistors (design note on the model).
+     - the model bench at every corner: bw_err_low_pct and bw_err_high_pct, with shape_err_low_db and shape_err_high_db beside them.
+   * - M3
+     - The high range falls more slowly than any pole pair between 2 and 5 GHz, and the fit ran to Q near zero, a second pole near THz.
+     - minor
+     - Q has a floor of 0.2, which keeps the second pole about 23 times above the first.
+     - the model bench: q_high reads 0.20 at tt.
+   * - M4
+     - The model's tanh reaches 1 dB of compression at 1.41 Vpp out in the high range at tt, against 1.54 Vpp on the transistors.
+     - minor
+     - None. The least-squares fit weighs deep compression as much as the 1 dB point, and the datasheet says so.
+     - p1db_high_vpp of the model bench against the p1db row.
+   * - M5
+     - The drawn blocks' devices appear in the stress table under extracted names, one row a finger, with drain and source swapped on alternate fingers.
+     - minor
+     - The datasheet's stress plot groups the stack's devices by the nets on their drain and source (upper, lower, tail sink) and the other blocks by instance.
+     - scripts/datasheet_plots.py on CI's stress runs.
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project. Each must turn a passing row into a failing one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 15 25
+
+   * - Patch
+     - Slip
+     - Fails
+     - Effect
+   * - tests/faults/stack_upper_pwell_untied.patch
+     - The p-side upper device drawn without its guard-ring tie, so its p-well floats.
+     - lvs (output stack)
+     - LVS refuses the layout.
+   * - tests/faults/stack_divider_swapped.patch
+     - The two lengths of each upper-gate divider swapped, in the schematic and the layout alike.
+     - spec:stress_sine_mos (output stack)
+     - The upper gates rest at 0.32 vddo, and an upper device takes 2.55 to 2.77 V drain to source over the five corners. LVS still matches.
+   * - tests/faults/range_pin_resistor_to_vss.patch
+     - The range pin's resistor wired from rangeg to vss, like the divider's bottom resistor below it.
+     - spec:gain_high
+     - The range switch stays off, so the high range keeps the low range's degeneration: 0.81 dB in place of 9.57 dB at tt. The model bench's fitted g_m of the high range falls from 61.89 to 22.45 mS at tt, f0_high from 4834 to 4011 MHz and q_high from 0.20 to 0.74.

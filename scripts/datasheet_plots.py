@@ -27,7 +27,7 @@ class PlotError(Exception):
 
 
 def say(message):
-    print(f"datasheet_plots: {message}", flush=True)
+    print(f"datasheet_plots: {message}", file=sys.stderr, flush=True)
 
 
 def corner_folder(run, bench, corner):
@@ -158,15 +158,150 @@ def plot_prbs7_eye(run, source, out):
     finish(figure, out / "eye_prbs7.png", source)
 
 
+# Peak stress per device
+
+STRESS_BENCHES = ["stress_sine", "stress_prbs", "stress_over"]
+KINDS = ["gate_source", "gate_drain", "drain_source", "gate_body"]
+BLOCKS = {"xpair": "input pair", "xloop": "common-mode loop", "xfollow": "followers", "xbias": "bias tree"}
+STACK_ROLES = [({"outp", "outn"}, "stack, upper devices"), ({"mid_p", "mid_n"}, "stack, lower devices"),
+               ({"tail"}, "stack, tail sink")]
+
+
+def device_nodes(listing):
+    """Drain, gate, source and body of every MOS card in an ngspice expanded listing."""
+    nodes = {}
+    for line in Path(listing).read_text().split("\n"):
+        if " : m." not in line:
+            continue
+        fields = line.split(" : ", 1)[1].split()
+        if len(fields) < 5:
+            raise PlotError(f"{listing}: short MOS card '{line.strip()[:80]}'")
+        name = fields[0][2:].rsplit(".m", 1)[0]
+        nodes[name] = fields[1:5]
+    if not nodes:
+        raise PlotError(f"{listing}: no MOS cards")
+    return nodes
+
+
+def device_group(name, terminals):
+    """Block of a device, and in the stack its role by the nets on its drain and source."""
+    block = name.split(".")[1]
+    if block != "xstack":
+        return BLOCKS.get(block, block)
+
+    # extracted fingers swap drain and source, so look at both
+    nets = {terminals[0].split(".")[-1], terminals[2].split(".")[-1]}
+    for names, role in STACK_ROLES:
+        if nets & names:
+            return role
+    return "stack, other devices"
+
+
+def stress_by_group(run):
+    """Worst of each voltage for each group of devices, over every stress run of the folder."""
+    worst = {}
+    for bench in STRESS_BENCHES:
+        tables = sorted((Path(run) / "spec" / bench).glob("*/peak_stress.csv"))
+        if not tables:
+            raise PlotError(f"no peak_stress.csv under {Path(run) / 'spec' / bench}")
+        for table in tables:
+            nodes = device_nodes(table.parent / "expanded.lst")
+            with open(table) as handle:
+                for record in csv.DictReader(handle):
+                    if record["device"] not in nodes:
+                        raise PlotError(f"{table}: {record['device']} is not in the listing")
+                    group = device_group(record["device"], nodes[record["device"]])
+                    for kind in KINDS:
+                        value = float(record[f"{kind}_v"])
+                        entry = worst.setdefault(group, {}).get(kind)
+                        if entry is None or value > entry[0]:
+                            worst[group][kind] = (value, bench, table.parent.name, record["device"])
+    return worst
+
+
+def plot_stress(run, source, out):
+    worst = stress_by_group(run)
+    order = [role for _, role in STACK_ROLES] + ["stack, other devices"] + list(BLOCKS.values())
+    groups = sorted(worst, key=lambda group: order.index(group) if group in order else len(order))
+    figure, axis = plt.subplots(figsize=(9, 3.8))
+    height = 0.2
+    for index, kind in enumerate(KINDS):
+        values = [worst[group][kind][0] for group in groups]
+        positions = np.arange(len(groups)) + (index - 1.5) * height
+        axis.barh(positions, values, height=height, label=kind.replace("_", "-"))
+    axis.axvline(1.8, color="black", linewidth=1)
+    axis.text(1.81, len(groups) - 0.6, "1.8 V", fontsize=8)
+    axis.set_yticks(np.arange(len(groups)), groups)
+    axis.invert_yaxis()
+    axis.set_xlim(0, 2.0)
+    axis.set_xlabel("Worst voltage over the stress runs (V)")
+    axis.set_title("Peak MOS stress at vdd 1.98 V and vddo 3.45 V: sine, PRBS7 and overdrive")
+    axis.legend(fontsize=7, loc="lower right")
+    axis.grid(True, axis="x", alpha=0.3)
+    finish(figure, out / "peak_stress.png", source)
+
+    # margins table for the datasheet
+    print("| Devices | Gate-source (V) | Gate-drain (V) | Drain-source (V) | Gate-body (V) | Least margin to 1.8 V | Where |")
+    print("|---|---|---|---|---|---|---|")
+    for group in groups:
+        cells = [f"{worst[group][kind][0]:.3f}" for kind in KINDS]
+        top = max(KINDS, key=lambda kind: worst[group][kind][0])
+        value, bench, folder, device = worst[group][top]
+        corner = folder.split("_vdd")[0]
+        print(f"| {group} | " + " | ".join(cells) + f" | {1.8 - value:.3f} V | {bench}, {corner} |")
+
+
+# Model parameters at each corner
+
+def print_model_table(run, source, out):
+    corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    cards, figures = {}, {}
+    for corner in corners:
+        folder = corner_folder(run, "model", corner)
+        cards[corner] = model_fit.read_card(folder / "wilstack_fit.mod")
+        figures[corner] = {}
+        for line in (folder / "command.log").read_text().split("\n"):
+            name, equals, value = line.partition(" = ")
+            if equals and name.isidentifier():
+                figures[corner][name] = float(value)
+    rows = [
+        ("Trim code", lambda c: f"{figures[c]['trim_code']:.0f}"),
+        ("g_m, low range (mS)", lambda c: f"{cards[c]['gm_low'] * 1e3:.2f}"),
+        ("f0, low range (MHz)", lambda c: f"{cards[c]['f0_low'] / 1e6:.0f}"),
+        ("Q, low range", lambda c: f"{cards[c]['q_low']:.2f}"),
+        ("I_lim, low range (mA)", lambda c: f"{cards[c]['ilim_low'] * 1e3:.1f}"),
+        ("g_m, high range (mS)", lambda c: f"{cards[c]['gm_high'] * 1e3:.2f}"),
+        ("f0, high range (MHz)", lambda c: f"{cards[c]['f0_high'] / 1e6:.0f}"),
+        ("Q, high range", lambda c: f"{cards[c]['q_high']:.2f}"),
+        ("I_lim, high range (mA)", lambda c: f"{cards[c]['ilim_high'] * 1e3:.1f}"),
+        ("f_hp (kHz)", lambda c: f"{cards[c]['f_hp'] / 1e3:.0f}"),
+        ("g_out (mS)", lambda c: f"{cards[c]['gout'] * 1e3:.3f}"),
+        ("C_out (fF)", lambda c: f"{cards[c]['cout'] * 1e15:.0f}"),
+        ("I_bias, a side (mA)", lambda c: f"{cards[c]['ibias'] * 1e3:.2f}"),
+        ("Bandwidth error, low range (%)", lambda c: f"{figures[c]['bw_err_low_pct']:.2g}"),
+        ("Bandwidth error, high range (%)", lambda c: f"{figures[c]['bw_err_high_pct']:.2g}"),
+        ("Shape error, low range (dB rms)", lambda c: f"{figures[c]['shape_err_low_db']:.2f}"),
+        ("Shape error, high range (dB rms)", lambda c: f"{figures[c]['shape_err_high_db']:.2f}"),
+    ]
+    print("| Parameter | " + " | ".join(corners) + " |")
+    print("|---|" + "---|" * len(corners))
+    for title, cell in rows:
+        try:
+            print(f"| {title} | " + " | ".join(cell(corner) for corner in corners) + " |")
+        except KeyError as error:
+            raise PlotError(f"the model bench printed no {error}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a signoff run folder")
     parser.add_argument("--run", required=True, help="signoff output folder, e.g. build/signoff/wilstack")
     parser.add_argument("--source", required=True, help="words naming the run, printed under each plot")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
-    parser.add_argument("--only", nargs="*", help="plots to draw (gain, compression, prbs7)")
+    parser.add_argument("--only", nargs="*", help="plots to draw (gain, compression, prbs7, stress, model)")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
-    plots = {"gain": plot_gain, "compression": plot_compression, "prbs7": plot_prbs7_eye}
+    plots = {"gain": plot_gain, "compression": plot_compression, "prbs7": plot_prbs7_eye, "stress": plot_stress,
+             "model": print_model_table}
     chosen = arguments.only or list(plots)
     try:
         for name in chosen:

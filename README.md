@@ -87,10 +87,13 @@ The cells are cells/wilstack.spice (top level) and its five leaves: wilstack_inp
 
 | Command | What it does |
 |---|---|
-| `make` | draws the layouts, runs every testbench at tt through `signoff sim` and prints the results table |
+| `make` | draws the layouts, compiles the model, runs every testbench at tt through `signoff sim`, prints the results table and says how many rows missed; it fails only when a row could not be measured |
 | `make layout` | draws the output stack and the input pair with Magic into build/layout |
-| `make test` | draws the layouts, runs `signoff run` on every configuration in signoff/, then the pytest cases, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending |
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model/wilstack.osdi |
+| `make test` | draws the layouts, compiles the model, runs `signoff run` on every configuration in signoff/, then the pytest cases, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending |
 | `make crossings` | runs the block testbenches at the crossings, the input common-mode limits and the trim table through `signoff sim` on crossings/ (outside CI) |
+| `make eyes` | fits the model at tt, ss_hot and ff_cold and runs PRBS15 and PRBS31 eyes of at least 30,000 bits on it in both ranges (outside CI) |
+| `python3 scripts/datasheet_plots.py --run DIR --source TEXT` | draws the datasheet's plots from a signoff run folder |
 
 `make test` is what CI runs (.ci/run). The whole of CI from a clean clone with an empty HOME took 19 min 46 s on this machine's eight cores, 1143 s of it in the models configuration's testbenches. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -102,7 +105,9 @@ The cells are cells/wilstack.spice (top level) and its five leaves: wilstack_inp
 | ngspice 45 | every testbench |
 | SKY130 (sky130A under $PDK_ROOT) | device models |
 | Magic, Netgen and KLayout | the layouts, and signoff's DRC, LVS and extraction |
-| Python 3 with numpy and pytest | the peak-stress scan (numpy), the PRBS check, the results table and their tests |
+| OpenVAF | compiles the Verilog-A model for ngspice |
+| Python 3 with numpy and pytest | the model bench and its fit, the peak-stress scan, the PRBS check, the results table and their tests |
+| matplotlib | the datasheet's plots (scripts/datasheet_plots.py, outside CI) |
 | $PYTHON_EXE (Python with KLayout's module) | the layout pictures (scripts/layout_png.py) |
 | tclsh | writes the PRBS7 source (scripts/prbs7.tcl) |
 | make | drives it all |
