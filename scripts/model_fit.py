@@ -183,14 +183,22 @@ def fit_range(frequency, response, z_side, gout, cout, range_name="high"):
     target = bandwidth(frequency, response)
     params = {"polarity": polarity, "f_hp": f_hp, "gout": gout, "cout": cout, f"gm_{range_name}": gm}
 
+    # A Q too low to reach the target is left out of the search rather than
+    # ending it, because a fast range can outrun its own load pole only with
+    # some peaking (the low range at ff_cold).
     def pair_at(q):
-        f0 = pole_pair_for_bandwidth(frequency, params, range_name, q, target)
+        try:
+            f0 = pole_pair_for_bandwidth(frequency, params, range_name, q, target)
+        except FitError:
+            return math.inf, None
         x = frequency[band] / f0
         error = float(np.sum((-10 * np.log10((1 - x * x) ** 2 + (x / q) ** 2) - shape_db) ** 2))
         return error, f0
 
     log_q = np.linspace(math.log(Q_FLOOR), math.log(5), 161)
     errors = [pair_at(math.exp(value))[0] for value in log_q]
+    if not np.isfinite(errors).any():
+        raise FitError(f"no pole pair with Q from {Q_FLOOR:.3g} to 5 reaches {target / 1e6:.4g} MHz")
     best = int(np.argmin(errors))
     if best == len(log_q) - 1:
         raise FitError("the best pole pair lies on the edge of the search")
@@ -228,9 +236,16 @@ def pole_pair_for_bandwidth(frequency, params, range_name, q, target):
         except FitError:
             return math.inf
 
-    low, high = math.log(target / 20), math.log(target * 50)
-    if model_bandwidth(math.exp(low)) > target or model_bandwidth(math.exp(high)) < target:
+    # bracket the lowest f0 that reaches the target
+    # With peaking the bandwidth rises past the load pole and falls back to it
+    # as f0 grows, so the far end of the range cannot bracket the root.
+    grid = np.linspace(math.log(target / 20), math.log(target * 50), 61)
+    if model_bandwidth(math.exp(grid[0])) > target:
         raise FitError(f"no pole pair with Q {q:.3g} reaches {target / 1e6:.4g} MHz")
+    first = next((index for index, value in enumerate(grid) if model_bandwidth(math.exp(value)) >= target), None)
+    if first is None:
+        raise FitError(f"no pole pair with Q {q:.3g} reaches {target / 1e6:.4g} MHz")
+    low, high = grid[first - 1], grid[first]
     for _ in range(50):
         middle = (low + high) / 2
         if model_bandwidth(math.exp(middle)) < target:

@@ -186,3 +186,15 @@ def test_shape_error_of_a_known_offset():
     response = known_response("high")
     assert model_fit.shape_error_db(FREQUENCY, response, response * 10 ** (0.5 / 20), 2e9) \
         == pytest.approx(0.5, rel=1e-6)
+
+
+def test_fit_range_past_its_load_pole():
+    print("fitting a peaked range whose bandwidth lies past its own load pole")
+    params = dict(KNOWN, f0_low=4.0e9, q_low=1.0, gout=6e-4, cout=0.344e-12)
+    impedance = known_impedance(params)
+    response = known_response("low", params)
+    load_pole = 1 / (2 * math.pi * abs(impedance[0]) * (0.5e-12 + params["cout"]))
+    assert model_fit.bandwidth(FREQUENCY, response) > load_pole
+    fit = model_fit.fit_range(FREQUENCY, response, impedance, params["gout"], params["cout"], "low")
+    assert fit["f0"] == pytest.approx(params["f0_low"], rel=0.03)
+    assert fit["q"] == pytest.approx(params["q_low"], rel=0.03)
