@@ -6,7 +6,7 @@ PYTHON ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sources layout model results test pytest signoff pending crossings clean
+.PHONY: all sources layout model results test pytest signoff pending crossings eyes clean
 
 all: layout model results
 
@@ -32,7 +32,7 @@ build/model/wilstack.osdi: model/wilstack.va
 # Regenerate the PRBS7 source
 sources: benches/prbs7.inc
 
-benches/prbs7.inc: scripts/prbs7.tcl
+benches/prbs7.inc: scripts/prbs7.tcl scripts/prbs.tcl
 	tclsh $< > $@
 
 # Run every bench at typical and print its table
@@ -88,6 +88,31 @@ crossings: sources
 	done; \
 	test $$status = 0 || echo "make: a crossing row missed or a run failed; see the rows above"; \
 	exit $$status
+
+# Run the long PRBS eyes on the model, outside CI
+# The model is fitted at each corner first, unless EYES_FIT names the output
+# folder of an earlier fit. A closed eye is a result, and only a run that
+# could not be measured fails the target.
+EYES_FIT ?=
+EYES_JOBS ?= 3
+EYE_SOURCES := build/eyes/sources/prbs15.inc build/eyes/sources/prbs31.inc
+
+build/eyes/sources/prbs15.inc: scripts/prbs.tcl
+	@mkdir -p $(@D)
+	tclsh $< 15 14 32767 > $@.part && mv $@.part $@
+
+build/eyes/sources/prbs31.inc: scripts/prbs.tcl
+	@mkdir -p $(@D)
+	tclsh $< 31 28 32767 > $@.part && mv $@.part $@
+
+eyes: model $(EYE_SOURCES) $(if $(EYES_FIT),,layout)
+	@fit="$(EYES_FIT)"; \
+	if test -z "$$fit"; then \
+	  fit=build/eyes/fit; rm -rf $$fit; \
+	  signoff sim signoff/wilstack.toml model --corner tt,ss_hot,ff_cold --samples 0 -j $(EYES_JOBS) --out $$fit \
+	    || echo "make: the model fit ended $$?, so a corner without a card will not run"; \
+	fi; \
+	$(PYTHON) scripts/long_eyes.py --fit $$fit --sources build/eyes/sources --out build/eyes -j $(EYES_JOBS)
 
 clean:
 	rm -rf build
