@@ -166,12 +166,12 @@ def measure(times, inputs, outputs, unit_interval=UNIT_INTERVAL, skip=64, max_la
     The sent bits are the input's sign at each bit centre. The eye centre is
     first put in the middle of the widest gap between the output's threshold
     crossings, folded into one unit interval, and the latency adds the whole
-    number of bits at which the decisions match the sent bits best. The eye is open where
-    every bit's trace lies on its own side of the threshold, and the width is
-    the open span around that centre. The centre then moves to the middle of
-    the span, and the height is the lowest one minus the highest zero there,
-    against a swing of the mean one minus the mean zero. A closed eye has zero
-    width, and its height is negative or measured at the first centre."""
+    number of bits at which the decisions match the sent bits best. The eye
+    is open where every bit's trace lies on its own side of the threshold,
+    and the width is the open span around that centre. The centre then moves
+    to the middle of the span, and the height is the lowest one minus the
+    highest zero there, against a swing of the mean one minus the mean zero.
+    A closed eye has zero width, and its height is taken at the first centre."""
     times = np.asarray(times, dtype=float)
     inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)

@@ -91,6 +91,7 @@ The cells are cells/wilstack.spice (top level) and its five leaves: wilstack_inp
 | `make layout` | draws the output stack and the input pair with Magic into build/layout |
 | `make test` | draws the layouts, runs `signoff run` on every configuration in signoff/, then the pytest cases, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending |
 | `make crossings` | runs the block testbenches at the crossings, the input common-mode limits and the trim table through `signoff sim` on crossings/ (outside CI) |
+| `make eyes` | fits the model at tt, ss_hot and ff_cold, then runs PRBS15 and PRBS31 eyes on it in both ranges and prints eye height, eye width and bit errors (outside CI, doc/notes/long_eyes.md) |
 
 `make test` is what CI runs (.ci/run). The whole of CI from a clean clone with an empty HOME took 19 min 46 s on this machine's eight cores, 1143 s of it in the models configuration's testbenches. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -104,7 +105,7 @@ The cells are cells/wilstack.spice (top level) and its five leaves: wilstack_inp
 | Magic, Netgen and KLayout | the layouts, and signoff's DRC, LVS and extraction |
 | Python 3 with pytest | the peak-stress scan, the PRBS check, the results table and their tests |
 | $PYTHON_EXE (Python with KLayout's module) | the layout pictures (scripts/layout_png.py) |
-| tclsh | writes the PRBS7 source (scripts/prbs7.tcl) |
+| tclsh | writes the PRBS sources (scripts/prbs.tcl, scripts/prbs7.tcl) |
 | make | drives it all |
 
 The testbenches zero the series resistance of the kit's well diodes after each reset, because ngspice turns the card's value into a conductance near 1e13 S that stalls every transient. The design note on well diodes in doc/notes gives the detail.
