@@ -92,7 +92,7 @@ The cells are cells/wilstack.spice (top level) and its five leaves: wilstack_inp
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model/wilstack.osdi |
 | `make test` | draws the layouts, compiles the model, runs `signoff run` on every configuration in signoff/, then the pytest cases, fails on SIGNOFF FAIL or ERROR, and prints signoff/pending |
 | `make crossings` | runs the block testbenches at the crossings, the input common-mode limits and the trim table through `signoff sim` on crossings/ (outside CI) |
-| `make eyes` | fits the model at tt, ss_hot and ff_cold and runs PRBS15 and PRBS31 eyes of at least 30,000 bits on it in both ranges (outside CI) |
+| `make eyes` | fits the model at tt, ss_hot and ff_cold, then runs PRBS15 and PRBS31 eyes on it in both ranges and prints eye height, eye width and bit errors (outside CI, doc/notes/long_eyes.md) |
 | `python3 scripts/datasheet_plots.py --run DIR --source TEXT` | draws the datasheet's plots from a signoff run folder |
 
 `make test` is what CI runs (.ci/run). The whole of CI from a clean clone with an empty HOME took 19 min 46 s on this machine's eight cores, 1143 s of it in the models configuration's testbenches. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -109,7 +109,7 @@ The cells are cells/wilstack.spice (top level) and its five leaves: wilstack_inp
 | Python 3 with numpy and pytest | the model bench and its fit, the peak-stress scan, the PRBS check, the results table and their tests |
 | matplotlib | the datasheet's plots (scripts/datasheet_plots.py, outside CI) |
 | $PYTHON_EXE (Python with KLayout's module) | the layout pictures (scripts/layout_png.py) |
-| tclsh | writes the PRBS7 source (scripts/prbs7.tcl) |
+| tclsh | writes the PRBS sources (scripts/prbs.tcl, scripts/prbs7.tcl) |
 | make | drives it all |
 
 The testbenches zero the series resistance of the kit's well diodes after each reset, because ngspice turns the card's value into a conductance near 1e13 S that stalls every transient. The design note on well diodes in doc/notes gives the detail.
