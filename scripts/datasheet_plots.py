@@ -14,12 +14,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import eye  # noqa: E402
 import model_fit  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 RANGES = {0: "low range", 1: "high range"}
-UNIT_INTERVAL = 800e-12
+PRBS7 = Path(__file__).resolve().parent.parent / "benches" / "prbs7.inc"
 
 
 class PlotError(Exception):
@@ -114,48 +115,45 @@ def plot_compression(run, source, out):
 
 # Eyes
 
-def fold(times, values, unit_interval, skip_time):
-    """Cut a waveform into two-UI traces, as a sampling scope shows them."""
-    times, values = np.asarray(times), np.asarray(values)
-    keep = times >= skip_time
-    times, values = times[keep], values[keep]
-    phase = np.mod(times - times[0], 2 * unit_interval)
-    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
-    return [(phase[start:end], values[start:end])
-            for start, end in zip(np.r_[0, breaks], np.r_[breaks, len(times)])]
-
-
-def read_columns(path, count):
-    rows = []
-    for number, line in enumerate(Path(path).read_text().split("\n"), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            if number == 1:
-                continue
-            raise PlotError(f"{path}:{number}: not a number")
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[1] < count:
-        raise PlotError(f"{path}: fewer than {count} columns")
-    return data
-
-
 def plot_prbs7_eye(run, source, out):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
     folder = corner_folder(run, "eye", "tt")
     for number, title in RANGES.items():
-        data = read_columns(folder / f"prbs_range{number}", 4)
-        times, output = data[:, 0], data[:, 3]
-        for phase, values in fold(times, output, UNIT_INTERVAL, 8 * UNIT_INTERVAL):
-            axes[number].plot(phase * 1e12, values, color="tab:blue", linewidth=0.5, alpha=0.5)
-        axes[number].set_title(f"PRBS7 at 1.25 Gb/s, transistors, tt, {title}")
-        axes[number].set_xlabel("Time (ps)")
+        offsets, traces, measured = eye.fold_file(folder / f"prbs_range{number}", PRBS7, skip=8)
+        for trace in traces:
+            axes[number].plot(offsets * 1e12, trace, color="tab:blue", linewidth=0.5, alpha=0.5)
+        axes[number].set_title(f"PRBS7, transistors, tt, {title}", fontsize=10)
+        axes[number].text(0.02, 0.03, f"height {measured.height * 1e3:.0f} mV, width {measured.width_ui:.2f} UI",
+                          transform=axes[number].transAxes, fontsize=7)
+        axes[number].set_xlabel("Time from the eye centre (ps)")
         axes[number].set_ylabel("Differential output (V)")
         axes[number].grid(True, alpha=0.3)
     finish(figure, out / "eye_prbs7.png", source)
+
+
+def plot_long_eye(eyes, source, out):
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    pattern = Path(eyes) / "sources" / "prbs15.inc"
+    for number, title in RANGES.items():
+        name = "low" if number == 0 else "high"
+        offsets, traces, measured = eye.fold_file(Path(eyes) / f"prbs15_{name}_tt" / "eye.txt", pattern)
+
+        # draw the traces as a density, since there are tens of thousands
+        picoseconds = offsets * 1e12
+        step = picoseconds[1] - picoseconds[0]
+        left, right = picoseconds[0] - step / 2, picoseconds[-1] + step / 2
+        x = np.broadcast_to(picoseconds, traces.shape).ravel()
+        top = 1.2 * np.max(np.abs(traces))
+        density, _, _ = np.histogram2d(x, traces.ravel(), bins=(len(offsets), 200),
+                                       range=((left, right), (-top, top)))
+        axes[number].imshow(np.log1p(density.T), origin="lower", aspect="auto", cmap="Blues",
+                            extent=(left, right, -top, top))
+        axes[number].set_title(f"PRBS15, {measured.bits} bits, model, tt, {title}", fontsize=10)
+        axes[number].text(0.02, 0.03, f"height {measured.height * 1e3:.0f} mV, width {measured.width_ui:.2f} UI",
+                          transform=axes[number].transAxes, fontsize=7)
+        axes[number].set_xlabel("Time from the eye centre (ps)")
+        axes[number].set_ylabel("Differential output (V)")
+    finish(figure, out / "eye_long_model.png", source)
 
 
 # Peak stress per device
@@ -297,19 +295,26 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="signoff output folder, e.g. build/signoff/wilstack")
     parser.add_argument("--source", required=True, help="words naming the run, printed under each plot")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
-    parser.add_argument("--only", nargs="*", help="plots to draw (gain, compression, prbs7, stress, model)")
+    parser.add_argument("--eyes", help="folder of make eyes, for the long eye on the model")
+    parser.add_argument("--eyes-source", help="words naming the make eyes run")
+    parser.add_argument("--only", nargs="*", help="plots to draw (gain, compression, prbs7, stress, model, long)")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     plots = {"gain": plot_gain, "compression": plot_compression, "prbs7": plot_prbs7_eye, "stress": plot_stress,
-             "model": print_model_table}
+             "model": print_model_table, "long": plot_long_eye}
     chosen = arguments.only or list(plots)
     try:
         for name in chosen:
             if name not in plots:
                 raise PlotError(f"no plot named {name}")
             say(f"drawing {name}")
-            plots[name](arguments.run, arguments.source, out)
-    except (PlotError, model_fit.FitError, OSError) as error:
+            if name == "long":
+                if not arguments.eyes or not arguments.eyes_source:
+                    raise PlotError("the long eye needs --eyes and --eyes-source")
+                plot_long_eye(arguments.eyes, arguments.eyes_source, out)
+            else:
+                plots[name](arguments.run, arguments.source, out)
+    except (PlotError, model_fit.FitError, eye.EyeError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

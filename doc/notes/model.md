@@ -76,3 +76,5 @@ The first fit took the pole pair from a linear least-squares fit of 1/|H|² - 1 
 That fit, even scaled, found b below zero for the high range, because the range falls more slowly than any pair of poles between 2 and 5 GHz. A grid search over f0 and Q in dB then ran to the lowest Q of the grid, pushing the second pole toward THz. Q now has a floor of 0.2.
 
 A pair fitted to the shape alone gave 3771 MHz in the low range against the transistors' 3368 MHz (12%), since the two poles cannot follow the zero that makes the range peak. The pair is now held to the transistors' -3 dB point, and Q is fitted to the shape.
+
+At ff_cold the low range reaches 3981 MHz, beyond the 3885 MHz pole of its own loaded output, which only a peaked pair can match. The fit stopped at the first Q it tried, and the search for f0, bracketed at 50 times the target, missed the root because the model's bandwidth falls back to the load pole as f0 grows. The fit now passes over a Q that cannot reach the bandwidth and takes the lowest f0 that does.
