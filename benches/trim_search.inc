@@ -2,14 +2,27 @@
 
 * test target for the high range
 * Trimmed to 9.60 dB at 27 C, 1.8 V and 3.3 V, the five corners land between
-* 8.59 and 10.45 dB, near the middle of the 8 to 11 dB window (design note on
+* 8.68 and 10.74 dB at their own supplies, inside the 8 to 11 dB window (design note on
 * gain accuracy).
 .param target_db=9.60
 .csparam target=target_db
 .csparam vdd_corner={vdd}
 .csparam vddo_corner={vddo}
 
+* test stimulus, switched on only while the search runs
+* A sine or PRBS testbench has no AC source of its own, and every reset
+* puts these back to zero.
+Itrimp 0 inp dc 0 ac 0
+Itrimn 0 inn dc 0 ac 0
+
 .control
+* keep the corner's supplies
+* Every reset evaluates .csparam again, so after the first alterparam the
+* vectors vdd_corner and vddo_corner read the test supplies. Control
+* variables keep their values.
+set corner_vdd = "$&vdd_corner"
+set corner_vddo = "$&vddo_corner"
+
 * find the code as test does
 alterparam rng=1
 alterparam vdd=1.8
@@ -22,6 +35,8 @@ foreach code 0 1 2 3 4 5 6 7
   foreach m $wellmodels
     altermod $m rs=0
   end
+  alter itrimp acmag=1m
+  alter itrimn acmag=-1m
   option temp=27
   ac lin 1 100meg 100meg
   let gtest = db(mag(v(outp)-v(outn))/mag(v(inp)-v(inn)))
@@ -41,6 +56,6 @@ echo "test_gain_high_db = $bestgain"
 
 * back to the corner with that code
 alterparam trim=$best
-alterparam vdd=$&vdd_corner
-alterparam vddo=$&vddo_corner
+alterparam vdd=$corner_vdd
+alterparam vddo=$corner_vddo
 .endc

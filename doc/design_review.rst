@@ -247,6 +247,16 @@ The model, the planted faults and the finished stress scan were reviewed by runn
      - minor
      - The datasheet's stress plot groups the stack's devices by the nets on their drain and source (upper, lower, tail sink) and the other blocks by instance.
      - scripts/datasheet_plots.py on CI's stress runs.
+   * - M6
+     - The ac testbench measured ss and ff at 1.8 V and 3.3 V, because each reset evaluated the trim search's `.csparam` copies of the corner's supplies again. The high range read 9.25 dB at ss_hot where the corner's 1.62 V and 3.0 V give 8.68 dB.
+     - serious
+     - The search keeps the corner's supplies in control variables, and the testbench prints the supplies that it measured at.
+     - the model bench's transient against its AC run at ss and ff (0.55 to 0.58 dB apart), then ac at the four corners (design note on testbench faults). CI's five-corner table has the corrected figures.
+   * - M7
+     - p1db, hd3, power, function, eye and fullscale_low ran at code 011, not at the code that test picks for the corner.
+     - serious
+     - Each includes the trim search and runs at the test code. The stability testbench stays at 011, since its loop is broken.
+     - p1db at ss_hot, 1.238 Vpp at code 111 against 1.289 Vpp at 011; every row holds at the four corners.
 
 Planted faults
 --------------

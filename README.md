@@ -77,6 +77,8 @@ A blank cell is a corner at which the row does not run. Only the two model rows 
 | vddo | supply | | output and termination rail, 3.0 to 3.45 V |
 | vss | ground | | |
 
+The datasheet (doc/datasheet.md) is the user guide: operating conditions, the trim procedure at test, power sequencing, the stack's stress margins and the use of the model, with plots.
+
 The cells are cells/wilstack.spice (top level) and its five leaves: wilstack_input_pair, wilstack_cm_loop, wilstack_follower, wilstack_output_stack and wilstack_bias. The output stack and the input pair are drawn (layout/, built by `make layout` under build/layout), and every row runs on their extracted netlists. The driver has no clocked logic.
 
 ![Output stack layout](doc/layout_output_stack.png)
@@ -116,11 +118,12 @@ The testbenches zero the series resistance of the kit's well diodes after each r
 
 ## Not met yet
 
-signoff/pending lists every row that misses at some corner, with its figure and reason, and every part not built yet. In short:
+signoff/pending lists every row that misses at some corner, with its figure and reason. Every part of the specification is now built, and only the trim table's step aim stands there. In short:
 
-- The Verilog-A model and its two rows (model_bw_low, model_bw_high), the two planted circuit faults and the datasheet are not built. The layout fault is planted (the output stack's p-side upper p-well left untied, caught by lvs).
 - The 1000 MHz stretch row of the high range misses at tt, ss_cold and ss_hot with both blocks drawn. Stretch rows gate nothing, and the 700 MHz row holds at every corner.
 - Three aims of the gain-accuracy work are missed, and none is a row of the specification. At one trim code the five corners still spread by about 2.6 dB in the high range and 2.0 dB in the low range against an aim of 1.9 dB, because the stack's gain follows the poly's absolute value, which the trim at test removes. The low range moves by 3.7 dB/V of input common mode at ss_cold against an aim of 2 dB/V, which is 0.11 dB over the ±0.03 V tolerance. The largest step of the trim table in the low range is 0.31 dB against an aim of 0.3 dB (high range 0.30 dB), which `make crossings` reports as a missed row and signoff/pending lists. The design notes on gain accuracy and on crossings give the detail.
 - The lower output device reads 1.658 V gate to body in stress_over at ss_cold, 8 mV over the plan's 1.65 V line for splitting the lower p-well. The row's 1.8 V holds, and the p-well is not split yet.
+
+The model's fit leaves two things out, and neither is a row of the specification. Two poles cannot follow the zero behind the low range's peaking near 1 GHz, so the model's shape differs from the transistors' by about 0.6 to 0.75 dB rms in that range while its bandwidth matches. Its tanh reaches 1 dB of compression at 1.41 Vpp out in the high range at tt, against the transistors' 1.54 Vpp. The design note on the model gives the detail.
 
 The design review of the plan and its coverage is in doc/design_review.rst, and the design notes in doc/notes.

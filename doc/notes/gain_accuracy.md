@@ -87,6 +87,10 @@ The narrower switch costs 0.2 dB at ss_hot and 0.06 dB at ff_cold in the high ra
 
 These figures are from the ac testbench's netlists at the five corners with the analysis replaced by a sweep from 10 MHz to 10 GHz (peak over the gain at 100 MHz), run in ngspice on 2026-12-22 with the drawn stack extracted and the pair on the schematic, and from `signoff sim signoff/wilstack.toml ac --schematic --samples 0` at the five corners and `signoff sim signoff/wilstack.toml eye --corner tt --schematic` on the same day.
 
+## Corner supplies
+
+The ac testbench's figures at the slow and fast corners in this note were measured at the corner's process and temperature but at 1.8 V and 3.3 V, because the trim search lost the corner's supplies (design note on testbench faults). At the corners' own supplies, with the same test codes, the high range reads 8.68 dB (ss_hot) to 10.74 dB (ff_cold), a 2.07 dB span against the 1.92 dB given above, and the low range -0.80 to 0.90 dB. The 9.60 dB target was chosen from the figures at 1.8 V and 3.3 V and was not moved. Every gain row holds with it. The five-corner table in the README gives the figures of CI's run with the fix.
+
 ## Runs
 
 Every figure here is from `signoff sim` on the schematic on 2026-12-22: benches/gain_split.sp, benches/trim_sweep.sp and benches/ac.sp at the five corners and at 27 °C, 1.8 V and 3.3 V (`--at`), through crossings/wilstack_corners.toml, and operating points of the ac netlist with `--schematic`. The common-mode figures are from `make crossings` of the same day. The first circuit's figures are from the same benches on the netlists as they stood before these changes.

@@ -35,6 +35,7 @@ Magic extracts no well diodes, so the p-wells and the deep n-well are ports, and
 | extracted wiring | 1612 fF in all, about 99 fF on each output and 227 fF on each mid node |
 | stress_sine_mos on the extracted stack | 1.615 to 1.645 V over the five corners, worst at ss_cold (limit 1.8 V) |
 | planted fault (p-side upper p-well untied) | caught by lvs |
+| planted fault (upper-gate divider lengths swapped) | caught by stress_sine_mos, 2.55 to 2.77 V over the five corners, with drc and lvs still passing |
 
-These are from `signoff run signoff/wilstack_output_stack.toml -j 2` on 2026-12-22, which ended SIGNOFF PASS. The per-net capacitances were summed from that run's extracted netlist. With the extracted stack in the models configuration, `signoff sim signoff/wilstack.toml ac --corner tt` read 9.71 dB in the high range at trim code 4 and 1168 MHz of high-range bandwidth, against 9.49 dB at code 3 and 1186 MHz on the schematic.
+These are from `signoff run signoff/wilstack_output_stack.toml -j 2` on 2026-12-22, which ended SIGNOFF PASS, except the divider fault's figures, which are from `signoff run signoff/wilstack_output_stack.toml --only faults -j 2` and `--only drc,lvs` on a patched copy on 2026-12-23. The per-net capacitances were summed from that run's extracted netlist. With the extracted stack in the models configuration, `signoff sim signoff/wilstack.toml ac --corner tt` read 9.71 dB in the high range at trim code 4 and 1168 MHz of high-range bandwidth, against 9.49 dB at code 3 and 1186 MHz on the schematic.
 

@@ -19,3 +19,11 @@ The range and trim pins were driven at the corner's vdd even while the vdd rail 
 An expression in braces inside a B-source is not bracketed when ngspice substitutes it, so `v(vdd)*{trim-2*floor(trim/2)}` drove trim0 at 7.9 V. The pin levels are now plain parameters.
 
 The offset, bit errors and pin voltage are from function and stress_over runs at tt through the block runner that `signoff sim` has since replaced, on the schematic, on 2026-12-22.
+
+## Corner supplies after the trim search
+
+The trim search ran at 1.8 V and 3.3 V and then set the supplies back from the vectors vdd_corner and vddo_corner, which `.csparam` makes from the corner's vdd and vddo. Every reset evaluates `.csparam` again, so by then both vectors held the test supplies, and the ac testbench measured the slow and fast corners at their own process and temperature but at 1.8 V and 3.3 V. The model bench showed it: its transient at 200 MHz, which never ran the search, read 0.55 to 0.58 dB less gain than its AC run in the high range at ss_cold and ss_hot, and 0.2 dB more at ff_cold and ff_hot, while tt agreed to 0.002 dB. A deck at ss_hot that set the supplies by hand gave the transient's gain at 1.62 V and 3.0 V and the AC run's at 1.8 V and 3.3 V. The search now keeps the corner's supplies in control variables, which a reset leaves alone, and the ac testbench prints the supplies that its last analysis ran at (run_vdd_v, run_vddo_v). At the corners' own supplies the high range reads 8.68 dB at ss_hot and 10.74 dB at ff_cold, and bw_high 707.8 MHz at ss_hot, so every row still holds (`signoff sim` of ac at the four corners, 2026-12-23).
+
+## Trim code of the sine and PRBS testbenches
+
+p1db, hd3, power, function, eye and fullscale_low ran at the fixture's default code, 011, where a trimmed part runs at the code found at test (111 at ss, 010 at ff). Each now includes the trim search, as the ac testbench does, and runs at the code it finds. With the test code, p1db reads 1.238 Vpp at ss_hot against 1.289 Vpp at 011, and every row still holds at the four corners. The stability testbench stays at 011, because it breaks the common-mode loop, which the search needs closed. The stress testbenches run codes 000 and 111, the ends of the table.
