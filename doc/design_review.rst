@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by working concrete cases through it at the worst corner. Each finding below names the testbench or run that shows its fix. Unless a row says otherwise, the figures are from CI's `signoff run signoff/wilstack.toml` of 2026-12-23 (a clean clone of commit b1f3538) over the five corners, with the output stack and the input pair on their extracted netlists and the other three leaves on their schematics. Where a run does not exist yet, the finding says so and its part stands in signoff/pending.
+The plan was reviewed before any circuit existed by working concrete cases through it at the worst corner. Each finding below names the testbench or run that shows its fix. Unless a row says otherwise, the figures are from CI's `signoff run signoff/wilstack.toml` of 2026-12-23 (a clean clone of commit 894633b) over the five corners, with the output stack and the input pair on their extracted netlists and the other three leaves on their schematics. Where a run does not exist yet, the finding says so and its part stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - ff_hot with fixed bleeder currents: R_L low after trim leaves the bleeder 0.08 V, so P1dB and HD3 miss.
      - serious
      - A common-mode loop servos the bleeders so the pair outputs sit 0.42 V below vdd. Its phase margin is a row.
-     - p1db, hd3 and stability at all five corners: P1dB at least 1.29 Vpp, HD3 at most -40.7 dBc, phase margin at least 70°.
+     - p1db, hd3 and stability at all five corners: P1dB at least 1.24 Vpp, HD3 at most -40.3 dBc, phase margin at least 70°.
    * - R4
      - ss_cold at 1.62 V, low range at full scale, with the input common mode at 1.2 or 1.4 V.
      - serious
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - Cascoded sinks and a replica fed from the core rail leave triode at ss_cold.
      - serious
      - Single-device sinks, cascodes only on the reference side, replica fed from vddo through res_high_po.
-     - p1db at ss_cold (1.40 Vpp) and the bias block testbench.
+     - p1db at ss_cold (1.36 Vpp) and the bias block testbench.
    * - R6
      - ff_hot after a 27 °C trim reads below 8.0 dB in the high range.
      - serious
      - Gain budgeted with gm/Id per corner, output stage gain 1.5, eight trim codes in steps of at most 0.3 dB.
-     - ac at every corner with the code found at test: ff_hot reads 8.60 dB in the high range at code 2, against the 8.0 dB limit. The trim table at 27 °C is monotonic at ss, tt and ff, with steps of 0.24 to 0.30 dB in the high range and up to 0.31 dB in the low range (`make crossings`).
+     - ac at every corner with the code found at test: ss_hot reads 8.68 dB and ff_hot 8.80 dB in the high range, against the 8.0 dB limit. The trim table at 27 °C is monotonic at ss, tt and ff, with steps of 0.24 to 0.30 dB in the high range and up to 0.31 dB in the low range (`make crossings`).
    * - R7
      - Leg off at 3.45 V: the upper device's own Cgd lifts its gate, mid rises to 2.15 V.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - ss_hot after extraction: the pair output pole falls to 0.86 GHz with a wide bleeder.
      - serious
      - Single bleeder near 8 µA/µm, node budget 0.25 pF.
-     - ac at ss_hot, extracted: 707 MHz in the high range at trim code 7, the highest, which the trim search picks at ss once both blocks are drawn. The drain nodes carry about 140 fF of wiring each (design note on the input pair layout).
+     - ac at ss_hot, extracted: 707.8 MHz in the high range at trim code 7, the highest, which the trim search picks at ss once both blocks are drawn. The drain nodes carry about 140 fF of wiring each (design note on the input pair layout).
    * - R9
      - vddo up with vdd or iref absent: mid settles near 1.9 V against a lower device at 0 V.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed by working concrete cases throu
      - A 1 MHz coupling corner droops 3.5% over seven equal PRBS7 bits.
      - minor
      - Coupling corner at or below 0.5 MHz.
-     - function at every corner and eye at tt: 0 bit errors in both ranges, eye height 97.2%. The follower block testbench measures the corner at 0.37 MHz at tt and 0.47 MHz at ff_cold (an earlier run on the schematic).
+     - function at every corner and eye at tt: 0 bit errors in both ranges, eye height 96.6%. The follower block testbench measures the corner at 0.37 MHz at tt and 0.47 MHz at ff_cold (an earlier run on the schematic).
    * - R13
      - vddo absent and a fast vdd ramp kick the lower gates to 2.1 to 2.7 V.
      - minor
@@ -126,7 +126,7 @@ The first landed circuit was reviewed by reading its netlists and testbenches an
      - ff_cold against ss_hot at one trim code: 11.61 against 8.58 dB in the high range, a 3.03 dB spread, and 2.04 against -0.22 dB in the low range. The processes agreed at 27 °C, so a trim at test could not help.
      - serious
      - Range switch widened to 400 µm, input devices lengthened to 0.18 µm, R_S, R_L and the trim branches rescaled, and the code found at test as test would find it (T1 and R6 together).
-     - ac at every corner with the code found at test: the high range spreads from 8.60 dB (ff_hot) to 10.52 dB (ff_cold), 1.92 dB, and the low range from -0.87 to 0.77 dB, 1.64 dB, against 3.09 and 1.97 dB for the first circuit. At one code (011) the spread is still about 2.6 and 2.0 dB, over the 1.9 dB aim, because the stack follows the poly (design note on gain accuracy). The 400 µm switch made the low range peak by up to 5.2 dB, and a 160 µm switch on a floating body holds it to 1.6 dB.
+     - ac at every corner with the code found at test: the high range spreads from 8.68 dB (ss_hot) to 10.74 dB (ff_cold), 2.07 dB, and the low range from -0.80 to 0.90 dB, 1.70 dB, against 3.09 and 1.97 dB for the first circuit (the first circuit's figures, like every ac figure before the supply fix of M6, are at 1.8 V and 3.3 V). At one code (011) the spread is still about 2.6 and 2.0 dB, over the 1.9 dB aim, because the stack follows the poly (design note on gain accuracy). The 400 µm switch made the low range peak by up to 5.2 dB, and a 160 µm switch on a floating body holds it to 1.6 dB.
    * - T2
      - vdd 1.62 to 1.98 V moved the high range by +1.01 dB at tt, and the input common mode 1.27 to 1.33 V by -0.48 dB at ss_cold, through the range switch's on-resistance.
      - serious
@@ -146,7 +146,7 @@ The first landed circuit was reviewed by reading its netlists and testbenches an
      - P1dB at ss_hot was 1.29 Vpp on the schematic.
      - minor
      - Kept in view while resizing.
-     - p1db at every corner, extracted: 1.289 Vpp at ss_hot and 1.298 Vpp at ff_hot, against 1.2 Vpp.
+     - p1db at every corner, extracted, at the code found at test: 1.238 Vpp at ss_hot and 1.326 Vpp at ff_hot, against 1.2 Vpp.
    * - T6
      - The README called the stack's gain a resistor ratio, while 2/gm is about 30% of it.
      - minor
@@ -196,7 +196,7 @@ The first revision of the gain-accuracy plan asked for a stack gain near 1.0, R_
      - Follower and mid-node poles were left out of the bandwidth estimate.
      - serious
      - Every pole budgeted at ss_hot with the highest trim code.
-     - ac at ss_hot, extracted, at code 7: 707 MHz in the high range, which is the highest code and the bound the plan sets.
+     - ac at ss_hot, extracted, at code 7: 707.8 MHz in the high range, which is the highest code and the bound the plan sets.
    * - P6
      - A 3% rule on shunting conductances is out of reach with single devices.
      - minor
@@ -238,7 +238,7 @@ The model, the planted faults and the finished stress scan were reviewed by runn
      - Q has a floor of 0.2, which keeps the second pole about 23 times above the first.
      - the model bench: q_high reads 0.20 at tt.
    * - M4
-     - The model's tanh reaches 1 dB of compression at 1.41 Vpp out in the high range at tt, against 1.54 Vpp on the transistors.
+     - The model's tanh reaches 1 dB of compression at 1.41 Vpp out in the high range at tt, against 1.52 Vpp on the transistors (7 to 11% low over the five corners).
      - minor
      - None. The least-squares fit weighs deep compression as much as the 1 dB point, and the datasheet says so.
      - p1db_high_vpp of the model bench against the p1db row.

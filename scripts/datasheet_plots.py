@@ -144,7 +144,7 @@ def plot_long_eye(eyes, source, out):
         left, right = picoseconds[0] - step / 2, picoseconds[-1] + step / 2
         x = np.broadcast_to(picoseconds, traces.shape).ravel()
         top = 1.2 * np.max(np.abs(traces))
-        density, _, _ = np.histogram2d(x, traces.ravel(), bins=(len(offsets), 200),
+        density, _, _ = np.histogram2d(x, traces.ravel(), bins=(len(offsets), 120),
                                        range=((left, right), (-top, top)))
         axes[number].imshow(np.log1p(density.T), origin="lower", aspect="auto", cmap="Blues",
                             extent=(left, right, -top, top))

@@ -49,7 +49,7 @@ The pole pair is fitted to the bandwidth because the bandwidth is the figure the
 
 The high range falls as one pole to about 5 GHz, and then more slowly, because of a zero near the top of the band. Its best pair sits on the Q floor of 0.2, which puts the second pole about 23 times above the first. The low range peaks by about 2 dB near 1 GHz, which comes from a zero, not from a resonance, so the model's pair (Q near 0.8) shows less peaking and less PRBS overshoot than the transistors.
 
-The compression is a tanh of the differential current. The transistors' low range expands by about 0.1 dB before it compresses, which a tanh cannot follow. In the high range the fitted tanh reaches 1 dB of compression at 1.41 Vpp out at tt, against the transistors' 1.54 Vpp from the p1db testbench, because the least-squares fit weighs the deeper levels as much as the 1 dB point.
+The compression is a tanh of the differential current. The transistors' low range expands by about 0.1 dB before it compresses, which a tanh cannot follow. In the high range the fitted tanh reaches 1 dB of compression at 1.41 Vpp out at tt, against the transistors' 1.52 Vpp from the p1db testbench, because the least-squares fit weighs the deeper levels as much as the 1 dB point.
 
 ## Results at tt
 
@@ -66,8 +66,9 @@ From `signoff sim signoff/wilstack.toml model --corner tt --samples 0` at commit
 | Q | 0.82 | 0.20 |
 | I_lim (mA) | 25.76 | 22.72 |
 | Output 1 dB compression of the model, 200 MHz (Vpp) | 1.60 | 1.41 |
+| Shape error, rms from 10 kHz to twice the bandwidth (dB) | 0.75 | 0.16 |
 
-f_hp is 366 kHz, g_out 0.455 mS, C_out 356 fF, I_bias 11.05 mA a side, idd 11.6 mA and iddo 0.51 mA. The run took 4 min 6 s on one core.
+f_hp is 366 kHz, g_out 0.455 mS, C_out 356 fF, I_bias 11.05 mA a side, idd 11.6 mA and iddo 0.51 mA. The run took 4 min 6 s on one core. CI's run of commit 894633b gave the same figures at tt, and the shape errors above are from it. The datasheet gives the parameters at all five corners, where the bandwidth errors stay under 0.0003% and the shape errors lie between 0.55 and 0.75 dB in the low range and 0.15 and 0.22 dB in the high range.
 
 ## Failures met
 
