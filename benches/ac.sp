@@ -45,12 +45,5 @@ foreach range 0 1
     end
   end
 end
-
-* show the supplies that the measurement ran at
-op
-let run_vdd = v(vdd)
-let run_vddo = v(vddo)
-echo "run_vdd_v = $&run_vdd"
-echo "run_vddo_v = $&run_vddo"
 .endc
 .end

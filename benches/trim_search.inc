@@ -58,4 +58,16 @@ echo "test_gain_high_db = $bestgain"
 alterparam trim=$best
 alterparam vdd=$corner_vdd
 alterparam vddo=$corner_vddo
+
+* check that the corner's supplies are back
+reset
+foreach m $wellmodels
+  altermod $m rs=0
+end
+op
+let supply_error = abs(v(vdd) - $corner_vdd) + abs(v(vddo) - $corner_vddo)
+if supply_error > 1e-3
+  echo "trim search: the supplies did not return to the corner's"
+  quit 1
+end
 .endc

@@ -250,7 +250,7 @@ The model, the planted faults and the finished stress scan were reviewed by runn
    * - M6
      - The ac testbench measured ss and ff at 1.8 V and 3.3 V, because each reset evaluated the trim search's `.csparam` copies of the corner's supplies again. The high range read 9.25 dB at ss_hot where the corner's 1.62 V and 3.0 V give 8.68 dB.
      - serious
-     - The search keeps the corner's supplies in control variables, and the testbench prints the supplies that it measured at.
+     - The search keeps the corner's supplies in control variables, and stops the run unless an operating point shows them back.
      - the model bench's transient against its AC run at ss and ff (0.55 to 0.58 dB apart), then ac at the four corners (design note on testbench faults). CI's five-corner table has the corrected figures.
    * - M7
      - p1db, hd3, power, function, eye and fullscale_low ran at code 011, not at the code that test picks for the corner.

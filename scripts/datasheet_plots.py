@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
@@ -15,7 +14,9 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import eye  # noqa: E402
+import model_bench  # noqa: E402
 import model_fit  # noqa: E402
+import peak_stress  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
@@ -72,19 +73,6 @@ def plot_gain(run, source, out):
 
 # Output compression at 200 MHz
 
-def read_amplitudes(path):
-    rows = []
-    for line in Path(path).read_text().split("\n"):
-        if line.startswith("amplitude "):
-            fields = line.split()
-            if len(fields) != 5:
-                raise PlotError(f"{path}: unreadable line '{line}'")
-            rows.append([float(field) for field in fields[1:]])
-    if not rows:
-        raise PlotError(f"{path}: no amplitude lines")
-    return np.array(rows)
-
-
 def plot_compression(run, source, out):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
     for number, title in RANGES.items():
@@ -92,13 +80,13 @@ def plot_compression(run, source, out):
         name = "low" if number == 0 else "high"
         for corner in CORNERS:
             folder = corner_folder(run, "model", corner)
-            rows = read_amplitudes(folder / "transistors_compression.log")
+            rows = np.array(model_bench.parse_lines((folder / "transistors_compression.log").read_text(),
+                                                    "amplitude", 4))
             rows = rows[rows[:, 0] == number]
+            if len(rows) == 0:
+                raise PlotError(f"{folder}: no compression steps of the {title}")
             params = model_fit.read_card(folder / "wilstack_fit.mod")
-            at = np.array([model_fit.COMPRESSION_HZ])
-            small = abs(model_fit.model_response(at, params, name)[0]) / abs(
-                model_fit.load_impedance(at, params["gout"], params["cout"])[0])
-            load = abs(model_fit.load_impedance(at, params["gout"], params["cout"])[0])
+            small, load = model_fit.stage_at(params, name)
             inputs = np.linspace(rows[0, 2], rows[-1, 2] * 1.1, 60)
             drive = small * inputs / params[f"ilim_{name}"]
             model = model_fit.tanh_fundamental(drive) * params[f"ilim_{name}"] * load
@@ -165,22 +153,6 @@ STACK_ROLES = [({"outp", "outn"}, "stack, upper devices"), ({"mid_p", "mid_n"}, 
                ({"tail"}, "stack, tail sink")]
 
 
-def device_nodes(listing):
-    """Drain, gate, source and body of every MOS card in an ngspice expanded listing."""
-    nodes = {}
-    for line in Path(listing).read_text().split("\n"):
-        if " : m." not in line:
-            continue
-        fields = line.split(" : ", 1)[1].split()
-        if len(fields) < 5:
-            raise PlotError(f"{listing}: short MOS card '{line.strip()[:80]}'")
-        name = fields[0][2:].rsplit(".m", 1)[0]
-        nodes[name] = fields[1:5]
-    if not nodes:
-        raise PlotError(f"{listing}: no MOS cards")
-    return nodes
-
-
 def device_group(name, terminals):
     """Block of a device, and in the stack its role by the nets on its drain and source."""
     block = name.split(".")[1]
@@ -188,7 +160,7 @@ def device_group(name, terminals):
         return BLOCKS.get(block, block)
 
     # extracted fingers swap drain and source, so look at both
-    nets = {terminals[0].split(".")[-1], terminals[2].split(".")[-1]}
+    nets = {terminals["d"].split(".")[-1], terminals["s"].split(".")[-1]}
     for names, role in STACK_ROLES:
         if nets & names:
             return role
@@ -203,7 +175,7 @@ def stress_by_group(run):
         if not tables:
             raise PlotError(f"no peak_stress.csv under {Path(run) / 'spec' / bench}")
         for table in tables:
-            nodes = device_nodes(table.parent / "expanded.lst")
+            nodes = {device.name: device.nodes for device in peak_stress.read_listing(table.parent / "expanded.lst")}
             with open(table) as handle:
                 for record in csv.DictReader(handle):
                     if record["device"] not in nodes:
@@ -314,7 +286,7 @@ def main(argv=None):
                 plot_long_eye(arguments.eyes, arguments.eyes_source, out)
             else:
                 plots[name](arguments.run, arguments.source, out)
-    except (PlotError, model_fit.FitError, eye.EyeError, OSError) as error:
+    except (PlotError, model_fit.FitError, eye.EyeError, peak_stress.ScanError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

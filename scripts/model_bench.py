@@ -2,7 +2,6 @@
 """Wilstack model bench"""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -85,9 +84,13 @@ def fit_corner(run_dir, header, netlist, vdd, vddo):
     if len(codes) != 1:
         raise FitError("transistors_ac printed no trim code")
     trim = int(codes[0])
-    points = {int(row[0]): row[1:] for row in parse_lines(output, "operating point", 4)}
+    points = {int(row[0]): row[1:] for row in parse_lines(output, "operating point", 6)}
     if sorted(points) != [0, 1]:
         raise FitError("transistors_ac printed no operating point for each range")
+    for number, (_, _, _, run_vdd, run_vddo) in points.items():
+        if abs(run_vdd - vdd) > 1e-3 or abs(run_vddo - vddo) > 1e-3:
+            raise FitError(f"range {number} ran at vdd {run_vdd:.4g} V and vddo {run_vddo:.4g} V, "
+                           f"not at the corner's {vdd:.4g} V and {vddo:.4g} V")
 
     responses, impedances = {}, {}
     for number in RANGES:
@@ -100,9 +103,11 @@ def fit_corner(run_dir, header, netlist, vdd, vddo):
     outputs = [model_fit.fit_output(frequency, impedances[number]) for number in RANGES]
     gout = float(np.mean([pair[0] for pair in outputs]))
     cout = float(np.mean([pair[1] for pair in outputs]))
-    iside, idd, iddo = points[1]
-    params = {"gout": gout, "cout": cout, "idd": idd, "iddo": max(iddo, 0.0),
-              "ibias": iside - gout * (vddo - 50 * iside)}
+    iside, idd, iddo = points[1][:3]
+    if iddo < 0:
+        raise FitError(f"vddo supplies {iddo * 1e3:.3g} mA less than the load draws")
+    params = {"gout": gout, "cout": cout, "idd": idd, "iddo": iddo,
+              "ibias": iside - gout * (vddo - model_fit.LOAD_OHMS * iside)}
 
     # gain, coupling corner and pole pair of each range
     ranges = {}
@@ -124,12 +129,10 @@ def fit_corner(run_dir, header, netlist, vdd, vddo):
     limits = {}
     for number, name in RANGES.items():
         rows = [row for row in levels if int(row[0]) == number]
-        small = abs(model_fit.model_response(np.array([model_fit.COMPRESSION_HZ]), params, name)[0]) \
-            / abs(model_fit.load_impedance(np.array([model_fit.COMPRESSION_HZ]), gout, cout)[0])
+        small, load = model_fit.stage_at(params, name)
         limit, residual = model_fit.fit_limit(small, [row[2] for row in rows], [row[3] for row in rows])
         say(f"{name} range compression: limit {limit * 1e3:.3f} mA, rms error {residual:.3f} dB over {len(rows)} levels")
         params[f"ilim_{name}"] = limit
-        load = abs(model_fit.load_impedance(np.array([model_fit.COMPRESSION_HZ]), gout, cout)[0])
         limits[name] = model_fit.output_p1db(small, limit, load)
 
     # model, small signal

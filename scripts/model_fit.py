@@ -305,6 +305,13 @@ def fit_limit(small_signal, input_amplitude, output_amplitude):
     return limit, residual
 
 
+def stage_at(params, range_name, frequency=COMPRESSION_HZ):
+    """|g_m H| in front of the tanh and |Z| of the loaded output after it, at one frequency."""
+    at = np.array([frequency])
+    load = abs(load_impedance(at, params["gout"], params["cout"])[0])
+    return abs(model_response(at, params, range_name)[0]) / load, load
+
+
 def output_p1db(small_signal, limit, load_gain):
     """Output 1 dB compression of the model, differential peak to peak."""
     low, high = 1e-6 * limit / small_signal, 100 * limit / small_signal

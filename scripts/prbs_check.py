@@ -6,57 +6,11 @@ import glob
 import os
 import sys
 
+from eye import EyeError, read_waveform, sample
+
 
 class CheckError(Exception):
     pass
-
-
-def read_wrdata(path):
-    """Return time, input and output columns of an ngspice wrdata file."""
-    times, inputs, outputs = [], [], []
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise CheckError(f"{path}: cannot read ({error.strerror})")
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise CheckError(f"{path}:{number}: not a number in '{line.strip()}'")
-        if len(values) == 4 and values[0] == values[2]:
-            time, vin, vout = values[0], values[1], values[3]
-        elif len(values) == 3:
-            time, vin, vout = values
-        else:
-            raise CheckError(f"{path}:{number}: expected time, input and output columns")
-        if times and time <= times[-1]:
-            raise CheckError(f"{path}:{number}: time does not increase")
-        times.append(time)
-        inputs.append(vin)
-        outputs.append(vout)
-    if len(times) < 2:
-        raise CheckError(f"{path}: no waveform")
-    return times, inputs, outputs
-
-
-def sample(times, values, when):
-    """Linear interpolation of a waveform at one time."""
-    low, high = 0, len(times) - 1
-    if when < times[0] or when > times[-1]:
-        raise CheckError(f"sample at {when:.4g} s lies outside the waveform")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= when:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    share = (when - times[low]) / span if span > 0 else 0.0
-    return values[low] + share * (values[high] - values[low])
 
 
 def check(times, inputs, outputs, unit_interval, skip, phases, max_latency):
@@ -112,14 +66,14 @@ def main(argv=None):
         total_errors, lowest_height = 0, None
         for path in files:
             print(f"prbs_check: reading {path}", flush=True)
-            times, inputs, outputs = read_wrdata(path)
+            times, inputs, outputs = read_waveform(path)
             errors, height, delay, bits = check(times, inputs, outputs, arguments.unit_interval,
                                                 arguments.skip, arguments.phases, arguments.max_latency)
             print(f"prbs_check: {os.path.basename(path)}: {errors} errors in {bits} bits, "
                   f"eye height {height:.1f}% of the swing at {delay * 1e12:.0f} ps delay", flush=True)
             total_errors += errors
             lowest_height = height if lowest_height is None else min(lowest_height, height)
-    except CheckError as error:
+    except (CheckError, EyeError) as error:
         print(f"prbs_check: error: {error}", file=sys.stderr)
         return 1
     print(f"bit_errors = {total_errors}")

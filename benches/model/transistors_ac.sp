@@ -28,7 +28,9 @@ foreach range 0 1
   let iside = (v(vddo) - (v(outp) + v(outn))/2)/50
   let idd = -i(vdd)
   let iddo = -i(vddo) - 2*iside
-  echo "operating point $range $&iside $&idd $&iddo"
+  let run_vdd = v(vdd)
+  let run_vddo = v(vddo)
+  echo "operating point $range $&iside $&idd $&iddo $&run_vdd $&run_vddo"
 
   * gain
   ac dec 50 10k 20g

@@ -87,19 +87,19 @@ A blank cell is a corner at which the row does not run. The 1000 MHz stretch row
 
 ![Gain against frequency](gain_frequency.png)
 
-The low range peaks by about 2 dB near 1 GHz before it falls, and its -3 dB point lies near 3 GHz at every corner. The high range falls as one pole from about 1 GHz. Its bandwidth is lowest at ss_hot, where the trim sets the highest code, and that corner sets the 700 MHz limit. The dashed lines are the model, fitted at each corner as the section on the model describes. The rise below 1 MHz is the coupling corner into the output stack, so the driver passes no DC.
+The low range peaks by about 2 dB near 1 GHz before it falls, and its -3 dB point lies between 2.8 and 4.0 GHz over the five corners. The high range falls as one pole from about 1 GHz. Its bandwidth is lowest at ss_hot, where the trim sets the highest code, and that corner sets the 700 MHz limit. The dashed lines are the model, fitted at each corner as the section on the model describes. The rise below 1 MHz is the coupling corner into the output stack, so the driver passes no DC.
 
 ## Output compression
 
 ![Output against input at 200 MHz](compression.png)
 
-The high range reaches 1 dB of compression at 200 MHz at 1.24 Vpp out or more at every corner (1.52 Vpp at tt). The low range stays within 0.5 dB up to its full scale of 1.2 Vpp. The dashed lines are the model's tanh compression, fitted to the same steps.
+The high range reaches 1 dB of compression at 200 MHz at 1.24 Vpp out or more at every corner (1.52 Vpp at tt). The low range compresses by at most 0.41 dB at its full scale of 1.2 Vpp (100 MHz, the fullscale_low rows at their corners). The dashed lines are the model's tanh compression, fitted to the same steps.
 
 ## Eyes
 
 ![PRBS7 eye on the transistors](eye_prbs7.png)
 
-At 1.25 Gb/s the PRBS7 pattern passes with no bit errors in both ranges at every corner, and at tt its eye is open by 96.6% of the swing at the eye centre in the low range and 98.2% in the high range. The low range overshoots each edge by about 0.18 V, because of its peaking near 1 GHz.
+At 1.25 Gb/s the PRBS7 pattern passes with no bit errors in both ranges at every corner, and at tt its eye is open by 96.6% of the swing at the eye centre in the low range and 98.2% in the high range. The low range overshoots each edge by about 0.15 V, a quarter of its 0.6 V amplitude, because of its peaking near 1 GHz. These eye figures are from CI's run of commit 894633b.
 
 ![Long PRBS15 eye on the model](eye_long_model.png)
 
@@ -130,17 +130,17 @@ The gain follows the on-chip poly against the external line, so each part is tri
 2. Measure the differential gain at 100 MHz for each of the eight codes on trim2 to trim0.
 3. Keep the code whose gain lies nearest 9.60 dB, and tie the trim pins to it.
 
-Every code raises the gain by 0.24 to 0.31 dB, monotonic at ss, tt and ff. The codes that this procedure picks and the gain that each corner then reads are in the table above. The target of 9.60 dB places the five corners between 8.68 and 10.74 dB, inside the 8 to 11 dB window. The low range needs no separate trim, because the same code sets both ranges.
+Every code raises the gain by 0.24 to 0.31 dB, monotonic at ss, tt and ff (the trim table of `make crossings`, 2026-12-23, design note on crossings). The codes that this procedure picks and the gain that each corner then reads are in the table above. The target of 9.60 dB places the five corners between 8.68 and 10.74 dB, inside the 8 to 11 dB window. The low range needs no separate trim, because the same code sets both ranges.
 
 ## Power sequencing
 
 Either rail may come up first, and iref may arrive at any time after vdd.
 
-- Ramp vdd in no less than 10 µs. A faster ramp with vddo absent kicks the lower gates of the output stack above 1.8 V.
+- Ramp vdd in no less than 10 µs. A faster ramp with vddo absent kicks the lower gates of the output stack above 1.8 V (design review, R13).
 - With iref absent, a default bias inside the bias tree keeps every sink conducting, so no device sees more than 1.8 V. The driver's figures hold only with iref present.
 - With vdd absent, a keeper from vddo holds the lower gates near 1.0 V, and bleeds hold the follower sources and the output stack's tail near vss.
 
-Each case is simulated at vdd 1.98 V and vddo 3.45 V at all five corners, and no device sees more than 1.76 V (design note on power sequencing).
+Each case is simulated at vdd 1.98 V and vddo 3.45 V at all five corners, and no device sees more than 1.756 V (sequencing rows of the table above).
 
 ## Stress sharing in the output stack
 

@@ -47,6 +47,8 @@ The pole pair is fitted to the bandwidth because the bandwidth is the figure the
 
 ## What two poles leave out
 
+These observations are from the transistors' AC and compression runs of the model bench at tt (the run named under the results below) and from CI's run of commit 894633b at the other corners.
+
 The high range falls as one pole to about 5 GHz, and then more slowly, because of a zero near the top of the band. Its best pair sits on the Q floor of 0.2, which puts the second pole about 23 times above the first. The low range peaks by about 2 dB near 1 GHz, which comes from a zero, not from a resonance, so the model's pair (Q near 0.8) shows less peaking and less PRBS overshoot than the transistors.
 
 The compression is a tanh of the differential current. The transistors' low range expands by about 0.1 dB before it compresses, which a tanh cannot follow. In the high range the fitted tanh reaches 1 dB of compression at 1.41 Vpp out at tt, against the transistors' 1.52 Vpp from the p1db testbench, because the least-squares fit weighs the deeper levels as much as the 1 dB point.

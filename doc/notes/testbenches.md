@@ -22,7 +22,7 @@ The offset, bit errors and pin voltage are from function and stress_over runs at
 
 ## Corner supplies after the trim search
 
-The trim search ran at 1.8 V and 3.3 V and then set the supplies back from the vectors vdd_corner and vddo_corner, which `.csparam` makes from the corner's vdd and vddo. Every reset evaluates `.csparam` again, so by then both vectors held the test supplies, and the ac testbench measured the slow and fast corners at their own process and temperature but at 1.8 V and 3.3 V. The model bench showed it: its transient at 200 MHz, which never ran the search, read 0.55 to 0.58 dB less gain than its AC run in the high range at ss_cold and ss_hot, and 0.2 dB more at ff_cold and ff_hot, while tt agreed to 0.002 dB. A deck at ss_hot that set the supplies by hand gave the transient's gain at 1.62 V and 3.0 V and the AC run's at 1.8 V and 3.3 V. The search now keeps the corner's supplies in control variables, which a reset leaves alone, and the ac testbench prints the supplies that its last analysis ran at (run_vdd_v, run_vddo_v). At the corners' own supplies the high range reads 8.68 dB at ss_hot and 10.74 dB at ff_cold, and bw_high 707.8 MHz at ss_hot, so every row still holds (`signoff sim` of ac at the four corners, 2026-12-23).
+The trim search ran at 1.8 V and 3.3 V and then set the supplies back from the vectors vdd_corner and vddo_corner, which `.csparam` makes from the corner's vdd and vddo. Every reset evaluates `.csparam` again, so by then both vectors held the test supplies, and the ac testbench measured the slow and fast corners at their own process and temperature but at 1.8 V and 3.3 V. The model bench showed it: its transient at 200 MHz, which never ran the search, read 0.55 to 0.58 dB less gain than its AC run in the high range at ss_cold and ss_hot, and 0.2 dB more at ff_cold and ff_hot, while tt agreed to 0.002 dB. A deck at ss_hot that set the supplies by hand gave the transient's gain at 1.62 V and 3.0 V and the AC run's at 1.8 V and 3.3 V. The search now keeps the corner's supplies in control variables, which a reset leaves alone, and the search ends with an operating point that stops the run (quit 1) unless vdd and vddo are back within 1 mV of the corner's. The model bench checks the supplies of its operating points the same way. With the fix undone in a scratch copy, ac at ss_hot stopped at that check. At the corners' own supplies the high range reads 8.68 dB at ss_hot and 10.74 dB at ff_cold, and bw_high 707.8 MHz at ss_hot, so every row still holds (`signoff sim` of ac at the four corners, 2026-12-23).
 
 ## Trim code of the sine and PRBS testbenches
 
