@@ -3,9 +3,7 @@
 
 import argparse
 import csv
-import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -14,6 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import eye  # noqa: E402
+import model_bench  # noqa: E402
+import model_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model" / "eye_model.sp"
@@ -29,11 +29,6 @@ RANGES = {"low": (0, 1.2), "high": (1, 0.40)}
 # extra bits simulated past the last sent bit, for the latency
 TAIL_BITS = 6
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
 
 COLUMNS = ["run", "pattern", "range", "corner", "status", "bits", "errors", "height_mv", "height_pct",
            "swing_mv", "width_ps", "width_ui", "latency_ps", "run_s"]
@@ -78,38 +73,25 @@ def run_eye(job):
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / ".spiceinit").write_text(model_bench.SPICEINIT)
         shutil.copy(card, folder / "wilstack_fit.mod")
         number, amplitude = RANGES[range_name]
         stop = (len(reference) + TAIL_BITS) * eye.UNIT_INTERVAL
         fields = {"ROOT": ROOT, "CARD": "wilstack_fit.mod", "OSDI": OSDI, "SOURCE": source.resolve(),
                   "PATTERN": pattern, "VDD": supplies[0], "VDDO": supplies[1], "RANGE": number,
                   "AMP": amplitude, "STEP": step, "STOP": f"{stop * 1e9:.6g}n"}
-        text = DECK.read_text()
-        for key, value in fields.items():
-            text = text.replace(f"@{key}@", str(value))
-        leftover = re.findall(r"@[A-Z]+@", text)
-        if leftover:
-            raise RunError(f"{DECK.name}: no value for {', '.join(sorted(set(leftover)))}")
-        (folder / "eye.sp").write_text(text)
 
         # run ngspice
         say(f"{name}: running ngspice in {folder}")
         started = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", "eye.sp"], cwd=folder, capture_output=True, text=True)
+        model_bench.run_deck(DECK.name, folder, "eye_model", fields)
         row["run_s"] = f"{time.monotonic() - started:.0f}"
-        log = result.stdout + result.stderr
-        (folder / "eye.log").write_text(log)
-        errors = [line.strip() for line in log.split("\n") if re.match(r"\s*error", line, re.I)]
-        if result.returncode != 0 or errors or "eye_model done" not in log:
-            detail = errors[0] if errors else f"status {result.returncode}"
-            raise RunError(f"ngspice failed ({detail}); see {folder / 'eye.log'}")
 
         # measure the eye
         times, inputs, outputs = eye.read_waveform(folder / "eye.txt")
         measured = eye.measure(times, inputs, outputs, reference=reference)
         say(eye.report(name, measured))
-    except (RunError, eye.EyeError, OSError) as error:
+    except (RunError, eye.EyeError, model_fit.FitError, OSError) as error:
         row["reason"] = str(error)
         say(f"{name}: failed: {error}")
         return row
