@@ -103,22 +103,22 @@ At 1.25 Gb/s the PRBS7 pattern passes with no bit errors in both ranges at every
 
 ![Long PRBS15 eye on the model](eye_long_model.png)
 
-Long patterns run on the model, fitted at each corner. Runs of equal bits droop through the coupling corner of about 0.37 MHz, which alone leaves 86% of the swing open on PRBS15, and the high range loses a few points more to its slower poles. The figures below are from `make eyes` on 2026-12-23 at commit 5008b3d (32703 bits checked a run, 10 ps step). PRBS31 runs its first 32767 bits.
+Long patterns run on the model, fitted at each corner. Runs of equal bits droop through the coupling corner of about 0.37 MHz, which alone leaves 86% of the swing open on PRBS15, and the high range loses a few points more to its slower poles. The figures below are from `make eyes` on 2026-12-23 at commit aefa2ec, with the cards fitted in CI's run of commit 894633b (32703 bits checked a run, 10 ps step). PRBS31 runs its first 32767 bits.
 
 | Pattern | Range | Corner | Bit errors | Eye height (mV) | Eye height (% of swing) | Eye width (UI) |
 |---|---|---|---|---|---|---|
 | PRBS15 | low | tt | 0 | 974 | 87.9 | 0.972 |
-| PRBS15 | low | ss_hot | 0 | 958 | 90.4 | 0.973 |
-| PRBS15 | low | ff_cold | 0 | 996 | 87.1 | 0.970 |
+| PRBS15 | low | ss_hot | 0 | 929 | 90.5 | 0.973 |
+| PRBS15 | low | ff_cold | 0 | 1010 | 87.1 | 0.970 |
 | PRBS15 | high | tt | 0 | 904 | 84.9 | 0.926 |
-| PRBS15 | high | ss_hot | 0 | 795 | 82.4 | 0.909 |
-| PRBS15 | high | ff_cold | 0 | 1016 | 85.2 | 0.928 |
+| PRBS15 | high | ss_hot | 0 | 745 | 82.5 | 0.910 |
+| PRBS15 | high | ff_cold | 0 | 1042 | 85.2 | 0.929 |
 | PRBS31 | low | tt | 0 | 988 | 89.1 | 0.973 |
-| PRBS31 | low | ss_hot | 0 | 973 | 91.9 | 0.975 |
-| PRBS31 | low | ff_cold | 0 | 1006 | 88.0 | 0.972 |
+| PRBS31 | low | ss_hot | 0 | 944 | 91.9 | 0.974 |
+| PRBS31 | low | ff_cold | 0 | 1020 | 88.0 | 0.972 |
 | PRBS31 | high | tt | 0 | 912 | 85.4 | 0.930 |
-| PRBS31 | high | ss_hot | 0 | 805 | 82.9 | 0.913 |
-| PRBS31 | high | ff_cold | 0 | 1020 | 85.4 | 0.932 |
+| PRBS31 | high | ss_hot | 0 | 754 | 82.9 | 0.913 |
+| PRBS31 | high | ff_cold | 0 | 1047 | 85.5 | 0.932 |
 
 The model carries no noise, jitter or supply impedance, so the widths hold only the deterministic part. It also shows less of the low range's overshoot than the transistors (section on the model).
 

@@ -77,23 +77,23 @@ Every eye is open, and none of the twelve runs has a bit error in 32703 checked 
 | Pattern | Range | Corner | Bit errors | Height (mV) | Height (% of swing) | Swing (mV) | Width (ps) | Width (UI) |
 |---|---|---|---|---|---|---|---|---|
 | PRBS15 | low | tt | 0 | 973.7 | 87.9 | 1107.9 | 777.2 | 0.972 |
-| PRBS15 | low | ss_hot | 0 | 957.5 | 90.4 | 1058.7 | 778.7 | 0.973 |
-| PRBS15 | low | ff_cold | 0 | 995.6 | 87.1 | 1143.1 | 776.2 | 0.970 |
+| PRBS15 | low | ss_hot | 0 | 929.4 | 90.5 | 1027.5 | 778.4 | 0.973 |
+| PRBS15 | low | ff_cold | 0 | 1010.0 | 87.1 | 1159.6 | 776.3 | 0.970 |
 | PRBS15 | high | tt | 0 | 903.6 | 84.9 | 1064.3 | 740.8 | 0.926 |
-| PRBS15 | high | ss_hot | 0 | 795.3 | 82.4 | 964.7 | 727.5 | 0.909 |
-| PRBS15 | high | ff_cold | 0 | 1015.6 | 85.2 | 1192.7 | 742.7 | 0.928 |
+| PRBS15 | high | ss_hot | 0 | 744.7 | 82.5 | 903.0 | 727.6 | 0.910 |
+| PRBS15 | high | ff_cold | 0 | 1042.3 | 85.2 | 1223.7 | 742.9 | 0.929 |
 | PRBS31 | low | tt | 0 | 987.5 | 89.1 | 1107.9 | 778.5 | 0.973 |
-| PRBS31 | low | ss_hot | 0 | 972.6 | 91.9 | 1058.9 | 779.7 | 0.975 |
-| PRBS31 | low | ff_cold | 0 | 1005.5 | 88.0 | 1143.0 | 777.5 | 0.972 |
+| PRBS31 | low | ss_hot | 0 | 944.2 | 91.9 | 1027.6 | 779.4 | 0.974 |
+| PRBS31 | low | ff_cold | 0 | 1020.0 | 88.0 | 1159.5 | 777.6 | 0.972 |
 | PRBS31 | high | tt | 0 | 912.2 | 85.4 | 1067.6 | 744.2 | 0.930 |
-| PRBS31 | high | ss_hot | 0 | 804.9 | 82.9 | 970.8 | 730.7 | 0.913 |
-| PRBS31 | high | ff_cold | 0 | 1020.4 | 85.4 | 1194.4 | 745.8 | 0.932 |
+| PRBS31 | high | ss_hot | 0 | 753.7 | 82.9 | 908.7 | 730.8 | 0.913 |
+| PRBS31 | high | ff_cold | 0 | 1047.1 | 85.5 | 1225.4 | 746.0 | 0.932 |
 
-Most of the closure is baseline wander through the coupling high-pass, whose corner the fit puts at 0.29 MHz (ss_hot) to 0.47 MHz (ff_cold). A first-order high-pass at the tt corner of 0.366 MHz on its own leaves 86.4% of the swing open on the PRBS15 bits and 87.7% on the PRBS31 bits. The low range comes close to that, and a little above it, because the tanh compression at 1.2 Vpp flattens the levels that the wander lifts. The high range loses a further 2 to 9 points and 0.04 to 0.06 UI to its pole pair, whose bandwidth is 707 MHz at ss_hot, so ss_hot in the high range is the smallest eye (795 mV, 0.909 UI). The swing stays under 1.2 Vpp because the model compresses at this level (its output 1 dB compression point is 1.17 to 1.60 Vpp over the three corners), and because in the high range a single bit does not settle within one unit interval.
+Most of the closure is baseline wander through the coupling high-pass, whose corner the fit puts at 0.29 MHz (ss_hot) to 0.47 MHz (ff_cold). A first-order high-pass at the tt corner of 0.366 MHz on its own leaves 86.4% of the swing open on the PRBS15 bits and 87.7% on the PRBS31 bits. The low range comes close to that, and a little above it, because the tanh compression at 1.2 Vpp flattens the levels that the wander lifts. The high range loses a further 2 to 9 points and 0.04 to 0.06 UI to its pole pair, whose bandwidth is 707.8 MHz at ss_hot, so ss_hot in the high range is the smallest eye (745 mV, 0.910 UI). The swing stays under 1.2 Vpp because the model compresses at this level (its output 1 dB compression point is 1.10 to 1.60 Vpp over the three corners), and because in the high range a single bit does not settle within one unit interval.
 
 The PRBS31 record reads slightly more open than PRBS15, although it holds a run of 28 equal bits against 15. Its first 32767 bits are not the sequence's worst stretch, and a whole period of 2^31 - 1 bits is far beyond a transient, so a later stretch of PRBS31 can close the eye further than this table shows.
 
-The model has no noise, no random jitter and no supply impedance, so these widths hold deterministic jitter only. Its shape error against the transistors, up to twice the bandwidth, is 0.60 to 0.75 dB in the low range and 0.14 to 0.22 dB in the high range.
+The model has no noise, no random jitter and no supply impedance, so these widths hold deterministic jitter only. Its shape error against the transistors, up to twice the bandwidth, is 0.58 to 0.75 dB in the low range and 0.15 to 0.21 dB in the high range at these three corners.
 
 ## Failures met
 
@@ -103,4 +103,6 @@ The first eye check chose the latency that decided the most bits right. On an in
 
 ## Runs
 
-The figures are from `make eyes` on 2026-12-23 at commit 5008b3d, which wrote build/eyes. It took 9 min 19 s on three cores, about 4.5 min of it in the fit. One run of 32773 bits took 59 to 72 s with three at a time, and 64 s and 240 MB alone (PRBS15, low range, tt). The earlier fit of that day, before the fix to the model fit, wrote cards for tt and ss_hot only and ended with status 1 at ff_cold.
+The figures are from `make eyes EYES_FIT=<CI's output folder> EYES_JOBS=2` on 2026-12-23 at commit aefa2ec, with the cards that the model bench fitted in CI's run of commit 894633b. That run took 8 min on two cores. One run of 32773 bits took 69 to 89 s with two at a time while CI ran beside it. Each eye.txt is about 144 MB, since the runs now take the model bench's start-up file with ten digits.
+
+An earlier `make eyes` of the same day at commit 5008b3d fitted its own cards, before the ac testbench's supply fix (design note on testbench faults), so its transistors at ss_hot and ff_cold ran at 1.8 V and 3.3 V. It gave the same figures at tt. At ss_hot and ff_cold its heights differed by up to 51 mV and its widths by at most 0.001 UI. The earliest fit of that day, before the fix to the model fit, wrote cards for tt and ss_hot only and ended with status 1 at ff_cold.
