@@ -7,7 +7,7 @@
 .include cells/wilstack_output_stack.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/trim_search.inc
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 Vsp src_p 0 dc {vcm} ac 0.5
 Vsn src_n 0 dc {vcm} ac -0.5
@@ -22,26 +22,41 @@ foreach range 0 1
   end
   ac dec 50 1meg 20g
   let gain = mag(v(outp)-v(outn))/mag(v(inp)-v(inn))
+
+  * mid-band gain, and the flat band from 1 MHz up
   let g100 = -1
   let f3 = -1
+  let gflat_hi = -1
+  let gflat_lo = -1
   meas ac g100 find gain at=100e6
-  let gnorm = gain/g100
-  meas ac f3 when gnorm=0.70710678 cross=last
+  meas ac gflat_hi max gain from=1e6 to=100e6
+  meas ac gflat_lo min gain from=1e6 to=100e6
+  let gmax = vecmax(gain)
+
+  * upper -3 dB point against the highest gain
+  meas ac f3 when gain=gmax*0.70710678 cross=last
 
   * print only what was measured
   if g100 > 0
     let gdb = db(g100)
+    let gmaxdb = db(gmax)
+    let peakdb = db(gmax/g100)
+    let flatdb = db(gflat_hi/g100)
+    if -db(gflat_lo/g100) > flatdb
+      let flatdb = -db(gflat_lo/g100)
+    end
     let fmhz = f3/1e6
     if $range = 0
-      echo "gain_low_db = $&gdb"
-      if f3 > 0
-        echo "bw_low_mhz = $&fmhz"
-      end
+      set name = low
     else
-      echo "gain_high_db = $&gdb"
-      if f3 > 0
-        echo "bw_high_mhz = $&fmhz"
-      end
+      set name = high
+    end
+    echo "gain_{$name}_db = $&gdb"
+    echo "gain_{$name}_max_db = $&gmaxdb"
+    echo "peak_{$name}_db = $&peakdb"
+    echo "flat_{$name}_db = $&flatdb"
+    if f3 > 0
+      echo "bw_{$name}_mhz = $&fmhz"
     end
   end
 end

@@ -1,9 +1,9 @@
 * Wilstack testbench fixture
 
 * pin settings
-* rng selects the range, trim is the trim code 0 to 7, and toggle flips the
+* rng selects the range, trim is the trim code 0 to 15, and toggle flips the
 * range pin once at t_toggle.
-.param rng=1 trim=3 toggle=0 t_toggle=1
+.param rng=1 trim=8 toggle=0 t_toggle=1
 .param vcm=1.3
 
 * supplies
@@ -22,10 +22,13 @@ Cref iref 0 0.2p
 
 * static pins through 1 kohm
 * Each pin is driven from the core rail, as the logic that sets it would be.
-.param bit2={floor(trim/4)} bit1={floor(trim/2)-2*floor(trim/4)} bit0={trim-2*floor(trim/2)}
+.param bit3={floor(trim/8)} bit2={floor(trim/4)-2*floor(trim/8)}
+.param bit1={floor(trim/2)-2*floor(trim/4)} bit0={trim-2*floor(trim/2)}
 .param flip={toggle*(1-2*rng)}
 Brange range_src 0 v = v(vdd)*(rng + flip*min(1, max(0, (time - t_toggle)/0.2n)))
 Rrange range_src range 1k
+Btrim3 trim3_src 0 v = v(vdd)*bit3
+Rtrim3 trim3_src trim3 1k
 Btrim2 trim2_src 0 v = v(vdd)*bit2
 Rtrim2 trim2_src trim2 1k
 Btrim1 trim1_src 0 v = v(vdd)*bit1

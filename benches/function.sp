@@ -7,7 +7,7 @@
 .include cells/wilstack_output_stack.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/trim_search.inc
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 wilstack
 .include $ROOT/benches/prbs7.inc
 
 * differential PRBS7, amp volts peak to peak differential at the source

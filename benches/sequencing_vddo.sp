@@ -6,7 +6,7 @@
 .include cells/wilstack_bias.spice
 .include cells/wilstack_output_stack.spice
 .include $ROOT/benches/fixture.inc
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 * inputs follow the core rail, as the core that drives them does
 Vsp src_p 0 pwl(0 {vcm*vdd_from} {ramp_time} {vcm*vdd_on})

@@ -9,13 +9,13 @@
 * driver with the common-mode loop brought out
 * Same blocks and nets as the driver, with the amplifier output and the
 * bleeder gates on separate ports so that the probes can break the loop there.
-.subckt wilstack_open_loop inp inn outp outn range trim2 trim1 trim0 iref vdd vddo vss cmfb_out cmfb_gate
-xpair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb_gate nbias vdd vss sp sn bsw wilstack_input_pair
+.subckt wilstack_open_loop inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo vss cmfb_out cmfb_gate
+xpair inp inn pd_p pd_n rangeg trimg3 trimg2 trimg1 trimg0 cmfb_gate nbias vdd vss sp sn bsw wilstack_input_pair
 xdwsp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=292 perim=121
 xdwsn sn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=249 perim=94
 xdwbsw bsw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=138 perim=52
 xdnwpair vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1508 perim=158
-xloop pd_p pd_n cmfb_out vcmref nbias range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd vss wilstack_cm_loop
+xloop pd_p pd_n cmfb_out vcmref nbias range trim3 trim2 trim1 trim0 rangeg trimg3 trimg2 trimg1 trimg0 vdd vss wilstack_cm_loop
 xfollow pd_p pd_n lg_p lg_n vlg nbias vdd vss wilstack_follower
 xstack lg_p lg_n outp outn ntail vddo vss tail mid_p mid_n wilstack_output_stack
 xdwl tail vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=718 perim=138
@@ -25,7 +25,7 @@ xdnw vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192
 xbias iref nbias ntail vcmref vlg vdd vddo vss wilstack_bias
 .ends wilstack_open_loop
 
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 cmfb_out cmfb_gate wilstack_open_loop
+xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 cmfb_out cmfb_gate wilstack_open_loop
 
 * inputs at the common mode
 Vsp src_p 0 {vcm}

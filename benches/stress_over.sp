@@ -6,7 +6,7 @@
 .include cells/wilstack_bias.spice
 .include cells/wilstack_output_stack.spice
 .include $ROOT/benches/fixture.inc
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 .param amp=0.04 freq=200meg
 * differential sine, amp volts peak to peak differential at the source
@@ -19,7 +19,7 @@ listing e > expanded.lst
 
 foreach range 0 1
   alterparam rng=$range
-  alterparam trim=3
+  alterparam trim=8
   alterparam toggle=0
   set first = 1
   set found = 0
@@ -68,7 +68,7 @@ foreach range 0 1
     echo "p1db_in_range$range = $&p1in"
     echo "applied_range$range = $&applied"
     set overdrive = "$&applied"
-    foreach code 0 7
+    foreach code 0 15
       alterparam amp=$overdrive
       alterparam trim=$code
       alterparam toggle=1

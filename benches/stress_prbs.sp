@@ -6,7 +6,7 @@
 .include cells/wilstack_bias.spice
 .include cells/wilstack_output_stack.spice
 .include $ROOT/benches/fixture.inc
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 wilstack
 .include $ROOT/benches/prbs7.inc
 
 .param amp=1.2
@@ -19,9 +19,9 @@ Esn src_n cm bit 0 {-amp/4}
 * list the flattened devices for the peak-stress scan
 listing e > expanded.lst
 
-* both ranges at trim codes 000 and 111
+* both ranges at trim codes 0000 and 1111
 foreach range 0 1
-  foreach code 0 7
+  foreach code 0 15
     alterparam rng=$range
     alterparam trim=$code
     if $range = 0

@@ -6,7 +6,7 @@
 .include cells/wilstack_bias.spice
 .include cells/wilstack_output_stack.spice
 .include $ROOT/benches/fixture.inc
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 .param amp=1.2 freq=500meg
 * differential sine, amp volts peak to peak differential at the source
@@ -17,9 +17,9 @@ Vsn src_n 0 dc {vcm} sin({vcm} {-amp/4} {freq})
 * list the flattened devices for the peak-stress scan
 listing e > expanded.lst
 
-* both ranges at trim codes 000 and 111
+* both ranges at trim codes 0000 and 1111
 foreach range 0 1
-  foreach code 0 7
+  foreach code 0 15
     alterparam rng=$range
     alterparam trim=$code
     if $range = 0

@@ -1,12 +1,12 @@
 * Wilstack driver
 
-.subckt wilstack inp inn outp outn range trim2 trim1 trim0 iref vdd vddo vss
+.subckt wilstack inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo vss
 
 * input pair
 * The pair is drawn too. Its isolated p-wells are tied to the sources (sp,
 * sn) and its deep n-well to vdd, and their junctions sit here. Sizes are
 * the drawn wells, summed over the p-wells of each net.
-xpair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nbias vdd vss sp sn bsw wilstack_input_pair
+xpair inp inn pd_p pd_n rangeg trimg3 trimg2 trimg1 trimg0 cmfb nbias vdd vss sp sn bsw wilstack_input_pair
 xdwsp sp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=292 perim=121   $ three p-wells: two input halves, floor
 xdwsn sn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=249 perim=94   $ two p-wells: input halves, floor
 xdwbsw bsw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=138 perim=52   $ range switch p-well
@@ -14,7 +14,7 @@ xdnwpair vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1508 perim=158
 
 * common-mode loop and pin dividers
 * The stability testbench breaks the loop on the wire cmfb between these two.
-xloop pd_p pd_n cmfb vcmref nbias range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd vss wilstack_cm_loop
+xloop pd_p pd_n cmfb vcmref nbias range trim3 trim2 trim1 trim0 rangeg trimg3 trimg2 trimg1 trimg0 vdd vss wilstack_cm_loop
 
 * followers and coupling into the lower gates
 xfollow pd_p pd_n lg_p lg_n vlg nbias vdd vss wilstack_follower

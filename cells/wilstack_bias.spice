@@ -59,15 +59,16 @@ xccm vdd vcmref sky130_fd_pr__cap_mim_m3_1 w=15 l=15   $ 0.45 pF, holds vcmref t
 xrfd vddo vlg vss sky130_fd_pr__res_high_po w=1 l=26.5   $ about 8.6 kohm feed, more than the replica needs
 xmr vlg vlg reps repts sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.9 as=0.9 pd=6.6 ps=6.6   $ 1/120 of a 360 um lower device
 xrrep reps repts vss sky130_fd_pr__res_high_po w=1 l=6.13   $ R_D/2 scaled to the replica
-xmrs repts ntail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.5 as=1.5 pd=10.6 ps=10.6   $ 100 uA, 1/120 of a leg
+xmrs repts ntail vss vss sky130_fd_pr__nfet_01v8 w=5.67 l=0.5 ad=1.7 as=1.7 pd=11.9 ps=11.9   $ 113 uA, 1/120 of a 13.6 mA leg
 xmsh vlg reps vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=7.3 pd=44 ps=58   $ shunt, takes the feed's excess
 xcvlg vlg vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, holds vlg against the coupling
 
 * replica p-well bleed
 * With vdd down the replica sink is off. vddo's rise then couples the replica's
 * source up to 0.76 V with the replica device off, and the shunt pulls vlg down
-* to 0.3 V, under the keeper's level. The bleed keeps the replica device
-* conducting, so vlg settles near 1.3 V, two gate-source drops over vss.
+* to 0.3 V. The bleed keeps the replica device conducting, so vlg settles near
+* 1.3 V, two gate-source drops over vss, and holds the lower gates there
+* through R_b while the bias tree is down.
 xrbl repts vss vss sky130_fd_pr__res_high_po w=0.35 l=210   $ about 210 kohm, 2.6 uA in use
 
 * replica well diodes, deep n-well at vddo

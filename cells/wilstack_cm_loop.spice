@@ -1,6 +1,6 @@
 * Wilstack common-mode loop and pin dividers
 
-.subckt wilstack_cm_loop pd_p pd_n cmfb_out vcmref nbias range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd vss
+.subckt wilstack_cm_loop pd_p pd_n cmfb_out vcmref nbias range trim3 trim2 trim1 trim0 rangeg trimg3 trimg2 trimg1 trimg0 vdd vss
 
 * common-mode sense
 * 20 kohm a side loads the 400 ohm output by 2%
@@ -35,23 +35,43 @@ xcmload cmfb_out cmmirror vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.5
 * 1.5 pF to vdd sets the loop's dominant pole well below the 1.5 GHz output pole
 xccomp cmfb_out vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ 1.5 pF, dominant pole of the loop
 
-* pin dividers
-* Each pin reaches its gate through 28k against 100k to each rail, so the gate
-* stays 0.18 vdd inside the rails.
+* range pin
+* The range switch's source sits near 0.5 V, so its gate can take the pin's
+* full swing. A pull-down holds an open pin in the low range, and the gate
+* reaches 0.91 vdd with the pin high.
 xrangepin range rangeg vss sky130_fd_pr__res_high_po w=0.35 l=27.3   $ about 25 kohm from the pin
-xrangetop vdd rangeg vss sky130_fd_pr__res_high_po w=0.35 l=99.6   $ about 92 kohm to vdd
-xrangebot rangeg vss vss sky130_fd_pr__res_high_po w=0.35 l=99.6   $ about 92 kohm to vss
+xrangebot rangeg vss vss sky130_fd_pr__res_high_po w=0.35 l=270   $ about 250 kohm pull-down, open pin is the low range
+
+* trim pins
+* The trim switches are PMOS with their sources at vdd, so a gate at vss would
+* put the whole rail across them, and each gate stays at least 0.25 V above vss
+* at 1.98 V. An open pin reads as code 0111, the middle of the table. trim2 to
+* trim0 are pulled up, which turns their switches off, and a pin driven low
+* puts the gate at 0.2 vdd.
 xtrim2pin trim2 trimg2 vss sky130_fd_pr__res_high_po w=0.35 l=27.3   $ about 25 kohm from the pin
-xtrim2top vdd trimg2 vss sky130_fd_pr__res_high_po w=0.35 l=99.6   $ about 92 kohm to vdd
-xtrim2bot trimg2 vss vss sky130_fd_pr__res_high_po w=0.35 l=99.6   $ about 92 kohm to vss
+xtrim2top vdd trimg2 vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 kohm pull-up
 xtrim1pin trim1 trimg1 vss sky130_fd_pr__res_high_po w=0.35 l=27.3   $ about 25 kohm from the pin
-xtrim1top vdd trimg1 vss sky130_fd_pr__res_high_po w=0.35 l=99.6   $ about 92 kohm to vdd
-xtrim1bot trimg1 vss vss sky130_fd_pr__res_high_po w=0.35 l=99.6   $ about 92 kohm to vss
+xtrim1top vdd trimg1 vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 kohm pull-up
 xtrim0pin trim0 trimg0 vss sky130_fd_pr__res_high_po w=0.35 l=27.3   $ about 25 kohm from the pin
-xtrim0top vdd trimg0 vss sky130_fd_pr__res_high_po w=0.35 l=99.6   $ about 92 kohm to vdd
-xtrim0bot trimg0 vss vss sky130_fd_pr__res_high_po w=0.35 l=99.6   $ about 92 kohm to vss
+xtrim0top vdd trimg0 vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 kohm pull-up
+
+* trim3, open reads 0
+* No resistor divider can hold an open pin low enough to turn the switch on at
+* 1.62 V, keep a low pin 0.25 V above vss at 1.98 V and still let a high pin
+* turn it off. The pull-down takes the open pin low, and a clamp follower
+* sources current once the gate falls under about 0.45 V at 1.98 V. At 1.62 V
+* the gate may fall further, which is inside the rating.
+xtrim3pin trim3 trimg3 vss sky130_fd_pr__res_high_po w=0.35 l=27.3   $ about 25 kohm from the pin
+xtrim3bot trimg3 vss vss sky130_fd_pr__res_high_po w=0.35 l=270   $ about 250 kohm pull-down, open pin reads 0
+xclamp3 clampd clampg trimg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ clamp follower, 14 uA with the pin low
+xrclampd vdd clampd vss sky130_fd_pr__res_high_po w=0.35 l=43   $ about 40 kohm, takes 0.5 V off the clamp's drain to source
+xrclampt vdd clampg vss sky130_fd_pr__res_high_po w=0.35 l=73   $ about 68 kohm, clamp gate at 0.6 vdd
+xrclampb clampg vss vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 kohm
 
 * wire estimates
+* The sense route from the pair's outputs is about 10 fF a side.
+cwpdp pd_p vss 10f
+cwpdn pd_n vss 10f
 cwcmsense cmsense vss 5f
 cwshs shs vss 5f
 cwshr shr vss 5f
@@ -60,6 +80,8 @@ cwcmtail cmtail vss 5f
 cwcmmirror cmmirror vss 5f
 cwcmfbout cmfb_out vss 10f
 cwrangeg rangeg vss 10f
+cwtrimg3 trimg3 vss 10f
+cwclampg clampg vss 5f
 cwtrimg2 trimg2 vss 10f
 cwtrimg1 trimg1 vss 10f
 cwtrimg0 trimg0 vss 10f

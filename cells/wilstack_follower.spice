@@ -45,17 +45,20 @@ xrlp sp vss vss sky130_fd_pr__res_high_po w=0.35 l=52   $ about 53 kohm, 18 uA i
 xrln sn vss vss sky130_fd_pr__res_high_po w=0.35 l=52   $ about 53 kohm, 18 uA in use
 
 * coupling into the lower gates
-* C_c is about 24 times the lower gate capacitance, and R_b with C_c puts the
-* coupling corner below 0.5 MHz at every corner, so a PRBS7 run of seven bits
-* droops under 2%. At 7.2 pF the corner reached 0.58 MHz at ff_cold.
+* C_c is about 24 times the lower gate capacitance. R_b with C_c puts the
+* coupling corner near 0.07 MHz at ff_cold, so the gain at 1 MHz is within
+* 0.03 dB of the mid band and a PRBS7 run of seven bits droops under 0.5%.
+* At 48 kohm the corner sat near 0.45 MHz and cost 0.35 dB at 1 MHz.
+* The gate draws no current, so R_b drops nothing.
 xccp sp out_p sky130_fd_pr__cap_mim_m3_1 w=67 l=67               $ C_c, 9.0 pF
 xccn sn out_n sky130_fd_pr__cap_mim_m3_1 w=67 l=67               $ C_c, 9.0 pF
-xrbp vlg out_p vss sky130_fd_pr__res_high_po w=0.35 l=50         $ R_b, about 48 kohm
-xrbn vlg out_n vss sky130_fd_pr__res_high_po w=0.35 l=50         $ R_b, about 48 kohm
+xrbp vlg out_p vss sky130_fd_pr__res_high_po w=0.35 l=310        $ R_b, about 300 kohm
+xrbn vlg out_n vss sky130_fd_pr__res_high_po w=0.35 l=310        $ R_b, about 300 kohm
 
 * wire estimates
-cwip in_p vss 10f
-cwin in_n vss 10f
+* The gate route from the drawn pair's outputs is at least 20 fF a side.
+cwip in_p vss 30f
+cwin in_n vss 30f
 cwsp sp vss 20f
 cwsn sn vss 20f
 cwop out_p vss 20f

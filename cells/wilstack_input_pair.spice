@@ -1,6 +1,6 @@
 * Wilstack input pair
 
-.subckt wilstack_input_pair inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb_gate nbias vdd vss sp sn bsw
+.subckt wilstack_input_pair inp inn pd_p pd_n rangeg trimg3 trimg2 trimg1 trimg0 cmfb_gate nbias vdd vss sp sn bsw
 
 * input devices
 * At L = 0.15 the drain conductance, fed back by the 400 ohm load, moved the
@@ -37,8 +37,8 @@ xrfloorbot floor vss vss sky130_fd_pr__res_high_po w=0.35 l=40   $ about 37 kohm
 xcfloor floor vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 0.97 pF, holds the floor gate against its drains
 
 * degeneration, low range branch
-* 1.05 kohm, with the sinks' output conductance beside it, sets 0.81 low-range gain
-xrslow sp sn vss sky130_fd_pr__res_high_po w=5.73 l=20.0   $ R_S, low range
+* 0.98 kohm, with the sinks' output conductance beside it, sets 0.87 low-range gain
+xrslow sp sn vss sky130_fd_pr__res_high_po w=5.73 l=18.6   $ R_S, low range
 
 * degeneration, high range branch
 * The switch's resistance follows temperature, vdd and the input common mode,
@@ -51,18 +51,38 @@ xrange rsw rangeg sp bsw sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=24 as=26 
 xrbsw bsw sp vss sky130_fd_pr__res_high_po w=0.35 l=104   $ about 97 kohm, switch body to sp at DC only
 xrshigh rsw sn vss sky130_fd_pr__res_high_po w=5.73 l=4.87   $ R_S branch, high range
 
+* high-range zero
+* The pair output's pole, R_L against about 0.45 pF, set the high range's
+* bandwidth at 700 MHz at ss_hot. A capacitor across the high range's own
+* branch, behind the switch, places a zero on that pole. Both are poly
+* against MIM, so they move together over the corners.
+xcz rsw sn sky130_fd_pr__cap_mim_m3_1 w=19 l=19   $ 0.75 pF, zero near the pair output's pole
+
+* low-range load capacitance
+* The source nodes' capacitance (p-well junctions, sinks, floors and the off
+* range switch) bypasses the low range's 1.05 kohm and peaked it by 1.5 to
+* 2 dB near 1 GHz. 75 fF across the outputs, drawn as two caps with their
+* plates swapped, brings the pole down to meet that zero.
+xclp pd_p pd_n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   $ 38 fF, half of the differential load
+xcln pd_n pd_p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   $ 38 fF, half of the differential load
+
 * loads
-* 640 ohm with trim branch 2 on, the bleeder and the sense give about 400 ohm at code 011
-* Each side is two strips in parallel, drawn p n n p, which give the 594 ohm
-* of one 5.73 um strip 9.2 um long.
-xrlp_a vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=9.17   $ R_L main branch, half
-xrlp_b vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=9.17   $ R_L main branch, half
-xrln_a vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=9.17   $ R_L main branch, half
-xrln_b vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=9.17   $ R_L main branch, half
+* The main load with every trim branch off sets the top of the trim table.
+* Each side is two strips in parallel, drawn p n n p.
+xrlp_a vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=9.68   $ R_L main branch, half
+xrlp_b vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=9.68   $ R_L main branch, half
+xrln_a vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=9.68   $ R_L main branch, half
+xrln_b vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=9.68   $ R_L main branch, half
 
 * trim branches
-* Conductances step 4:2:1 of 5% of the main load, about 0.27 dB a step.
-* Switches sit at the vdd end to keep their drain capacitance off the output.
+* Four branches step 8:4:2:1 in units of about 2.5% of the load's conductance,
+* 0.17 to 0.24 dB a step over sixteen codes. Process and iref's range move the
+* code found at test by about eleven steps, which three bits of 0.3 dB could
+* not hold with a spare code each way. Switches sit at the vdd end to keep
+* their drain capacitance off the output, each sized with its branch so that
+* its on-resistance stays near 10% of the branch.
+xtsw3p tp3 trimg3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.6 as=5.8 pd=41 ps=50   $ trim switch, 8 units
+xtsw3n tn3 trimg3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.6 as=5.8 pd=41 ps=50   $ trim switch, 8 units
 xtsw2p tp2 trimg2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.4 as=3.5 pd=21 ps=28   $ trim switch, 4 units
 xtsw2n tn2 trimg2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.4 as=3.5 pd=21 ps=28   $ trim switch, 4 units
 xtsw1p tp1 trimg1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.4 pd=10 ps=20   $ trim switch, 2 units
@@ -70,23 +90,38 @@ xtsw1n tn1 trimg1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.4 
 xtsw0p tp0 trimg0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ trim switch, 1 unit
 xtsw0n tn0 trimg0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ trim switch, 1 unit
 
-* Every branch is built from one 2.44 kohm strip, 1.41 um being a width the
-* kit draws: one strip for 4 units, two in series for 2, four for 1. At 9.6 um
-* each branch is within 0.6% of the resistance that the trim steps were set with.
-xrt2p tp2 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 4 units
-xrt2n tn2 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 4 units
-xrt1p_a tp1 mp1 vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 2 units
-xrt1p_b mp1 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 2 units
-xrt1n_a tn1 mn1 vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 2 units
-xrt1n_b mn1 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 2 units
-xrt0p_a tp0 mp0a vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
-xrt0p_b mp0a mp0b vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
-xrt0p_c mp0b mp0c vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
-xrt0p_d mp0c pd_p vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
-xrt0n_a tn0 mn0a vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
-xrt0n_b mn0a mn0b vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
-xrt0n_c mn0b mn0c vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
-xrt0n_d mn0c pd_n vss sky130_fd_pr__res_high_po w=1.41 l=9.60   $ trim branch, 1 unit
+* Every branch is built from one strip, 1.41 um being a width the kit draws:
+* one strip for 8 units, two in series for 4, four for 2 and eight for 1.
+xrt3p tp3 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 8 units
+xrt3n tn3 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 8 units
+xrt2p_a tp2 m2p1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 4 units
+xrt2p_b m2p1 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 4 units
+xrt2n_a tn2 m2n1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 4 units
+xrt2n_b m2n1 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 4 units
+xrt1p_a tp1 m1p1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
+xrt1p_b m1p1 m1p2 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
+xrt1p_c m1p2 m1p3 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
+xrt1p_d m1p3 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
+xrt1n_a tn1 m1n1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
+xrt1n_b m1n1 m1n2 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
+xrt1n_c m1n2 m1n3 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
+xrt1n_d m1n3 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
+xrt0p_a tp0 m0p1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0p_b m0p1 m0p2 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0p_c m0p2 m0p3 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0p_d m0p3 m0p4 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0p_e m0p4 m0p5 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0p_f m0p5 m0p6 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0p_g m0p6 m0p7 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0p_h m0p7 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0n_a tn0 m0n1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0n_b m0n1 m0n2 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0n_c m0n2 m0n3 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0n_d m0n3 m0n4 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0n_e m0n4 m0n5 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0n_f m0n5 m0n6 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0n_g m0n6 m0n7 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt0n_h m0n7 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
 
 * bleeders
 * 300 um at L = 0.35 keeps the bleeder saturated at the top of the pair's swing

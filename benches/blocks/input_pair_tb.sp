@@ -19,8 +19,8 @@ Rsrcp srcp inp 50
 Rsrcn srcn inn 50
 
 * pair with follower loads
-x1 inp inn pd_p pd_n rangeg trimg2 trimg1 trimg0 cmfb nb vdd 0 sp sn bsw wilstack_input_pair
-xloop pd_p pd_n cmfb vcmref nb range trim2 trim1 trim0 rangeg trimg2 trimg1 trimg0 vdd 0 wilstack_cm_loop
+x1 inp inn pd_p pd_n rangeg trimg3 trimg2 trimg1 trimg0 cmfb nb vdd 0 sp sn bsw wilstack_input_pair
+xloop pd_p pd_n cmfb vcmref nb range trim3 trim2 trim1 trim0 rangeg trimg3 trimg2 trimg1 trimg0 vdd 0 wilstack_cm_loop
 Cloadp pd_p 0 50f
 Cloadn pd_n 0 50f
 

@@ -4,7 +4,7 @@
 .include @ROOT@/cells/wilstack.spice
 .include @ROOT@/benches/fixture.inc
 .include @ROOT@/benches/trim_search.inc
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 Vsp src_p 0 dc {vcm} ac 0.5
 Vsn src_n 0 dc {vcm} ac -0.5

@@ -3,7 +3,7 @@
 .include @NETLIST@
 .include @ROOT@/cells/wilstack.spice
 .include @ROOT@/benches/fixture.inc
-xdut inp inn outp outn range trim2 trim1 trim0 iref vdd vddo 0 wilstack
+xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 .param amp=0.04
 * differential sine, amp volts peak to peak differential at the source
