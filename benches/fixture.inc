@@ -22,19 +22,21 @@ Cref iref 0 0.2p
 
 * static pins through 1 kohm
 * Each pin is driven from the core rail, as the logic that sets it would be.
+* pin_r = 1e12 leaves every pin open.
+.param pin_r=1k
 .param bit3={floor(trim/8)} bit2={floor(trim/4)-2*floor(trim/8)}
 .param bit1={floor(trim/2)-2*floor(trim/4)} bit0={trim-2*floor(trim/2)}
 .param flip={toggle*(1-2*rng)}
 Brange range_src 0 v = v(vdd)*(rng + flip*min(1, max(0, (time - t_toggle)/0.2n)))
-Rrange range_src range 1k
+Rrange range_src range {pin_r}
 Btrim3 trim3_src 0 v = v(vdd)*bit3
-Rtrim3 trim3_src trim3 1k
+Rtrim3 trim3_src trim3 {pin_r}
 Btrim2 trim2_src 0 v = v(vdd)*bit2
-Rtrim2 trim2_src trim2 1k
+Rtrim2 trim2_src trim2 {pin_r}
 Btrim1 trim1_src 0 v = v(vdd)*bit1
-Rtrim1 trim1_src trim1 1k
+Rtrim1 trim1_src trim1 {pin_r}
 Btrim0 trim0_src 0 v = v(vdd)*bit0
-Rtrim0 trim0_src trim0 1k
+Rtrim0 trim0_src trim0 {pin_r}
 
 * input from 50 ohm per side
 Rsp src_p inp 50

@@ -74,6 +74,13 @@ foreach step 8 4 2 1 0 1
     end
   end
 end
+if $best < 0
+  echo "trim search: no code found"
+  quit 1
+end
+echo "trim_code = $best"
+echo "test_gain_high_db = $bestgain"
+
 * back to the corner with that code
 alterparam trim=$best
 alterparam vdd=$corner_vdd
