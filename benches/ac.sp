@@ -36,6 +36,18 @@ foreach range 0 1
   * upper -3 dB point against the highest gain
   meas ac f3 when gain=gmax*0.70710678 cross=last
 
+  * bandwidth from the 50 ohm source, pads included
+  let gsource = mag(v(outp)-v(outn))/mag(v(src_p)-v(src_n))
+  let gsmax = vecmax(gsource)
+  let f3s = -1
+  meas ac f3s when gsource=gsmax*0.70710678 cross=last
+
+  * input capacitance a side at 100 MHz, pad excluded
+  let yin = ((v(src_p)-v(inp))/50 - v(inp)*(0+1j)*2*pi*frequency*0.2e-12)/v(inp)
+  let cin = imag(yin)/(2*pi*frequency)
+  let cin100 = -1
+  meas ac cin100 find cin at=100e6
+
   * print only what was measured
   if g100 > 0
     let gdb = db(g100)
@@ -58,6 +70,12 @@ foreach range 0 1
     if f3 > 0
       echo "bw_{$name}_mhz = $&fmhz"
     end
+    if f3s > 0
+      let fsmhz = f3s/1e6
+      echo "bw_source_{$name}_mhz = $&fsmhz"
+    end
+    let cinff = cin100*1e15
+    echo "cin_{$name}_ff = $&cinff"
   end
 end
 .endc
