@@ -63,8 +63,8 @@ xcz rsw sn sky130_fd_pr__cap_mim_m3_1 w=19 l=19   $ 0.75 pF, zero near the pair 
 * range switch) bypasses the low range's 1.05 kohm and peaked it by 1.5 to
 * 2 dB near 1 GHz. 75 fF across the outputs, drawn as two caps with their
 * plates swapped, brings the pole down to meet that zero.
-xclp pd_p pd_n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   $ 38 fF, half of the differential load
-xcln pd_n pd_p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   $ 38 fF, half of the differential load
+xclp pd_p pd_n sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   $ 38 fF, half of the differential load
+xcln pd_n pd_p sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   $ 38 fF, half of the differential load
 
 * loads
 * The main load with every trim branch off sets the top of the trim table.
