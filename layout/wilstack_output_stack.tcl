@@ -8,7 +8,7 @@ set lower_w 10
 set lower_nf 36
 set lower_l 0.15
 set tail_w 20
-set tail_nf 60
+set tail_nf 68
 set tail_l 0.5
 set rd_strips 8
 set rd_w 5.73
@@ -16,12 +16,9 @@ set rd_l 1.5
 set cap_out 9
 set cap_gate 22
 set divider_w 1
-set divider_top_l 20.5
-set divider_bottom_l 44.9
-set keeper_w 0.35
-set keeper_top_l 247
-set keeper_bottom_l 107
-set keeper_gate_l 506
+set divider_top_l 22.6
+set divider_bottom_l 40.1
+set divider_output_l 41.3
 set bleed_w 0.35
 set bleed_l 53
 set bleed_strip_max 7
@@ -30,7 +27,6 @@ set bleed_strip_max 7
 set bus 1.5
 set trunk 1.2
 set trunk_gap 0.6
-set keeper_strip_max 26
 
 set cell wilstack_output_stack
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -560,7 +556,7 @@ foreach wires [list $upper_p $upper_n] {
     rect metal2 $a $d $c $out_top
 }
 
-# Wings: output and gate caps, gate divider and keeper, a wing a leg
+# Wings: output and gate caps and the upper-gate divider, a wing a leg
 
 # Drop a resistor end to a metal3 trunk below on metal2.
 proc drop_to {contact trunk_y} {
@@ -616,17 +612,12 @@ set cap_out_device [generate sky130_fd_pr__cap_mim_m3_1 [list w $cap_out l $cap_
 set cap_gate_device [generate sky130_fd_pr__cap_mim_m3_1 [list w $cap_gate l $cap_gate]]
 set divider_top_device [generate sky130_fd_pr__res_high_po_0p35 [list w $divider_w l $divider_top_l wmax 0]]
 set divider_bottom_device [generate sky130_fd_pr__res_high_po_0p35 [list w $divider_w l $divider_bottom_l wmax 0]]
-set keeper_devices [dict create]
-foreach name {top bottom gate} length [list $keeper_top_l $keeper_bottom_l $keeper_gate_l] {
-    lassign [strips $length $keeper_strip_max] n l
-    dict set keeper_devices $name [generate sky130_fd_pr__res_high_po_0p35 [list w $keeper_w l $l nx $n]]
-}
+set divider_output_device [generate sky130_fd_pr__res_high_po_0p35 [list w $divider_w l $divider_output_l wmax 0]]
 
 lassign $vss_trunk v1 v2
-set keep_trunk [list [expr {$ntail_y - 0.6 - 1.2 - $trunk}] [expr {$ntail_y - 0.6 - 1.2}]]
 set wing_edges {}
 
-foreach sign {-1 1} leg {p n} upper [list $upper_p $upper_n] keeper {top bottom} keeper_net {vddo vss} {
+foreach sign {-1 1} leg {p n} upper [list $upper_p $upper_n] {
     set x0 [expr {$sign*($core_right + 2.5)}]
     set column [list [expr {$x0 + $sign*1.5}] $x0]
 
@@ -675,14 +666,13 @@ foreach sign {-1 1} leg {p n} upper [list $upper_p $upper_n] keeper {top bottom}
     set y_top [expr {$cg2 - 3.0}]
     set x [expr {$x0 + $sign*2.0}]
     set placed {}
-    foreach device [list $divider_bottom_device $divider_top_device [dict get $keeper_devices gate] [dict get $keeper_devices $keeper]] \
-            name [list xrb$leg xrt$leg xrk$leg xrk[string index $keeper 0]] {
+    foreach device [list $divider_bottom_device $divider_top_device $divider_output_device] name [list xrb$leg xrt$leg xrco$leg] {
         set geometry [place_res $device $name $x $y_top $sign]
         lappend placed $geometry
         lassign [dict get $geometry bbox] a b c d
         set x [expr {$sign < 0 ? $a - 1.3 : $c + 1.3}]
     }
-    lassign $placed divider_bottom divider_top keeper_gate keeper_other
+    lassign $placed divider_bottom divider_top divider_output
     set x_items [expr {$sign < 0 ? min($x, $cg1 - 1.0) : max($x, $cg3 + 1.0)}]
     set drop [list $x_items [expr {$x_items + $sign*$bus}]]
     set rail [list [expr {$x_items + $sign*($bus + 0.8)}] [expr {$x_items + $sign*(2*$bus + 0.8)}]]
@@ -697,59 +687,51 @@ foreach sign {-1 1} leg {p n} upper [list $upper_p $upper_n] keeper {top bottom}
     rect metal3 {*}[xy $column [list [lindex $ty 0] [lindex $link 0]]]
     stack 1 3 {*}[xy $column $ty]
 
-    # ends that drop to a trunk below on metal2; each keeper chain's inner
-    # end is the one nearer the core
+    # divider bottom down to the vss trunk
     drop_to [lindex [ends $divider_bottom -1] 0] $vss_trunk
-    lassign [series $keeper_gate] gate_inner gate_outer
-    lassign [series $keeper_other] other_inner other_outer
-    if {$sign < 0} {
-        lassign [list $gate_outer $gate_inner] gate_inner gate_outer
-        lassign [list $other_outer $other_inner] other_inner other_outer
-    }
-    drop_to $gate_outer $keep_trunk
-    drop_to $other_inner $keep_trunk
-    if {$keeper_net eq "vss"} { drop_to $other_outer $vss_trunk }
 
-    # keeper into the lower gate trunk: up on metal2 from its inner end, then
-    # in on metal4 over the gate column
-    lassign $gate_inner a b c d
+    # output resistor's top to the output: a metal2 run above the divider
+    # tops, then a riser between the column and the core to the drain bus
+    lassign [lindex [ends $divider_output 1] 0] a b c d
     set xc [expr {($a + $c)/2.0}]
-    lassign [trunk_y lg_$leg] t1 t2
-    set xs [list [expr {$xc - 0.4}] [expr {$xc + 0.4}]]
+    set xs [list [expr {$xc - 0.5}] [expr {$xc + 0.5}]]
+    set run [list [expr {$d + 1.0}] [expr {$d + 2.0}]]
+    set riser [list [expr {$x0 - $sign*0.7}] [expr {$x0 - $sign*1.7}]]
+    set join [list [expr {$gy + 1.0}] [expr {$gy + 2.0}]]
     rect metal1 {*}[xy $xs [list [expr {$b + 0.1}] [expr {$d - 0.1}]]]
-    rect metal2 {*}[xy $xs [list [expr {$b + 0.1}] $t2]]
     via via1 {*}[xy $xs [list [expr {$b + 0.1}] [expr {$d - 0.1}]]]
-    stack 2 4 {*}[xy $xs [list $t1 $t2]]
-    set edge [expr {$sign < 0 ? $core_left : $core_right}]
-    set landing [list [expr {$edge + $sign*0.3}] [expr {$edge + $sign*1.5}]]
-    rect metal4 {*}[xy [list [expr {$xc + $sign*0.4}] [lindex $landing 0]] [list $t1 $t2]]
-    rect metal3 {*}[xy [list $edge [lindex $landing 1]] [list $t1 $t2]]
-    via via3 {*}[xy $landing [list $t1 $t2]]
-    port lg_$leg metal3 {*}[xy $landing [list $t1 $t2]]
+    rect metal2 {*}[xy $xs [list [expr {$b + 0.1}] [lindex $run 1]]]
+    rect metal2 {*}[xy [list [lindex $xs [expr {$sign > 0}]] [lindex $riser 1]] $run]
+    rect metal2 {*}[xy $riser [list [lindex $run 0] [lindex $join 1]]]
+    rect metal2 {*}[xy [list [lindex $riser 0] $to] $join]
+
+    # output resistor's bottom to the gate column on metal3. The run passes
+    # under the lowest of the three, so that it clears the divider's bottom
+    # ends whichever of its two lengths is the longer.
+    lassign [lindex [ends $divider_output -1] 0] a b c d
+    set low [tcl::mathfunc::min {*}[lmap geometry $placed {lindex [dict get $geometry bbox] 1}]]
+    set under [list [expr {$low - 1.5}] [expr {$low - 0.5}]]
+    stack 1 3 {*}[xy $xs [list [expr {$b + 0.1}] [expr {$d - 0.1}]]]
+    rect metal3 {*}[xy $xs [list [lindex $under 0] [expr {$d - 0.1}]]]
+    rect metal3 {*}[xy [list [lindex $xs [expr {$sign > 0}]] [lindex $column 1]] $under]
+    rect metal3 {*}[xy $column [list [lindex $under 0] [lindex $ty 0]]]
 
     # vddo: the ring's top bar out to a metal4 rail, which runs down to a
-    # bus under the divider, and, on the left, the keeper's top
+    # bus under the divider's top
     lassign $vddo_bar a b c d
     set bar_y [list $b $d]
     set inner [expr {$sign < 0 ? $a : $c}]
     rect metal1 {*}[xy [list $inner [lindex $rail 1]] $bar_y]
     set pad [list [expr {[lindex $bar_y 0] - 0.5}] [expr {[lindex $bar_y 1] + 0.5}]]
     stack 1 4 {*}[xy $rail $pad]
-    set vddo_ends [list [lindex [ends $divider_top -1] 0]]
-    if {$keeper_net eq "vddo"} { lappend vddo_ends $other_outer }
-    set low 1e9
-    foreach contact $vddo_ends { set low [expr {min($low, [lindex $contact 1])}] }
-    set bus_y [list [expr {$low - 2.0}] [expr {$low - 1.0}]]
-    set inmost $x_items
-    foreach contact $vddo_ends {
-        lassign $contact a b c d
-        set xc [expr {($a + $c)/2.0}]
-        set h [expr {max(0.4, ($c - $a)/2.0)}]
-        set xs [list [expr {$xc - $h}] [expr {$xc + $h}]]
-        stack 1 4 {*}[xy $xs [list [expr {$b + 0.1}] [expr {$d - 0.1}]]]
-        rect metal4 {*}[xy $xs [list [lindex $bus_y 0] [expr {$d - 0.1}]]]
-        set inmost [expr {$sign < 0 ? max($inmost, $xc + $h) : min($inmost, $xc - $h)}]
-    }
+    lassign [lindex [ends $divider_top -1] 0] a b c d
+    set bus_y [list [expr {$b - 2.0}] [expr {$b - 1.0}]]
+    set xc [expr {($a + $c)/2.0}]
+    set h [expr {max(0.4, ($c - $a)/2.0)}]
+    set xs [list [expr {$xc - $h}] [expr {$xc + $h}]]
+    stack 1 4 {*}[xy $xs [list [expr {$b + 0.1}] [expr {$d - 0.1}]]]
+    rect metal4 {*}[xy $xs [list [lindex $bus_y 0] [expr {$d - 0.1}]]]
+    set inmost [expr {$xc - $sign*$h}]
     rect metal4 {*}[xy $rail [list [lindex $bus_y 0] [lindex $pad 1]]]
     rect metal4 {*}[xy [list [lindex $rail 0] $inmost] $bus_y]
 
@@ -762,13 +744,12 @@ foreach sign {-1 1} leg {p n} upper [list $upper_p $upper_n] keeper {top bottom}
     via via2 {*}[xy $drop [list $v1 $v2]]
 }
 
-# vss and keep trunks from wing to wing
+# vss trunk from wing to wing
 set wing_left [lindex $wing_edges 0]
 set wing_right [lindex $wing_edges 1]
 rect metal3 {*}[xy [list $wing_left $wing_right] $vss_trunk]
-rect metal3 {*}[xy [list $wing_left $wing_right] $keep_trunk]
 
-# Tail bleed under the trunks: the last strip's end sits under the right
+# Tail bleed under the trunk: the last strip's end sits under the right
 # sink's drain bus, which comes down to it, and the first rises to vss
 lassign [strips $bleed_l $bleed_strip_max] n l
 set bleed_device [generate sky130_fd_pr__res_high_po_0p35 [list w $bleed_w l $l nx $n]]
@@ -776,7 +757,7 @@ set geometry [lindex $bleed_device 1]
 set top [tcl::mathfunc::max {*}[lmap c [dict get $geometry xpolycontact] {lindex $c 3}]]
 lassign [lindex [ends $geometry -1] end] a b c d
 set x [expr {($dr1 + $dr3 - $a - $c)/2.0}]
-set bleed [place $bleed_device xrbleed $x [expr {[lindex $keep_trunk 0] - 2.0 - $top}]]
+set bleed [place $bleed_device xrbleed $x [expr {$ntail_y - 0.6 - 2.0 - $top}]]
 lassign [series $bleed] first last
 foreach contact [list $first $last] {
     lassign $contact a b c d
@@ -799,6 +780,10 @@ port vss metal3 $dl1 $v1 [expr {$dl1 + 2}] $v2
 port ntail metal1 {*}$ntail_bar
 lassign [trunk_y tail] t1 t2
 port tail metal3 [expr {$core_left + 0.5}] $t1 [expr {$core_left + 2.5}] $t2
+lassign [trunk_y lg_p] t1 t2
+port lg_p metal3 [expr {$core_left + 0.5}] $t1 [expr {$core_left + 2.5}] $t2
+lassign [trunk_y lg_n] t1 t2
+port lg_n metal3 [expr {$core_right - 2.5}] $t1 [expr {$core_right - 0.5}] $t2
 port mid_p metal3 {*}$mid_p
 port mid_n metal3 {*}$mid_n
 
