@@ -19,21 +19,23 @@ set bleed_l 0.35
 set bleed_nf 30
 set switch_w 4
 set switch_l 0.15
-set switch_nf {4 2 1}
+set switch_nf {8 4 2 1}
 set load_w 2.85
-set load_l 9.17
+set load_l 9.68
 set trim_w 1.41
-set trim_l 9.6
+set trim_l 6.4
 set rs_w 5.73
-set rslow_l 20.0
+set rslow_l 18.6
 set rshigh_l 4.87
 set body_w 0.35
 set body_l 104
-set body_nx 4
+set body_nx 10
 set divider_w 0.35
 set divider_top_l 45
 set divider_bottom_l 40
 set cap_floor 22
+set cap_zero 19
+set cap_load 5.5
 
 # drawing choices (um)
 set island_gap 2.5
@@ -232,6 +234,20 @@ proc pad_tie {name k} {
     }
 }
 
+# MIM caps from the kit's generator, centred at cx cy. The bottom plate
+# (metal3) is w + 1.86 by w + 0.4, the top plate's metal4 sits 0.73 left of
+# centre and the bottom plate's metal4 tab runs down the right edge; flip h
+# mirrors both.
+proc mim {name w cx cy {flip {}}} {
+    global cell
+    set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]]
+    load $cell
+    box values [um $cx] [um $cy] [um $cx] [um $cy]
+    getcell $cap {*}$flip child 0 0 parent [um $cx] [um $cy]
+    identify $name
+}
+
 drc off
 snap internal
 load $cell
@@ -385,48 +401,99 @@ set w [expr {2*$dn_x + 0.8}]
 set h [expr {$dn_top - $dn_bottom + 0.8}]
 puts [format "well: deep n-well with its n-well ring %.1f x %.1f um, area %.1f, perimeter %.1f" $w $h [expr {$w*$h}] [expr {2*($w + $h)}]]
 
-# Resistor row above the deep n-well: R_L and the trim branches
+# Resistor row above the deep n-well: R_L, the output caps and the trim branches
 # R_L is two strips a side in parallel, in the order p n n p between
-# dummies. The trim branches are unit strips in series, 1, 2 and 4 of them
-# for bits 2, 1 and 0, p and n alternating between dummies.
+# dummies. The trim branches are unit strips in series, 1, 2, 4 and 8 of
+# them for bits 3 to 0, p and n interleaved between dummies. The two arrays
+# are aligned at the top and leave a gap for the pd trunks, which sit at
+# -x_trunk (pd_p) and x_trunk (pd_n) with the output caps between them,
+# 1.34 um from the other net's capm (capm.11).
 set y_res [expr {$y_pdn + $track/2 + 1.3}]
 set hw_load [expr {2.5*($load_w + 0.48) + $load_w/2.0 + 0.565}]
-set hw_trim [expr {7.5*($trim_w + 0.48) + $trim_w/2.0 + 0.565}]
-set half_row [expr {$hw_load + 1.3 + $hw_trim}]
-set x_trunk [expr {-$half_row + 2*$hw_load + 1.3}]
-resistors xrl $load_w $load_l 6 [expr {-$half_row + $hw_load}] [expr {$y_res + $load_l/2.0 + 2.645}] {viagl 90 viagr 90}
-resistors xrt $trim_w $trim_l 16 [expr {$half_row - $hw_trim}] [expr {$y_res + $trim_l/2.0 + 2.645}] {viagl 90 viagr 90}
+set hw_trim [expr {15.5*($trim_w + 0.48) + $trim_w/2.0 + 0.565}]
+set cap_load_hw [expr {$cap_load/2.0 + 0.93}]
+set cap_load_hh [expr {$cap_load/2.0 + 0.2}]
+set x_trunk [expr {$cap_load/2.0 + 0.73 + 1.34 + 0.3}]
+set row_gap [expr {$x_trunk + 0.6}]
+set row_left [expr {-$row_gap - 2*$hw_load}]
+set row_top [expr {$y_res + $load_l + 5.29}]
+resistors xrl $load_w $load_l 6 [expr {-$row_gap - $hw_load}] [expr {$y_res + $load_l/2.0 + 2.645}] {viagl 90 viagr 90}
+resistors xrt $trim_w $trim_l 32 [expr {$row_gap + $hw_trim}] [expr {$row_top - $trim_l/2.0 - 2.645}] {viagl 90 viagr 90}
 
 # R_L: tops to vdd, bottoms to pd_p (strips 1 and 4) and pd_n (2 and 3)
+# pd_p drops from strip 4's pad in line with the floor's drain riser, which
+# it would otherwise pass closer than metal3's spacing.
 hwire metal1 [expr {[res_y xrl 1] + 0.5}] [res_x xrl 1] [res_x xrl 4] 0.6
 pad_link xrl 1 4 -1 -0.5
 pad_bridge xrl 2 3 -1 0.5
 pad_tie xrl 0
 pad_tie xrl 5
-riser [res_x xrl 1] [expr {[res_y xrl -1] - 0.5}] $y_pdp
-stack [res_x xrl 2] [expr {[res_y xrl -1] + 0.5}] h
-riser [res_x xrl 2] [expr {[res_y xrl -1] + 0.5}] $y_pdn
+set y_rl_pd [expr {[res_y xrl -1] - 0.5}]
+hwire metal2 $y_rl_pd [res_x xrl 4] [expr {-$x_gap}] 0.5
+riser [expr {-$x_gap}] $y_rl_pd $y_pdp
+stack [res_x xrl 3] [expr {[res_y xrl -1] + 0.5}] h
+riser [res_x xrl 3] [expr {[res_y xrl -1] + 0.5}] $y_pdn
 
-# trim strips: 0 dummy, 1 t2p, 2 t2n, 3 6 t1p, 4 5 t1n, 7 10 11 14 t0p,
-# 8 9 12 13 t0n, 15 dummy
-pad_link xrt 3 6 -1 -0.5
-pad_link xrt 7 10 -1 -0.5
-pad_link xrt 11 14 -1 -0.5
-pad_bridge xrt 4 5 -1 0.5
-pad_bridge xrt 8 9 -1 0.5
-pad_bridge xrt 12 13 -1 0.5
-pad_bridge xrt 10 11 1 0.5
-pad_link xrt 9 12 1 0.5
+# Output caps in the gap, xclp over xcln, xcln mirrored. Each bottom plate
+# joins the trunk of its own net on metal3 and each top plate reaches the
+# other trunk on metal4, so each pd net has one top and one bottom plate.
+set y_caps [get xrl cy]
+set y_clp [expr {$y_caps + $cap_load_hh + 0.7}]
+set y_cln [expr {$y_caps - $cap_load_hh - 0.7}]
+mim xclp $cap_load 0 $y_clp
+mim xcln $cap_load 0 $y_cln h
+foreach y [list $y_clp $y_cln] side {-1 1} {
+    set x [expr {$side*$x_trunk}]
+    rect metal4 [expr {$x + $side*0.3}] [expr {$y - 0.5}] [expr {$side*($cap_load_hw - 1.0)}] [expr {$y + 0.5}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    contact via3 $x $y 0.16
+    rect metal3 [expr {-$side*($x_trunk + 0.25)}] [expr {$y - 1.0}] [expr {-$side*($cap_load_hw - 0.5)}] [expr {$y + 1.0}]
+}
+
+# Trim strips: 0 and 31 dummies, then bits 3 to 0, each branch p n n p
+# n n p ... and joined bottom, top, bottom, ... from its pd end on the left
+# to its tp end. Bit 3 is one strip a side, pd at the bottom and tp at the top.
+set trim_ends {}
+set k 1
+foreach bit {3 2 1 0} {
+    set count [expr {1 << (3 - $bit)}]
+    set chains [dict create p {} n {}]
+    for {set j 0} {$j < 2*$count} {incr j} {
+        dict lappend chains [expr {$j % 4 == 0 || $j % 4 == 3 ? "p" : "n"}] [expr {$k + $j}]
+    }
+    dict for {side strips} $chains {
+        set last [expr {$count - 1}]
+        for {set i 0} {$i < $last} {incr i} {
+            set a [lindex $strips $i]
+            set b [lindex $strips [expr {$i + 1}]]
+            set pad [expr {$i % 2 ? 1 : -1}]
+            if {$b == $a + 1} {
+                pad_bridge xrt $a $b $pad 0.5
+            } else {
+                pad_link xrt $a $b $pad [expr {$pad*0.5}]
+            }
+        }
+        lappend trim_ends [lindex $strips $last] tp$bit$side
+        if {$count > 1} { lappend trim_ends [lindex $strips 0] pd_$side }
+    }
+    incr k [expr {2*$count}]
+}
 pad_tie xrt 0
-pad_tie xrt 15
-riser [res_x xrt 1] [expr {[res_y xrt -1] - 0.5}] $y_pdp
-via1 [res_x xrt 1] [expr {[res_y xrt -1] - 0.5}]
-stack [res_x xrt 2] [expr {[res_y xrt -1] - 0.5}]
-riser [res_x xrt 2] [expr {[res_y xrt -1] - 0.5}] $y_pdn
+pad_tie xrt 31
+
+# bit 3 bottoms down to the quad's drain tracks, pd_p jogged 0.6 um left
+# on metal2 to clear the n floor's drain riser
+set y_pad [expr {[res_y xrt -1] - 0.5}]
+foreach k {1 2} y [list $y_pdp $y_pdn] jog {0.6 0} {
+    set x [expr {[res_x xrt $k] - $jog}]
+    via1 [res_x xrt $k] $y_pad
+    hwire metal2 $y_pad $x [res_x xrt $k] 0.5
+    riser $x $y_pad $y
+}
 
 # Channel above the resistors: pd tracks, then a track for each trim node
-set y_up [expr {[get xrt cy] + [get xrt hh] + 1.0}]
-set up_tracks {pd_p pd_n tp0n tp0p tp1n tp1p tp2n tp2p}
+set y_up [expr {$row_top + 1.0}]
+set up_tracks {pd_p pd_n tp0n tp0p tp1n tp1p tp2n tp2p tp3n tp3p}
 set up_y [dict create pd_p $y_up pd_n [expr {$y_up + 1.3}]]
 set y [dict get $up_y pd_n]
 foreach net [lrange $up_tracks 2 end] {
@@ -434,21 +501,22 @@ foreach net [lrange $up_tracks 2 end] {
     dict set up_y $net $y
 }
 set top_start [expr {$y + $track/2 + 1.0}]
-foreach k {1 2 3 4 7 8 5 6 13 14} net {tp2p tp2n tp1p tp1n tp0p tp0n pd_n pd_p pd_n pd_p} {
+foreach {k net} $trim_ends {
     set y [expr {[res_y xrt 1] - 0.5}]
     stack [res_x xrt $k] $y
     riser [res_x xrt $k] $y [dict get $up_y $net]
 }
 
-# pd trunks from the channel down to the quad's drain tracks
-riser [expr {$x_trunk - 0.65}] $y_pdp [dict get $up_y pd_p]
-riser [expr {$x_trunk + 0.65}] $y_pdn [dict get $up_y pd_n]
+# pd trunks from the quad's drain tracks up to the channel
+riser [expr {-$x_trunk}] $y_pdp [dict get $up_y pd_p]
+riser $x_trunk $y_pdn [dict get $up_y pd_n]
 
-# Bleeders: four halves, p n over n p, with trim switches to their right
+# Bleeders: four halves, p n over n p, centred over the gap, with the trim
+# switches to their right
 set hh_bleed [expr {$bleed_w/2.0 + 0.83}]
 set hw_bleed [expr {($bleed_nf*0.64 + 1.14)/2.0}]
-set x_left [expr {-$half_row + $hw_bleed}]
-set x_right [expr {$x_left + 2*$hw_bleed}]
+set x_left [expr {-$hw_bleed}]
+set x_right $hw_bleed
 set y_low [expr {$top_start + $hh_bleed}]
 set y_high [expr {$y_low + 2*$hh_bleed}]
 mos xbleedp_a p $bleed_w $bleed_l $bleed_nf $x_left $y_high {viagl 90}
@@ -468,9 +536,12 @@ set x_cmfb [finger_x xbleedn_b 0]
 gate_link xbleedn_b $x_cmfb [expr {$y_high + [get xbleedp_a gy]}]
 gate_link xbleedp_a $x_cmfb
 pin cmfb_gate metal3 [expr {$x_cmfb - 0.25}] [expr {$y_low + 1.0}] [expr {$x_cmfb + 0.25}] [expr {$y_high - 1.0}]
-# The right-hand drops run between the trim strips' risers.
-set bleed_drop [dict create xbleedp_a [expr {$x_left - 3.0}] xbleedn_b [expr {$x_left + 3.0}] \
-    xbleedp_b [expr {([res_x xrt 1] + [res_x xrt 2])/2.0}] xbleedn_a [expr {([res_x xrt 4] + [res_x xrt 5])/2.0}]]
+
+# Drop the pd nets near the middle, mirrored about it: the upper halves in
+# line with the trunks, the lower ones where the pd_n track then reaches as
+# far left as the pd_p track reaches right, so that both are equally long.
+set x_drop [expr {[res_x xrt 16] - [res_x xrt 15] - $x_trunk}]
+set bleed_drop [dict create xbleedp_a [expr {-$x_trunk}] xbleedn_a $x_trunk xbleedn_b $x_drop xbleedp_b [expr {-$x_drop}]]
 foreach name {xbleedp_a xbleedn_a xbleedn_b xbleedp_b} net {pd_p pd_n pd_n pd_p} {
     riser [dict get $bleed_drop $name] [expr {[get $name cy] + 1.5}] [dict get $up_y $net]
 }
@@ -478,7 +549,7 @@ foreach name {xbleedp_a xbleedn_a xbleedn_b xbleedp_b} net {pd_p pd_n pd_n pd_p}
 # trim switches, each pair sharing its gate bars
 set switch_x [expr {$x_right + $hw_bleed + 0.6}]
 set switch_drain [dict create]
-foreach bit {2 1 0} nf $switch_nf trimg {trimg2 trimg1 trimg0} {
+foreach bit {3 2 1 0} nf $switch_nf trimg {trimg3 trimg2 trimg1 trimg0} {
     set hw [expr {($nf*($nf > 1 ? 0.48 : 0.44) + 1.14)/2.0}]
     set y [expr {$top_start + $switch_w/2.0 + 0.83}]
     mos xtsw${bit}p p $switch_w $switch_l $nf [expr {$switch_x + $hw}] $y {viagl 90}
@@ -507,8 +578,8 @@ foreach bit {2 1 0} nf $switch_nf trimg {trimg2 trimg1 trimg0} {
 }
 
 # one n-well over the switches and the gap to the bleeders
-set y_switch [get xtsw2p cy]
-set hh_switch [get xtsw2p hh]
+set y_switch [get xtsw3p cy]
+set hh_switch [get xtsw3p hh]
 
 # vdd: the switches' rings to the bleeders' ring on metal1, since the
 # well alone would be their only path
@@ -516,13 +587,12 @@ hwire metal1 $y_switch [expr {$x_right + $hw_bleed - 0.1}] [expr {$x_right + $hw
 rect nwell [expr {$x_right + $hw_bleed - 0.5}] [expr {$y_switch - $hh_switch - 0.35}] [expr {$switch_x + 0.35}] [expr {$y_switch + $hh_switch + 0.35}]
 
 # upper channel tracks
-set x_ends [dict create]
-foreach {net x} [list pd_p [expr {$x_trunk - 0.65}] pd_n [expr {$x_trunk + 0.65}]] { dict lappend x_ends $net $x }
-foreach k {1 2 3 4 7 8 5 6 13 14} net {tp2p tp2n tp1p tp1n tp0p tp0n pd_n pd_p pd_n pd_p} { dict lappend x_ends $net [res_x xrt $k] }
+set x_ends [dict create pd_p [expr {-$x_trunk}] pd_n $x_trunk]
+foreach {k net} $trim_ends { dict lappend x_ends $net [res_x xrt $k] }
 foreach name {xbleedp_a xbleedn_a xbleedn_b xbleedp_b} net {pd_p pd_n pd_n pd_p} {
     dict lappend x_ends $net [dict get $bleed_drop $name]
 }
-foreach bit {2 1 0} {
+foreach bit {3 2 1 0} {
     foreach side {p n} { dict lappend x_ends tp$bit$side [dict get $switch_drain xtsw$bit$side] }
 }
 foreach net $up_tracks {
@@ -533,8 +603,8 @@ foreach net $up_tracks {
 # Quad channels
 foreach name {xinp_a xinp_b} offset {1 -1} { dict lappend x_ends qpd_p [expr {[get $name cx] + $offset}] }
 foreach name {xinn_a xinn_b} offset {1 -1} { dict lappend x_ends qpd_n [expr {[get $name cx] + $offset}] }
-dict lappend x_ends qpd_p [expr {-$x_gap}] [res_x xrl 1] [res_x xrt 1] [expr {$x_trunk - 0.65}]
-dict lappend x_ends qpd_n $x_gap [res_x xrl 2] [res_x xrt 2] [expr {$x_trunk + 0.65}]
+dict lappend x_ends qpd_p [expr {-$x_gap}] [expr {[res_x xrt 1] - 0.6}] [expr {-$x_trunk}]
+dict lappend x_ends qpd_n $x_gap [res_x xrl 3] [res_x xrt 2] $x_trunk
 foreach net {qpd_p qpd_n} y [list $y_pdp $y_pdn] {
     set xs [dict get $x_ends $net]
     hwire metal2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
@@ -584,7 +654,7 @@ via1 $x_rshigh $y_rshigh_top
 
 # Range switch body resistor right of R_S, both ends at the top: sp from
 # the sp track, bsw down a riser and back to the switch's ring
-set body_strip [expr {$body_l/$body_nx}]
+set body_strip [expr {double($body_l)/$body_nx}]
 set body_hw [expr {($body_nx - 1)*($body_w + 0.48)/2.0 + $body_w/2.0 + 0.565}]
 set x_body [expr {$x_sn_right + 1.5 + $body_hw}]
 resistors xrbsw $body_w $body_strip $body_nx $x_body [expr {$y_sp - $body_strip/2.0 - 1.0}]
@@ -602,6 +672,20 @@ riser $x_bsw_riser $y_sp $y_range
 hwire metal2 $y_range [expr {2*$hw_range}] $x_bsw_riser
 via1 [expr {2*$hw_range}] $y_range
 pin bsw metal2 [expr {2*$hw_range + 0.5}] [expr {$y_range - 0.25}] [expr {2*$hw_range + 1.5}] [expr {$y_range + 0.25}]
+
+# High-range zero cap under the body resistor, its bottom plate over the sn
+# trunk and its top plate reaching rsw's riser on metal4. The plate overlaps
+# the trunk by only 0.15 um, to keep the capm clear of the trunk's via2s
+# (capm.8), and its top stays 1.34 um under the bsw riser (capm.11).
+set cap_zero_hw [expr {$cap_zero/2.0 + 0.93}]
+set cap_zero_hh [expr {$cap_zero/2.0 + 0.2}]
+set x_cz [expr {$x_sn_right + 0.1 + $cap_zero_hw}]
+set y_cz [expr {$y_range - 1.6 - $cap_zero_hh}]
+mim xcz $cap_zero $x_cz $y_cz
+set y_cz_link [expr {$y_rshigh_top + 0.8}]
+rect metal4 [expr {$x_rshigh - 0.3}] [expr {$y_cz_link - 0.5}] [expr {$x_cz - $cap_zero_hw + 1.5}] [expr {$y_cz_link + 0.5}]
+rect metal3 [expr {$x_rshigh - 0.25}] [expr {$y_cz_link - 0.25}] [expr {$x_rshigh + 0.25}] [expr {$y_cz_link + 0.25}]
+contact via3 $x_rshigh $y_cz_link 0.16
 
 # Sinks below the deep n-well, p n over n p, in the substrate
 set hh_sink [expr {$sink_w/2.0 + 0.785}]
@@ -640,7 +724,7 @@ riser $x_sn $y_sn [expr {$y_sink_low + 1.0}]
 via2 $x_sn [expr {$y_sink_high + 1.5}]
 
 # Floor divider left of the deep n-well, both floor ends at the top
-set x_vdd [expr {-$half_row - 0.95}]
+set x_vdd [expr {$row_left - 0.95}]
 set x_div [expr {$x_vdd - 1.8}]
 set y_div_top [expr {$y_pdp - 1.0}]
 resistors xrdiv_top $divider_w $divider_top_l 1 $x_div [expr {$y_div_top - $divider_top_l/2.0 - 2.645}]
@@ -664,15 +748,10 @@ hwire metal2 $y_vss [expr {$x_div - 2.25}] [expr {-2*$hw_sink}] 0.6
 # Floor cap left of the divider, top plate to the floor riser on metal4
 # The generator's bottom-plate tab runs down the cap's right edge on metal4,
 # so the top plate leaves over the cap's top edge instead.
-set cap_name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $cap_floor l $cap_floor]]]
-load $cell
 set cap_plate [expr {$cap_floor/2.0 + 0.93}]
 set cap_x [expr {$x_div - 2.0 - 0.74 - 1.5 - $cap_plate}]
 set cap_y [expr {$y_div - 4.0 - $cap_plate}]
-box values [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
-getcell $cap_name child 0 0 parent [um $cap_x] [um $cap_y]
-identify xcfloor
+mim xcfloor $cap_floor $cap_x $cap_y
 set y_cap_top [expr {$cap_y + $cap_floor/2.0 + 0.2}]
 set y_cap_bottom [expr {$cap_y - $cap_floor/2.0 - 0.2}]
 set y_cap_link [expr {$y_cap_top + 1.5}]
