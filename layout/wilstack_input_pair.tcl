@@ -35,10 +35,11 @@ set divider_top_l 45
 set divider_bottom_l 40
 set cap_floor 22
 set cap_zero 19
-set cap_load 5.5
+set cap_load 4.2
 
 # drawing choices (um)
 set island_gap 2.5
+set cap_slot 5.5
 set track 0.5
 
 set cell wilstack_input_pair
@@ -413,7 +414,7 @@ set hw_load [expr {2.5*($load_w + 0.48) + $load_w/2.0 + 0.565}]
 set hw_trim [expr {15.5*($trim_w + 0.48) + $trim_w/2.0 + 0.565}]
 set cap_load_hw [expr {$cap_load/2.0 + 0.93}]
 set cap_load_hh [expr {$cap_load/2.0 + 0.2}]
-set x_trunk [expr {$cap_load/2.0 + 0.73 + 1.34 + 0.3}]
+set x_trunk [expr {$cap_slot/2.0 + 0.73 + 1.34 + 0.3}]
 set row_gap [expr {$x_trunk + 0.6}]
 set row_left [expr {-$row_gap - 2*$hw_load}]
 set row_top [expr {$y_res + $load_l + 5.29}]
