@@ -6,10 +6,11 @@ Ibias vdd nb 100u
 xbiasdiode nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 Vcmref vcmref 0 {vdd-0.42}
 
-* pins, nominal trim code 011, low range
+* pins, trim code 0111, low range
 .param range_pin=0
 Vrange range 0 {range_pin}
-Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 {vdd}
 Vtrim0 trim0 0 {vdd}
 

@@ -6,9 +6,10 @@ Ibias vdd nb 100u
 xbiasdiode nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 Vcmref vcmref 0 {vdd-0.42}
 
-* pins, nominal trim code 011, high range
+* pins, trim code 0111, high range
 Vrange range 0 dc {vdd} pwl(0 {vdd} 15n {vdd} 16n {vdd} 45n {vdd} 46n {vdd})
-Vtrim2 trim2 0 dc 0 pwl(0 0 30n 0 31n 0)
+Vtrim3 trim3 0 dc 0 pwl(0 0 30n 0 31n 0)
+Vtrim2 trim2 0 dc {vdd} pwl(0 {vdd} 30n {vdd} 31n {vdd})
 Vtrim1 trim1 0 dc {vdd} pwl(0 {vdd} 30n {vdd} 31n {vdd})
 Vtrim0 trim0 0 dc {vdd} pwl(0 {vdd} 30n {vdd} 31n {vdd})
 
@@ -69,13 +70,16 @@ end
 
 * trim codes, high range
 alter Vrange dc = $&vdd_v
-foreach code 0 1 2 3 4 5 6 7
-  let b2 = floor($code/4)
-  let b1 = floor(($code - 4*b2)/2)
-  let b0 = $code - 4*b2 - 2*b1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let b3 = floor($code/8)
+  let b2 = floor(($code - 8*b3)/4)
+  let b1 = floor(($code - 8*b3 - 4*b2)/2)
+  let b0 = $code - 8*b3 - 4*b2 - 2*b1
+  let v3 = b3*vdd_v
   let v2 = b2*vdd_v
   let v1 = b1*vdd_v
   let v0 = b0*vdd_v
+  alter Vtrim3 dc = $&v3
   alter Vtrim2 dc = $&v2
   alter Vtrim1 dc = $&v1
   alter Vtrim0 dc = $&v0
@@ -88,11 +92,12 @@ foreach code 0 1 2 3 4 5 6 7
   echo "trim code $code: gain_high $&gain ($&gdb dB)"
 end
 
-* overdrive: 1.0 V a side at 200 MHz, trim 000 then 111, range toggled
+* overdrive: 1.0 V a side at 200 MHz, trim 0000 then 1111, range toggled
 alter @Vsrcp[sin] = [ 1.3 1.0 200e6 0 0 0 ]
 alter @Vsrcn[sin] = [ 1.3 1.0 200e6 0 0 180 ]
 let vhi = vdd_v
 alter @Vrange[pwl] = [ 0 0 15n 0 16n $&vhi 45n $&vhi 46n 0 ]
+alter @Vtrim3[pwl] = [ 0 0 30n 0 31n $&vhi ]
 alter @Vtrim2[pwl] = [ 0 0 30n 0 31n $&vhi ]
 alter @Vtrim1[pwl] = [ 0 0 30n 0 31n $&vhi ]
 alter @Vtrim0[pwl] = [ 0 0 30n 0 31n $&vhi ]
@@ -170,30 +175,38 @@ let worst = (worst + s1c + abs(worst - s1c))/2
 let worst = (worst + s1d + abs(worst - s1d))/2
 echo "stress_range_switch_v = $&worst"
 
-let s1a = vecmax(abs(v(trimg2)-v(vdd)))
-let s1b = vecmax(abs(v(trimg2)-v(x1.tp2)))
-let s1c = vecmax(abs(v(x1.tp2)-v(vdd)))
-let s1d = vecmax(abs(v(trimg2)-v(vdd)))
-let s2a = vecmax(abs(v(trimg2)-v(vdd)))
-let s2b = vecmax(abs(v(trimg2)-v(x1.tn2)))
-let s2c = vecmax(abs(v(x1.tn2)-v(vdd)))
-let s2d = vecmax(abs(v(trimg2)-v(vdd)))
-let s3a = vecmax(abs(v(trimg1)-v(vdd)))
-let s3b = vecmax(abs(v(trimg1)-v(x1.tp1)))
-let s3c = vecmax(abs(v(x1.tp1)-v(vdd)))
-let s3d = vecmax(abs(v(trimg1)-v(vdd)))
-let s4a = vecmax(abs(v(trimg1)-v(vdd)))
-let s4b = vecmax(abs(v(trimg1)-v(x1.tn1)))
-let s4c = vecmax(abs(v(x1.tn1)-v(vdd)))
-let s4d = vecmax(abs(v(trimg1)-v(vdd)))
-let s5a = vecmax(abs(v(trimg0)-v(vdd)))
-let s5b = vecmax(abs(v(trimg0)-v(x1.tp0)))
-let s5c = vecmax(abs(v(x1.tp0)-v(vdd)))
-let s5d = vecmax(abs(v(trimg0)-v(vdd)))
-let s6a = vecmax(abs(v(trimg0)-v(vdd)))
-let s6b = vecmax(abs(v(trimg0)-v(x1.tn0)))
-let s6c = vecmax(abs(v(x1.tn0)-v(vdd)))
-let s6d = vecmax(abs(v(trimg0)-v(vdd)))
+let s1a = vecmax(abs(v(trimg3)-v(vdd)))
+let s1b = vecmax(abs(v(trimg3)-v(x1.tp3)))
+let s1c = vecmax(abs(v(x1.tp3)-v(vdd)))
+let s1d = vecmax(abs(v(trimg3)-v(vdd)))
+let s2a = vecmax(abs(v(trimg3)-v(vdd)))
+let s2b = vecmax(abs(v(trimg3)-v(x1.tn3)))
+let s2c = vecmax(abs(v(x1.tn3)-v(vdd)))
+let s2d = vecmax(abs(v(trimg3)-v(vdd)))
+let s3a = vecmax(abs(v(trimg2)-v(vdd)))
+let s3b = vecmax(abs(v(trimg2)-v(x1.tp2)))
+let s3c = vecmax(abs(v(x1.tp2)-v(vdd)))
+let s3d = vecmax(abs(v(trimg2)-v(vdd)))
+let s4a = vecmax(abs(v(trimg2)-v(vdd)))
+let s4b = vecmax(abs(v(trimg2)-v(x1.tn2)))
+let s4c = vecmax(abs(v(x1.tn2)-v(vdd)))
+let s4d = vecmax(abs(v(trimg2)-v(vdd)))
+let s5a = vecmax(abs(v(trimg1)-v(vdd)))
+let s5b = vecmax(abs(v(trimg1)-v(x1.tp1)))
+let s5c = vecmax(abs(v(x1.tp1)-v(vdd)))
+let s5d = vecmax(abs(v(trimg1)-v(vdd)))
+let s6a = vecmax(abs(v(trimg1)-v(vdd)))
+let s6b = vecmax(abs(v(trimg1)-v(x1.tn1)))
+let s6c = vecmax(abs(v(x1.tn1)-v(vdd)))
+let s6d = vecmax(abs(v(trimg1)-v(vdd)))
+let s7a = vecmax(abs(v(trimg0)-v(vdd)))
+let s7b = vecmax(abs(v(trimg0)-v(x1.tp0)))
+let s7c = vecmax(abs(v(x1.tp0)-v(vdd)))
+let s7d = vecmax(abs(v(trimg0)-v(vdd)))
+let s8a = vecmax(abs(v(trimg0)-v(vdd)))
+let s8b = vecmax(abs(v(trimg0)-v(x1.tn0)))
+let s8c = vecmax(abs(v(x1.tn0)-v(vdd)))
+let s8d = vecmax(abs(v(trimg0)-v(vdd)))
 let worst = 0
 let worst = (worst + s1a + abs(worst - s1a))/2
 let worst = (worst + s1b + abs(worst - s1b))/2
@@ -219,6 +232,14 @@ let worst = (worst + s6a + abs(worst - s6a))/2
 let worst = (worst + s6b + abs(worst - s6b))/2
 let worst = (worst + s6c + abs(worst - s6c))/2
 let worst = (worst + s6d + abs(worst - s6d))/2
+let worst = (worst + s7a + abs(worst - s7a))/2
+let worst = (worst + s7b + abs(worst - s7b))/2
+let worst = (worst + s7c + abs(worst - s7c))/2
+let worst = (worst + s7d + abs(worst - s7d))/2
+let worst = (worst + s8a + abs(worst - s8a))/2
+let worst = (worst + s8b + abs(worst - s8b))/2
+let worst = (worst + s8c + abs(worst - s8c))/2
+let worst = (worst + s8d + abs(worst - s8d))/2
 echo "stress_trim_v = $&worst"
 
 let s1a = vecmax(abs(v(cmfb)-v(vdd)))
