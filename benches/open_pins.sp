@@ -33,6 +33,10 @@ let range_pin = v(range)
 let range_gate = v(xdut.rangeg)
 echo "range_pin_v = $&range_pin"
 echo "range_gate_v = $&range_gate"
+let trim3_gate = v(xdut.trimg3)
+let trim0_gate = v(xdut.trimg0)
+echo "trim3_gate_v = $&trim3_gate"
+echo "trim0_gate_v = $&trim0_gate"
 
 * gain at 100 MHz
 ac lin 1 100meg 100meg
