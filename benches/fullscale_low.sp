@@ -24,7 +24,9 @@ foreach level 0.12 1.2
   foreach m $wellmodels
     altermod $m rs=0
   end
-  tran 5p 60n 20n
+  * linearize samples every 2 ps, and the solver's step is held to 10 ps
+  * HD3 moves by 0.045 dB at tt with a 20 ps step, so this bench keeps 10 ps.
+  tran 2p 60n 20n 10p
   linearize v(outp) v(outn) v(inp) v(inn) v(xdut.pd_p) v(xdut.sp)
   let w = 2*pi*100e6
   let vo = v(outp)-v(outn)

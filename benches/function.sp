@@ -30,7 +30,8 @@ foreach range 0 1
   foreach m $wellmodels
     altermod $m rs=0
   end
-  tran 5p 104n
+  * linearize samples every 5 ps, and the solver's step is held to 20 ps
+  tran 5p 104n 0 20p
   linearize v(inp) v(inn) v(outp) v(outn)
   let vin = v(inp)-v(inn)
   let vout = v(outp)-v(outn)

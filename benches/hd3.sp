@@ -25,7 +25,8 @@ foreach pass 1 2 3
   foreach m $wellmodels
     altermod $m rs=0
   end
-  tran 5p 60n 20n
+  * linearize samples every 2 ps, and the solver's step is held to 20 ps
+  tran 2p 60n 20n 20p
   linearize v(outp) v(outn)
   let w = 2*pi*100e6
   let vo = v(outp)-v(outn)

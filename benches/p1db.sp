@@ -16,18 +16,39 @@ Vsn src_n 0 dc {vcm} sin({vcm} {-amp/4} {freq})
 
 .control
 alterparam rng=1
-set first = 1
-set done = 0
 
-* step the input
-foreach level 0.04 0.20 0.32 0.44 0.56 0.68 0.80 0.92 1.04 1.20 1.40 1.60 2.00
-  if $done = 0
-    alterparam amp=$level
+* input levels, the first one small signal
+* The 1 dB point is interpolated between the two neighbouring levels that
+* bracket it. The search starts at 0.56 V, close to where every corner
+* compresses, and walks one level at a time until the bracket is found. The search's own
+* vectors are kept in the constants plot, where every later plot finds them.
+setplot const
+compose levels values 0.04 0.20 0.32 0.44 0.56 0.68 0.80 0.92 1.04 1.20 1.40 1.60 2.00
+let gains = 0*levels
+let outputs = 0*levels
+let measured = 0*levels
+let last = length(levels) - 1
+let index = 0
+let start = 4
+let done = 0
+
+while done = 0
+  * run this level unless an earlier pass did
+  if measured[index] = 0
+    let level = levels[index]
+    set amplitude = "$&level"
+    alterparam amp=$amplitude
     reset
     foreach m $wellmodels
       altermod $m rs=0
     end
-    tran 5p 30n 15n
+
+    * settle for three periods and measure the next three
+    * Near compression the gain at ff_cold still falls by 0.01 to 0.02 dB a
+    * period between 15 and 30 ns, so a shorter window would move the figure.
+    * tstep only sets the grid that linearize samples on, and the solver's
+    * step is held to 20 ps, 250 points a period.
+    tran 2p 30n 15n 20p
     linearize v(outp) v(outn) v(inp) v(inn)
     let w = 2*pi*200e6
     let vo = v(outp)-v(outn)
@@ -36,25 +57,45 @@ foreach level 0.04 0.20 0.32 0.44 0.56 0.68 0.80 0.92 1.04 1.20 1.40 1.60 2.00
     let ai = 2*sqrt(mean(vi*sin(w*time))^2 + mean(vi*cos(w*time))^2)
     let gdb = db(ao/ai)
     let aovpp = 2*ao
-    echo "step: input $level, output $&aovpp Vpp, gain $&gdb dB"
+    echo "step: input $amplitude, output $&aovpp Vpp, gain $&gdb dB"
+    let gains[index] = gdb
+    let outputs[index] = ao
+    let measured[index] = 1
+  end
 
-    * interpolate the 1 dB point between steps
-    if $first = 1
-      set gsmall = "$&gdb"
-      set first = 0
+  * move towards the bracket
+  if index = 0
+    let index = start
+  else
+    if gains[index] < gains[0] - 1
+      if measured[index - 1] = 1 and gains[index - 1] >= gains[0] - 1
+        let below = index - 1
+        let done = 1
+      else
+        let index = index - 1
+      end
     else
-      if gdb < ($gsmall - 1)
-        let frac = ($gprev - ($gsmall - 1))/($gprev - gdb)
-        let outvpp = 2*($aoprev + frac*(ao - $aoprev))
-        echo "out_vpp = $&outvpp"
-        set done = 1
+      if index = last
+        let done = 2
+      else
+        if measured[index + 1] = 1 and gains[index + 1] < gains[0] - 1
+          let below = index
+          let done = 1
+        else
+          let index = index + 1
+        end
       end
     end
-    set gprev = "$&gdb"
-    set aoprev = "$&ao"
   end
 end
-if $done = 0
+
+* interpolate the 1 dB point between the bracketing levels
+if done = 1
+  let target = gains[0] - 1
+  let frac = (gains[below] - target)/(gains[below] - gains[below + 1])
+  let outvpp = 2*(outputs[below] + frac*(outputs[below + 1] - outputs[below]))
+  echo "out_vpp = $&outvpp"
+else
   echo "p1db: no compression within the steps"
 end
 .endc

@@ -20,7 +20,7 @@ reset
 foreach m $wellmodels
   altermod $m rs=0
 end
-tran 5p 40n 10n
+tran 5p 40n 10n 20p
 
 * average both rails over six periods
 meas tran ivdd avg i(vdd) from=10n to=40n

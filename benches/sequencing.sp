@@ -27,7 +27,7 @@ reset
 foreach m $wellmodels
   altermod $m rs=0
 end
-tran 5n 20u
+tran 5n 20u 0 20n
 write seq_vdd_alone.raw
 echo "ran vdd up in 10 us with vddo absent"
 
@@ -42,7 +42,7 @@ reset
 foreach m $wellmodels
   altermod $m rs=0
 end
-tran 1n 2u
+tran 1n 2u 0 4n
 write seq_no_iref.raw
 echo "ran both rails with iref absent"
 
@@ -57,7 +57,7 @@ reset
 foreach m $wellmodels
   altermod $m rs=0
 end
-tran 5n 20u
+tran 5n 20u 0 20n
 write seq_no_iref_ramp.raw
 echo "ran vdd up in 10 us with vddo and iref absent"
 .endc

@@ -27,7 +27,7 @@ reset
 foreach m $wellmodels
   altermod $m rs=0
 end
-tran 5n 20u
+tran 5n 20u 0 20n
 write seq_vddo_alone.raw
 echo "ran vddo up with vdd and iref absent"
 
@@ -42,7 +42,7 @@ reset
 foreach m $wellmodels
   altermod $m rs=0
 end
-tran 5n 20u
+tran 5n 20u 0 20n
 write seq_vdd_after_vddo.raw
 echo "ran vdd up in 10 us with vddo already up"
 .endc

@@ -33,7 +33,7 @@ foreach range 0 1
     foreach m $wellmodels
       altermod $m rs=0
     end
-    tran 10p 104n
+    tran 10p 104n 0 20p
     write stress_prbs_r{$range}-t{$code}.raw
     echo "ran range $range, trim $code"
   end

@@ -31,7 +31,7 @@ foreach range 0 1
     foreach m $wellmodels
       altermod $m rs=0
     end
-    tran 5p 16n
+    tran 5p 16n 0 20p
     write stress_sine_r{$range}-t{$code}.raw
     echo "ran range $range, trim $code"
   end

@@ -16,15 +16,20 @@ Ion outn 0 dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-foreach range 0 1
-  alterparam rng=$range
-  reset
-  foreach m $wellmodels
-    altermod $m rs=0
+* high range first, on the operating point that ends the trim search
+* The search leaves the high range at the code it found and the corner's
+* supplies, so only the low range needs a reset.
+foreach range 1 0
+  if $range = 0
+    alterparam rng=0
+    reset
+    foreach m $wellmodels
+      altermod $m rs=0
+    end
+    op
   end
 
   * sink and supply currents
-  op
   let iside = (v(vddo) - (v(outp) + v(outn))/2)/50
   let idd = -i(vdd)
   let iddo = -i(vddo) - 2*iside

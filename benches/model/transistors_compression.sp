@@ -27,7 +27,10 @@ foreach range 0 1
     foreach m $wellmodels
       altermod $m rs=0
     end
-    tran 5p 30n 15n
+    * settle for three periods and measure the next three
+    * tstep only sets the grid that linearize samples on, and the solver's
+    * step is held to 20 ps, 250 points a period.
+    tran 2p 30n 15n 20p
     linearize v(outp) v(outn) v(inp) v(inn)
     let w = 2*pi*200e6
     let vo = v(outp) - v(outn)
