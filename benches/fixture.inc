@@ -74,7 +74,8 @@ set wellmodels = (
 + xdut.xfollow.xwfp:diodeint
 + xdut.xfollow.xwfn:diodeint
 + xdut.xfollow.xsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode
-+ xdut.xdwl:diodeint
++ xdut.xdwlp:diodeint
++ xdut.xdwln:diodeint
 + xdut.xdwp:diodeint
 + xdut.xdwn:diodeint
 + xdut.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode

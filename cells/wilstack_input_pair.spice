@@ -56,27 +56,27 @@ xrshigh rsw sn vss sky130_fd_pr__res_high_po w=5.73 l=4.87   $ R_S branch, high 
 * bandwidth at 700 MHz at ss_hot. A capacitor across the high range's own
 * branch, behind the switch, places a zero on that pole. Both are poly
 * against MIM, so they move together over the corners.
-xcz rsw sn sky130_fd_pr__cap_mim_m3_1 w=19 l=19   $ 0.75 pF, zero near the pair output's pole
+xcz rsw sn sky130_fd_pr__cap_mim_m3_1 w=18 l=18   $ 0.66 pF, zero near the pair output's pole
 
 * low-range load capacitance
 * The source nodes' capacitance (p-well junctions, sinks, floors and the off
 * range switch) bypasses the low range's 1.05 kohm and peaked it by 1.5 to
-* 2 dB near 1 GHz. 75 fF across the outputs, drawn as two caps with their
+* 2 dB near 1 GHz. 85 fF across the outputs, drawn as two caps with their
 * plates swapped, brings the pole down to meet that zero.
-xclp pd_p pd_n sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   $ 38 fF, half of the differential load
-xcln pd_n pd_p sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2   $ 38 fF, half of the differential load
+xclp pd_p pd_n sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45   $ 43 fF, half of the differential load
+xcln pd_n pd_p sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45   $ 43 fF, half of the differential load
 
 * loads
 * The main load with every trim branch off sets the top of the trim table.
 * Each side is two strips in parallel, drawn p n n p.
-xrlp_a vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=9.68   $ R_L main branch, half
-xrlp_b vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=9.68   $ R_L main branch, half
-xrln_a vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=9.68   $ R_L main branch, half
-xrln_b vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=9.68   $ R_L main branch, half
+xrlp_a vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=8.60   $ R_L main branch, half
+xrlp_b vdd pd_p vss sky130_fd_pr__res_high_po w=2.85 l=8.60   $ R_L main branch, half
+xrln_a vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=8.60   $ R_L main branch, half
+xrln_b vdd pd_n vss sky130_fd_pr__res_high_po w=2.85 l=8.60   $ R_L main branch, half
 
 * trim branches
 * Four branches step 8:4:2:1 in units of about 2.5% of the load's conductance,
-* 0.17 to 0.24 dB a step over sixteen codes. Process and iref's range move the
+* 0.16 to 0.22 dB a step over sixteen codes. Process and iref's range move the
 * code found at test by about eleven steps, which three bits of 0.3 dB could
 * not hold with a spare code each way. Switches sit at the vdd end to keep
 * their drain capacitance off the output, each sized with its branch so that
@@ -92,36 +92,36 @@ xtsw0n tn0 trimg0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.
 
 * Every branch is built from one strip, 1.41 um being a width the kit draws:
 * one strip for 8 units, two in series for 4, four for 2 and eight for 1.
-xrt3p tp3 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 8 units
-xrt3n tn3 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 8 units
-xrt2p_a tp2 m2p1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 4 units
-xrt2p_b m2p1 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 4 units
-xrt2n_a tn2 m2n1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 4 units
-xrt2n_b m2n1 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 4 units
-xrt1p_a tp1 m1p1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
-xrt1p_b m1p1 m1p2 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
-xrt1p_c m1p2 m1p3 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
-xrt1p_d m1p3 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
-xrt1n_a tn1 m1n1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
-xrt1n_b m1n1 m1n2 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
-xrt1n_c m1n2 m1n3 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
-xrt1n_d m1n3 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 2 units
-xrt0p_a tp0 m0p1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0p_b m0p1 m0p2 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0p_c m0p2 m0p3 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0p_d m0p3 m0p4 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0p_e m0p4 m0p5 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0p_f m0p5 m0p6 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0p_g m0p6 m0p7 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0p_h m0p7 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0n_a tn0 m0n1 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0n_b m0n1 m0n2 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0n_c m0n2 m0n3 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0n_d m0n3 m0n4 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0n_e m0n4 m0n5 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0n_f m0n5 m0n6 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0n_g m0n6 m0n7 vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
-xrt0n_h m0n7 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=6.4   $ trim branch, 1 unit
+xrt3p tp3 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 8 units
+xrt3n tn3 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 8 units
+xrt2p_a tp2 m2p1 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 4 units
+xrt2p_b m2p1 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 4 units
+xrt2n_a tn2 m2n1 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 4 units
+xrt2n_b m2n1 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 4 units
+xrt1p_a tp1 m1p1 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 2 units
+xrt1p_b m1p1 m1p2 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 2 units
+xrt1p_c m1p2 m1p3 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 2 units
+xrt1p_d m1p3 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 2 units
+xrt1n_a tn1 m1n1 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 2 units
+xrt1n_b m1n1 m1n2 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 2 units
+xrt1n_c m1n2 m1n3 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 2 units
+xrt1n_d m1n3 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 2 units
+xrt0p_a tp0 m0p1 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0p_b m0p1 m0p2 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0p_c m0p2 m0p3 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0p_d m0p3 m0p4 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0p_e m0p4 m0p5 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0p_f m0p5 m0p6 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0p_g m0p6 m0p7 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0p_h m0p7 pd_p vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0n_a tn0 m0n1 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0n_b m0n1 m0n2 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0n_c m0n2 m0n3 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0n_d m0n3 m0n4 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0n_e m0n4 m0n5 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0n_f m0n5 m0n6 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0n_g m0n6 m0n7 vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
+xrt0n_h m0n7 pd_n vss sky130_fd_pr__res_high_po w=1.41 l=5.67   $ trim branch, 1 unit
 
 * bleeders
 * 300 um at L = 0.35 keeps the bleeder saturated at the top of the pair's swing

@@ -1,16 +1,19 @@
 * Wilstack output stack
 
-.subckt wilstack_output_stack lg_p lg_n outp outn ntail vddo vss tail mid_p mid_n
+.subckt wilstack_output_stack lg_p lg_n outp outn ntail vddo vss src_p src_n mid_p mid_n
 
 * upper devices, each in its own p-well with body at source
 * 360 um at 38 uA/um puts mid near 1.4 V and keeps the output node under 0.55 pF
 xup outp ug_p mid_p mid_p sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=36 ad=54 as=54 pd=390 ps=390   $ upper device, 38 uA/um at 13.6 mA
 xun outn ug_n mid_n mid_n sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=36 ad=54 as=54 pd=390 ps=390   $ upper device, 38 uA/um at 13.6 mA
 
-* lower devices in one p-well with body at the tail
-* 360 um at 38 uA/um gives gm near 0.1 S a leg, so 2/gm is under 30% of the gain setting
-xlp mid_p lg_p src_p tail sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=36 ad=54 as=54 pd=390 ps=390   $ lower device, gm near 0.1 S
-xln mid_n lg_n src_n tail sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=36 ad=54 as=54 pd=390 ps=390   $ lower device, gm near 0.1 S
+* lower devices, each leg's in p-wells with body at its own source
+* 360 um at 38 uA/um gives gm near 0.1 S a leg, so 2/gm is under 30% of the gain setting.
+* With the bodies on one p-well at the tail, the lower gate reached 1.79 V
+* over its body in overdrive at ss_cold with iref 10% high. At its own source
+* the body takes no swing, and the degeneration loses its body effect.
+xlp mid_p lg_p src_p src_p sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=36 ad=54 as=54 pd=390 ps=390   $ lower device, gm near 0.1 S
+xln mid_n lg_n src_n src_n sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=36 ad=54 as=54 pd=390 ps=390   $ lower device, gm near 0.1 S
 
 * tail sink
 * P1dB follows the tail. 24 mA left 1.238 Vpp at ss_hot and about 1.11 Vpp

@@ -21,9 +21,9 @@ set switch_w 4
 set switch_l 0.15
 set switch_nf {8 4 2 1}
 set load_w 2.85
-set load_l 9.68
+set load_l 8.60
 set trim_w 1.41
-set trim_l 6.4
+set trim_l 5.67
 set rs_w 5.73
 set rslow_l 18.6
 set rshigh_l 4.87
@@ -34,8 +34,8 @@ set divider_w 0.35
 set divider_top_l 45
 set divider_bottom_l 40
 set cap_floor 22
-set cap_zero 19
-set cap_load 4.2
+set cap_zero 18
+set cap_load 4.45
 
 # drawing choices (um)
 set island_gap 2.5

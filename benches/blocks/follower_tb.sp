@@ -25,10 +25,11 @@ rsn src_n in_n 400
 * The follower's vlg is the bias tree's replica output, as in the driver, so
 * no separate 1.5 V feed is added.
 xfollow in_p in_n lg_p lg_n vlg nbf vdd 0 wilstack_follower
-xstack lg_p lg_n outp outn ntail vddo 0 tail mid_p mid_n wilstack_output_stack
+xstack lg_p lg_n outp outn ntail vddo 0 src_p src_n mid_p mid_n wilstack_output_stack
 
 * the stack's well junctions, as in the driver
-xdwl tail vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=718 perim=138
+xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
 xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdnw 0 vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192
@@ -49,7 +50,8 @@ altermod xfollow.xwfn:diodeint rs=0
 altermod xfollow.xsub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xbias.xdwr:diodeint rs=0
 altermod xbias.xdnr:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xdwl:diodeint rs=0
+altermod xdwlp:diodeint rs=0
+altermod xdwln:diodeint rs=0
 altermod xdwp:diodeint rs=0
 altermod xdwn:diodeint rs=0
 altermod xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
@@ -65,7 +67,7 @@ let sink_ma = @m.xfollow.xmsp.msky130_fd_pr__nfet_01v8[id]*1e3
 let i_vdd_ma = -i(vdd)*1e3
 let i_vddo_ma = -i(vddo)*1e3
 let out_dc = (v(outp)+v(outn))/2
-print v(in_p) v(xfollow.dfp) v(lg_p) v(vlg) v(tail) out_dc i_vdd_ma i_vddo_ma
+print v(in_p) v(xfollow.dfp) v(lg_p) v(vlg) v(xstack.tail) out_dc i_vdd_ma i_vddo_ma
 echo "follower_source_v = $&source_v (n side $&source_n_v)"
 echo "follower_sink_ma = $&sink_ma"
 echo "follower_vgs_v = $&gate_source_v, follower_vds_v = $&drain_source_v"

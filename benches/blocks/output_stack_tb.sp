@@ -10,10 +10,11 @@ riref iref 0 1meg
 ciref iref 0 0.2p
 
 xbias iref nbias ntail vcmref vlg vdd vddo 0 wilstack_bias
-xstack lg_p lg_n outp outn ntail vddo 0 tail mid_p mid_n wilstack_output_stack
+xstack lg_p lg_n outp outn ntail vddo 0 src_p src_n mid_p mid_n wilstack_output_stack
 
 * the stack's well junctions, as in the driver
-xdwl tail vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=718 perim=138
+xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
 xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdnw 0 vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192
@@ -46,7 +47,8 @@ cnbload nbias 0 2.8p
 * zero the well diodes' series resistance, as the fixture explains
 altermod xbias.xdwr:diodeint rs=0
 altermod xbias.xdnr:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
-altermod xdwl:diodeint rs=0
+altermod xdwlp:diodeint rs=0
+altermod xdwln:diodeint rs=0
 altermod xdwp:diodeint rs=0
 altermod xdwn:diodeint rs=0
 altermod xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
@@ -59,7 +61,7 @@ let out_dc = (v(outp)+v(outn))/2
 let vddo_minus_out = v(vddo)-out_dc
 let i_vddo_ma = -i(vddo)*1e3
 let i_vdd_ma = -i(vdd)*1e3
-print out_dc vddo_minus_out i_vddo_ma i_vdd_ma v(lg_p) v(tail) v(xstack.src_p) v(mid_p) v(xstack.ug_p) v(vlg)
+print out_dc vddo_minus_out i_vddo_ma i_vdd_ma v(lg_p) v(xstack.tail) v(src_p) v(mid_p) v(xstack.ug_p) v(vlg)
 
 * small-signal gain and bandwidth
 echo "output_stack_tb: ac"
