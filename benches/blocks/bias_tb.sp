@@ -21,12 +21,12 @@ xsink09 d09 nbias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.5 as=2.9 pd=1
 vd09 d09 0 0.9
 
 * tail sink probed at 0.3 V
-xtail dt ntail 0 0 sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=60 ad=180 as=180 pd=1260 ps=1260
+xtail dt ntail 0 0 sky130_fd_pr__nfet_01v8 w=1360 l=0.5 nf=68 ad=204 as=204 pd=1428 ps=1428
 vdt dt 0 0.3
 
-* lower gates on vlg through the follower block's 48 kohm
-xrbp vlg lgp 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrbn vlg lgn 0 sky130_fd_pr__res_high_po w=0.35 l=50
+* lower gates on vlg through the follower block's 300 kohm
+xrbp vlg lgp 0 sky130_fd_pr__res_high_po w=0.35 l=310
+xrbn vlg lgn 0 sky130_fd_pr__res_high_po w=0.35 l=310
 clgp lgp 0 1p
 clgn lgn 0 1p
 

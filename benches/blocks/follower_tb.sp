@@ -25,11 +25,11 @@ rsn src_n in_n 400
 * The follower's vlg is the bias tree's replica output, as in the driver, so
 * no separate 1.5 V feed is added.
 xfollow in_p in_n lg_p lg_n vlg nbf vdd 0 wilstack_follower
-xstack lg_p lg_n outp outn ntail vddo 0 src_p src_n mid_p mid_n wilstack_output_stack
+xstack lg_p lg_n outp outn ntail vddo 0 lower_p lower_n mid_p mid_n wilstack_output_stack
 
 * the stack's well junctions, as in the driver
-xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
-xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwlp lower_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwln lower_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
 xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdnw 0 vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192

@@ -10,11 +10,11 @@ riref iref 0 1meg
 ciref iref 0 0.2p
 
 xbias iref nbias ntail vcmref vlg vdd vddo 0 wilstack_bias
-xstack lg_p lg_n outp outn ntail vddo 0 src_p src_n mid_p mid_n wilstack_output_stack
+xstack lg_p lg_n outp outn ntail vddo 0 lower_p lower_n mid_p mid_n wilstack_output_stack
 
 * the stack's well junctions, as in the driver
-xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
-xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwlp lower_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwln lower_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
 xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdnw 0 vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192
@@ -36,8 +36,8 @@ xccp cp cpm sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 xccn cn cnm sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 vmp cpm lg_p 0
 vmn cnm lg_n 0
-xrbp vlg lg_p 0 sky130_fd_pr__res_high_po w=0.35 l=50
-xrbn vlg lg_n 0 sky130_fd_pr__res_high_po w=0.35 l=50
+xrbp vlg lg_p 0 sky130_fd_pr__res_high_po w=0.35 l=310
+xrbn vlg lg_n 0 sky130_fd_pr__res_high_po w=0.35 l=310
 
 * consumer gates on nbias
 cnbload nbias 0 2.8p
@@ -61,11 +61,11 @@ let out_dc = (v(outp)+v(outn))/2
 let vddo_minus_out = v(vddo)-out_dc
 let i_vddo_ma = -i(vddo)*1e3
 let i_vdd_ma = -i(vdd)*1e3
-print out_dc vddo_minus_out i_vddo_ma i_vdd_ma v(lg_p) v(xstack.tail) v(src_p) v(mid_p) v(xstack.ug_p) v(vlg)
+print out_dc vddo_minus_out i_vddo_ma i_vdd_ma v(lg_p) v(xstack.tail) v(lower_p) v(mid_p) v(xstack.ug_p) v(vlg)
 
 * small-signal gain and bandwidth
 echo "output_stack_tb: ac"
-ac dec 40 100k 10g
+ac dec 40 1k 10g
 let gstack = mag(v(outp)-v(outn))/mag(v(lg_p)-v(lg_n))
 let gtotal = mag(v(outp)-v(outn))/mag(v(fp)-v(fn))
 meas ac gain100 find gstack at=100e6
