@@ -18,11 +18,11 @@ xdnwpair vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=1508 perim=158
 xloop pd_p pd_n cmfb_out vcmref nbias range trim3 trim2 trim1 trim0 rangeg trimg3 trimg2 trimg1 trimg0 vdd vss wilstack_cm_loop
 xfollow pd_p pd_n lg_p lg_n vlg nbias vdd vss wilstack_follower
 xstack lg_p lg_n outp outn ntail vddo vss src_p src_n mid_p mid_n wilstack_output_stack
-xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
-xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=90
+xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=90
 xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
-xdnw vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192
+xdnw vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2100 perim=190
 xbias iref nbias ntail vcmref vlg vdd vddo vss wilstack_bias
 .ends wilstack_open_loop
 

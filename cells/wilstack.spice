@@ -24,11 +24,11 @@ xfollow pd_p pd_n lg_p lg_n vlg nbias vdd vss wilstack_follower
 * (src_p, src_n, mid_p, mid_n) and its deep n-well (on vddo) are ports and
 * their junctions sit here. Sizes are the drawn wells.
 xstack lg_p lg_n outp outn ntail vddo vss src_p src_n mid_p mid_n wilstack_output_stack
-xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
-xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=90   $ two lower p-wells, 10.3 x 12.1 um each
+xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=90   $ two lower p-wells, 10.3 x 12.1 um each
 xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65   $ upper p-well, 19.6 x 12.8 um
 xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65   $ upper p-well, 19.6 x 12.8 um
-xdnw vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192   $ deep n-well under all three, 61.0 x 35.1 um
+xdnw vss vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2100 perim=190   $ deep n-well under all six, 60.3 x 34.8 um
 
 * bias tree
 xbias iref nbias ntail vcmref vlg vdd vddo vss wilstack_bias

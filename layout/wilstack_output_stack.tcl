@@ -304,7 +304,8 @@ set upper_ring [dict get [lindex $upper 1] bbox]
 set lower_ring [dict get [lindex $lower 1] bbox]
 set sink_ring [dict get [lindex $sink 1] bbox]
 
-# Lower pair: A B B A in one p-well, the right two mirrored
+# Lower pair: A B B A, the right two mirrored, each half in a p-well of
+# its own that its guard ring ties to the half's source bus
 set lower_half_w [lindex $lower_ring 2]
 set lower_half_h [lindex $lower_ring 3]
 set pitch [expr {2*$lower_half_w + 2.3 + 2*$bus}]
@@ -313,9 +314,11 @@ set lower_names {xlp_a xln_a xln_b xlp_b}
 set lower_legs {p n n p}
 set lower_sides {-1 -1 1 1}
 set lower_wires {}
+set lower_wells {}
 foreach x $lower_x name $lower_names side $lower_sides {
     set geometry [place $lower $name $x 0]
-    lappend lower_wires [comb $geometry {d s d s} $side none]
+    lappend lower_wires [comb $geometry {d s d s} $side source]
+    lappend lower_wells [lindex [dict get $geometry pwell] 0]
 }
 set lower_left [expr {[lindex $lower_x 0] - $lower_half_w}]
 set lower_right [expr {[lindex $lower_x 3] + $lower_half_w}]
@@ -371,13 +374,6 @@ set channel_bottom [expr {$y + $trunk_gap}]
 proc trunk_y {net} { global channel; return [dict get $channel $net] }
 
 foreach wires $lower_wires leg $lower_legs {
-    lassign [dict get $wires ring] rl rb rr rt
-    set xc [expr {($rl + $rr)/2.0}]
-    lassign [trunk_y tail] t1 t2
-    rect metal1 [expr {$xc - 0.75}] [expr {$rb - 0.16}] [expr {$xc + 0.75}] [expr {$rb + 0.16}]
-    rect metal2 [expr {$xc - 0.75}] $t1 [expr {$xc + 0.75}] [expr {$rb + 0.16}]
-    via via1 [expr {$xc - 0.75}] [expr {$rb - 0.16}] [expr {$xc + 0.75}] [expr {$rb + 0.16}] 0.06 0.03
-    via via2 [expr {$xc - 0.75}] $t1 [expr {$xc + 0.75}] $t2
     lassign [dict get $wires source] a b c d
     lassign [trunk_y src_$leg] t1 t2
     rect metal2 $a $t1 $c $b
@@ -518,18 +514,29 @@ foreach net {tail src_p src_n lg_p lg_n} {
     rect metal3 $core_left $t1 $core_right $t2
 }
 
-# Wells: the three p-wells sit in one deep n-well, ringed by n-taps
-set holes [list \
-    [list [expr {$lower_left - 0.6}] [expr {$lower_bottom - 0.6}] [expr {$lower_right + 0.6}] [expr {$lower_top + 0.6}]] \
-    [concat [lrange [dict get $upper_p ring] 0 1] [lrange [dict get $upper_p ring] 2 3]] \
-    [dict get $upper_n ring]]
-set holes [list [lindex $holes 0] \
-    [list [expr {[lindex $holes 1 0] - 0.6}] [expr {[lindex $holes 1 1] - 0.6}] [expr {[lindex $holes 1 2] + 0.6}] [expr {[lindex $holes 1 3] + 0.6}]] \
-    [list [expr {[lindex $holes 2 0] - 0.6}] [expr {[lindex $holes 2 1] - 0.6}] [expr {[lindex $holes 2 2] + 0.6}] [expr {[lindex $holes 2 3] + 0.6}]]]
-set dn_left [expr {min([lindex $holes 0 0], [lindex $holes 1 0]) - 2.0}]
-set dn_right [expr {max([lindex $holes 0 2], [lindex $holes 2 2]) + 2.0}]
-set dn_bottom [expr {[lindex $holes 0 1] - 2.0}]
-set dn_top [expr {max([lindex $holes 1 3], [lindex $holes 2 3]) + 2.0}]
+# Wells: six p-wells in one deep n-well, ringed by n-taps
+# Each lower half has a p-well of its own, so src_p and src_n carry equal
+# junctions. That p-well is the generator's own, which reaches 0.265 um past
+# the guard ring. It is kept that small because its junction loads the
+# source node, and Magic refuses any n-well over it.
+proc grow {box margin} {
+    lassign $box a b c d
+    return [list [expr {$a - $margin}] [expr {$b - $margin}] [expr {$c + $margin}] [expr {$d + $margin}]]
+}
+set holes {}
+set hole_names {}
+foreach well $lower_wells name $lower_names leg $lower_legs {
+    lappend holes $well
+    lappend hole_names [list src_$leg $name]
+}
+foreach wires [list $upper_p $upper_n] name {xup xun} net {mid_p mid_n} {
+    lappend holes [grow [dict get $wires ring] 0.6]
+    lappend hole_names [list $net $name]
+}
+set dn_left [expr {[tcl::mathfunc::min {*}[lmap hole $holes {lindex $hole 0}]] - 2.0}]
+set dn_bottom [expr {[tcl::mathfunc::min {*}[lmap hole $holes {lindex $hole 1}]] - 2.0}]
+set dn_right [expr {[tcl::mathfunc::max {*}[lmap hole $holes {lindex $hole 2}]] + 2.0}]
+set dn_top [expr {[tcl::mathfunc::max {*}[lmap hole $holes {lindex $hole 3}]] + 2.0}]
 rect dnwell $dn_left $dn_bottom $dn_right $dn_top
 rect nwell [expr {$dn_left - 0.4}] [expr {$dn_bottom - 0.4}] [expr {$dn_right + 0.4}] [expr {$dn_top + 0.4}]
 foreach hole $holes {
@@ -537,10 +544,21 @@ foreach hole $holes {
     erase nwell
     paint pwell
 }
-# Print each well's junction for the diodes one level up.
-foreach hole $holes name {lower upper_p upper_n} {
+
+# Print each well's junction, and each net's sum, for the diodes one level up.
+set junction [dict create]
+foreach hole $holes entry $hole_names {
+    lassign $entry net name
     lassign $hole a b c d
-    puts [format "well: %s p-well %.1f x %.1f um, area %.0f, perimeter %.0f" $name [expr {$c - $a}] [expr {$d - $b}] [expr {($c - $a)*($d - $b)}] [expr {2*($c - $a + $d - $b)}]]
+    set area [expr {($c - $a)*($d - $b)}]
+    set perimeter [expr {2*($c - $a + $d - $b)}]
+    puts [format "well: %s p-well under %s %.2f x %.2f um, area %.1f, perimeter %.1f" $net $name [expr {$c - $a}] [expr {$d - $b}] $area $perimeter]
+    if {![dict exists $junction $net]} { dict set junction $net {0 0} }
+    lassign [dict get $junction $net] sum_area sum_perimeter
+    dict set junction $net [list [expr {$sum_area + $area}] [expr {$sum_perimeter + $perimeter}]]
+}
+dict for {net sums} $junction {
+    puts [format "well: %s p-wells together, area %.0f, perimeter %.0f" $net {*}$sums]
 }
 set w [expr {$dn_right - $dn_left + 0.8}]
 set h [expr {$dn_top - $dn_bottom + 0.8}]
@@ -778,8 +796,10 @@ rect metal2 $dr1 [expr {$b + 0.1}] $dr3 [expr {$dr2 + 0.5}]
 port vddo metal1 {*}$vddo_bar
 port vss metal3 $dl1 $v1 [expr {$dl1 + 2}] $v2
 port ntail metal1 {*}$ntail_bar
-lassign [trunk_y tail] t1 t2
-port tail metal3 [expr {$core_left + 0.5}] $t1 [expr {$core_left + 2.5}] $t2
+lassign [trunk_y src_p] t1 t2
+port src_p metal3 [expr {$core_left + 0.5}] $t1 [expr {$core_left + 2.5}] $t2
+lassign [trunk_y src_n] t1 t2
+port src_n metal3 [expr {$core_right - 2.5}] $t1 [expr {$core_right - 0.5}] $t2
 lassign [trunk_y lg_p] t1 t2
 port lg_p metal3 [expr {$core_left + 0.5}] $t1 [expr {$core_left + 2.5}] $t2
 lassign [trunk_y lg_n] t1 t2

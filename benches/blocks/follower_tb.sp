@@ -16,10 +16,10 @@ xbias iref nbias ntail vcmref vlg vdd vddo 0 wilstack_bias
 cnbload nbias 0 2.8p
 
 * stand in for the pair, 0.42 V under vdd and 400 ohm a side
-vsp src_p 0 dc {vdd-0.42} ac 0.5 sin({vdd-0.42} 0 200e6)
-vsn src_n 0 dc {vdd-0.42} ac -0.5 sin({vdd-0.42} 0 200e6 0 0 180)
-rsp src_p in_p 400
-rsn src_n in_n 400
+vsp pd_p 0 dc {vdd-0.42} ac 0.5 sin({vdd-0.42} 0 200e6)
+vsn pd_n 0 dc {vdd-0.42} ac -0.5 sin({vdd-0.42} 0 200e6 0 0 180)
+rsp pd_p in_p 400
+rsn pd_n in_n 400
 
 * load the follower with the stack and the lines
 * The follower's vlg is the bias tree's replica output, as in the driver, so
@@ -28,11 +28,11 @@ xfollow in_p in_n lg_p lg_n vlg nbf vdd 0 wilstack_follower
 xstack lg_p lg_n outp outn ntail vddo 0 src_p src_n mid_p mid_n wilstack_output_stack
 
 * the stack's well junctions, as in the driver
-xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
-xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=90
+xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=90
 xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
-xdnw 0 vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192
+xdnw 0 vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2100 perim=190
 rlp vddo outp 50
 rln vddo outn 50
 clp outp 0 0.5p
@@ -76,7 +76,7 @@ echo "follower_vgs_v = $&gate_source_v, follower_vds_v = $&drain_source_v"
 echo "follower_tb: ac"
 ac dec 40 1k 20g
 let gfollow = mag(v(lg_p)-v(lg_n))/mag(v(in_p)-v(in_n))
-let gdrive = mag(v(outp)-v(outn))/mag(v(src_p)-v(src_n))
+let gdrive = mag(v(outp)-v(outn))/mag(v(pd_p)-v(pd_n))
 meas ac gain100 find gfollow at=100e6
 meas ac gdrive100 find gdrive at=100e6
 let gnorm = gfollow/gain100

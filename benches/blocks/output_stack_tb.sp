@@ -13,11 +13,11 @@ xbias iref nbias ntail vcmref vlg vdd vddo 0 wilstack_bias
 xstack lg_p lg_n outp outn ntail vddo 0 src_p src_n mid_p mid_n wilstack_output_stack
 
 * the stack's well junctions, as in the driver
-xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
-xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=110
+xdwlp src_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=90
+xdwln src_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=90
 xdwp mid_p vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
 xdwn mid_n vddo sky130_fd_pr__model__parasitic__diode_pw2dn area=251 perim=65
-xdnw 0 vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2144 perim=192
+xdnw 0 vddo sky130_fd_pr__model__parasitic__diode_ps2dn area=2100 perim=190
 
 * line loads, 50 ohm to vddo with 0.5 pF
 rlp vddo outp 50

@@ -122,7 +122,6 @@ signoff/pending lists every row that misses at some corner, with its figure and 
 
 - The 1000 MHz stretch row of the high range misses at tt, ss_cold and ss_hot with both blocks drawn. Stretch rows gate nothing, and the 700 MHz row holds at every corner.
 - Three aims of the gain-accuracy work are missed, and none is a row of the specification. At one trim code the five corners still spread by about 2.6 dB in the high range and 2.0 dB in the low range against an aim of 1.9 dB (measured with the ac testbench before its supply fix, so at 1.8 V and 3.3 V), because the stack's gain follows the poly's absolute value, which the trim at test removes. The low range moves by 3.7 dB/V of input common mode at ss_cold against an aim of 2 dB/V, which is 0.11 dB over the ±0.03 V tolerance. The largest step of the trim table in the low range is 0.31 dB against an aim of 0.3 dB (high range 0.30 dB), which `make crossings` reports as a missed row and signoff/pending lists. The design notes on gain accuracy and on crossings give the detail.
-- The lower output device reads 1.658 V gate to body in stress_over at ss_cold, 8 mV over the plan's 1.65 V line for splitting the lower p-well. The row's 1.8 V holds, and the p-well is not split yet.
 
 The model's fit leaves two things out, and neither is a row of the specification. Two poles cannot follow the zero behind the low range's peaking near 1 GHz, so the model's shape differs from the transistors' by 0.55 to 0.75 dB rms in that range (CI's run of commit 894633b) while its bandwidth matches. Its tanh reaches 1 dB of compression at 1.41 Vpp out in the high range at tt, against the transistors' 1.52 Vpp, and 7 to 11% low at every corner. The design note on the model gives the detail.
 
