@@ -1,7 +1,7 @@
 # Wilstack
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac model p1db hd3 power stress_sine stress_prbs stress_over function eye stability fullscale_low sequencing sequencing_vddo
+BENCHES := ac model p1db hd3 power stress_sine stress_prbs stress_over function eye stability fullscale_low sequencing sequencing_vddo open_pins open_pins_stress step
 PYTHON ?= python3
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
