@@ -1,6 +1,6 @@
 # Wilstack datasheet
 
-Wilstack is a two-range linear output driver for SKY130. It takes a differential signal from the 1.8 V core and drives a 100 Ω differential line, terminated 50 Ω a side to a 3.0 to 3.45 V rail with 0.5 pF, at 1.2 Vpp differential and at least 700 MHz of bandwidth. The low range has 0 dB of gain and the high range 9.5 dB, each within 1.5 dB after a 3-bit trim set once at test. Every transistor is a thin-oxide nfet_01v8 or pfet_01v8. Each output leg is a stack of two nfet_01v8 whose upper gate is biased from vddo and capacitively coupled from the output, so that the two devices share the drain swing and neither sees more than 1.8 V.
+Wilstack is a two-range linear output driver for SKY130. It takes a differential signal from the 1.8 V core and drives a 100 Ω differential line, terminated 50 Ω a side to a 3.0 to 3.45 V rail with 0.5 pF, at 1.2 Vpp differential and at least 700 MHz of bandwidth. The low range has 0 dB of gain and the high range 9.5 dB, each within 1.5 dB after a 4-bit trim set once at test. Every transistor is a thin-oxide nfet_01v8 or pfet_01v8. Each output leg is a stack of two nfet_01v8 whose upper gate is biased from vddo and capacitively coupled from the output, so that the two devices share the drain swing and neither sees more than 1.8 V.
 
 ## Block diagram
 
@@ -14,7 +14,7 @@ range ─┤  │ R_L/R_S, CMFB │  │ NMOS SF   │   │   │ 2 × nfet_01v
   iref ─────>  bias tree: reference mirrors, single-device sinks, lower-gate replica
 ```
 
-The input pair sets the range with a switched res_high_po degeneration, and a common-mode loop holds its outputs 0.42 V under vdd. NMOS followers buffer the pair and couple through cap_mim_m3_1 into the lower gates of the output stack, with a coupling corner near 0.37 MHz. The lower gates take their DC level from a replica in the bias tree. The output legs are open-drain current sinks, so the line's termination sets the output common mode.
+The input pair sets the range with a switched res_high_po degeneration, and a common-mode loop holds its outputs 0.42 V under vdd. A cap_mim_m3_1 across the high range's own degeneration branch places a zero on the pair outputs' pole, and 85 fF across the two outputs keeps the low range flat. NMOS followers buffer the pair and couple through cap_mim_m3_1 into the lower gates of the output stack, with a coupling corner between 44 and 72 kHz over the corners. The lower gates take their DC level from a replica in the bias tree. The output legs are open-drain current sinks, so the line's termination sets the output common mode.
 
 ## Ports
 
@@ -22,8 +22,8 @@ The input pair sets the range with a switched res_high_po degeneration, and a co
 |---|---|---|---|
 | inp, inn | input | vdd | differential input, common mode 1.30 V ± 0.03 V, from 50 Ω a side |
 | outp, outn | output | vddo | open-drain outputs, 50 Ω a side to vddo with 0.5 pF |
-| range | input | vdd | 1 selects the high range (9.5 dB), 0 the low range (0 dB) |
-| trim2, trim1, trim0 | input | vdd | gain trim code, static, set at test |
+| range | input | vdd | 1 selects the high range (9.5 dB), 0 the low range (0 dB); open reads 0 |
+| trim3, trim2, trim1, trim0 | input | vdd | gain trim code, static, set at test; open reads 0111 |
 | iref | input | vdd | 100 µA reference current, sourced into the pin |
 | vdd | supply | | core rail |
 | vddo | supply | | output and termination rail |
@@ -40,85 +40,109 @@ The input pair sets the range with a switched res_high_po degeneration, and a co
 | Input swing, low range | | 1.2 | | Vpp differential |
 | Input swing, high range | | 0.40 | | Vpp differential |
 | Line | | 50 Ω a side to vddo, 0.5 pF | | |
-| iref | | 100 | | µA |
+| iref | 90 | 100 | 110 | µA |
 | vdd ramp time | 10 | | | µs |
+
+## Pins left open
+
+Every static pin has a defined state when it is left open. range reads 0, so an open part is in the low range. trim3 reads 0 and trim2 to trim0 read 1, so an open trim field is code 0111, the middle of the table. An untrimmed part keeps its process spread: with every pin open the low range reads -1.17 dB at ss_hot and 1.37 dB at ff_cold, inside its ±1.5 dB. No device sees more than 1.655 V with every pin open at 1.98 V and 3.45 V (ss_cold). The design note on open pins gives the networks.
 
 ## Characteristics at the five corners
 
-The table holds every row of the specification at each corner, with the trim code that test picks for that corner's process. The stress and sequencing rows run at vdd 1.98 V and vddo 3.45 V at each corner's process and temperature, the power row at 27 °C, 1.8 V and 3.3 V, and each full-scale row at its own corner and supply. The eye and the mismatch rows run at tt only (ten mismatch samples). Figures marked transistors come from the output stack and the input pair extracted and the other blocks as schematics. The table is from CI's run of commit 894633b on 2026-12-23 (`signoff run` on the three configurations in signoff/, every one ending SIGNOFF PASS), generated by scripts/corner_table.py.
+The table holds every row of the specification and of the project's own at each corner, with the trim code that test picks for that corner's process. The stress and sequencing rows run at vdd 1.98 V and vddo 3.45 V at each corner's process and temperature, the power row at 27 °C, 1.8 V and 3.3 V, and each full-scale row at its own corner and supply. The eye runs at tt only. The mismatch rows take ten samples at tt for the gains, eight at tt for stress_sine and eight at ss_hot for the compression. Figures marked transistors come from the output stack and the input pair extracted and the other blocks as schematics. The table is from CI's run of commit 82db06d on 2026-12-23 (`signoff run` on the three configurations in signoff/, every one ending SIGNOFF PASS), generated by scripts/corner_table.py.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Trim code chosen at test | | | 4 | 7 | 7 | 2 | 2 |
-| Differential gain, low range (transistors) | ≥ -1.5, ≤ 1.5 | dB | -0.06838 | 0.3491 | -0.3727 | 0.8951 | -0.8015 |
-| Differential gain, high range (transistors) | ≥ 8, ≤ 11 | dB | 9.571 | 9.589 | 8.676 | 10.74 | 8.798 |
-| -3 dB bandwidth, low range (transistors) | ≥ 700 | MHz | 3368 | 3093 | 2821 | 4044 | 3505 |
-| -3 dB bandwidth, high range (transistors) | ≥ 700 | MHz | 956 | 741.7 | 707.8 | 1163 | 1086 |
-| -3 dB bandwidth, low range, stretch (transistors) | ≥ 1000 | MHz | 3368 | 3093 | 2821 | 4044 | 3505 |
-| -3 dB bandwidth, high range, stretch (transistors) | ≥ 1000 | MHz | 956 | 741.7 | 707.8 | 1163 | 1086 |
-| Worst MOS terminal voltage, 1.2 Vpp 500 MHz sine, both ranges (transistors) | ≤ 1.8 | V | 1.616 | 1.645 | 1.617 | 1.615 | 1.615 |
+| Trim code chosen at test | | | 7 | 10 | 10 | 4 | 4 |
+| Differential gain, low range (transistors) | ≥ -1.5, ≤ 1.5 | dB | -0.06542 | 0.1745 | -0.5479 | 0.8009 | -0.8615 |
+| Differential gain, high range (transistors) | ≥ 8, ≤ 11 | dB | 9.43 | 9.529 | 8.627 | 10.41 | 8.52 |
+| -3 dB bandwidth, low range (transistors) | ≥ 700 | MHz | 2701 | 2393 | 2211 | 3109 | 2694 |
+| -3 dB bandwidth, high range (transistors) | ≥ 700 | MHz | 1652 | 1505 | 1339 | 2066 | 1755 |
+| -3 dB bandwidth, low range, stretch (transistors) | ≥ 1000 | MHz | 2701 | 2393 | 2211 | 3109 | 2694 |
+| -3 dB bandwidth, high range, stretch (transistors) | ≥ 1000 | MHz | 1652 | 1505 | 1339 | 2066 | 1755 |
+| Worst MOS terminal voltage, 1.2 Vpp 500 MHz sine, both ranges (transistors) | ≤ 1.8 | V | 1.605 | 1.655 | 1.594 | 1.615 | 1.578 |
 | Worst junction reverse bias over the supply, 1.2 Vpp 500 MHz sine (transistors) | ≤ 1 |  | 1 | 1 | 1 | 1 | 1 |
-| Worst MOS terminal voltage, PRBS7 at 1.25 Gb/s and 1.2 Vpp, both ranges (transistors) | ≤ 1.8 | V | 1.618 | 1.645 | 1.62 | 1.616 | 1.617 |
+| Worst MOS terminal voltage, PRBS7 at 1.25 Gb/s and 1.2 Vpp, both ranges (transistors) | ≤ 1.8 | V | 1.607 | 1.655 | 1.596 | 1.616 | 1.579 |
 | Worst junction reverse bias over the supply, PRBS7 (transistors) | ≤ 1 |  | 1 | 1 | 1 | 1 | 1 |
-| Worst MOS terminal voltage, input 6 dB past compression, both ranges (transistors) | ≤ 1.8 | V | 1.68 | 1.75 | 1.703 | 1.673 | 1.737 |
+| Worst MOS terminal voltage, input 6 dB past compression, both ranges (transistors) | ≤ 1.8 | V | 1.684 | 1.755 | 1.701 | 1.635 | 1.67 |
 | Worst junction reverse bias over the supply, input 6 dB past compression (transistors) | ≤ 1 |  | 1 | 1 | 1 | 1 | 1 |
-| Output 1 dB compression, differential, 200 MHz, high range (transistors) | ≥ 1.2 | Vpp | 1.518 | 1.36 | 1.238 | 1.654 | 1.326 |
-| HD3 at 0.8 Vpp differential out, 100 MHz, high range (transistors) | ≤ -35 | dBc | -45.57 | -43.19 | -40.26 | -47.35 | -41.58 |
-| Total power from both rails, high range (transistors) | ≤ 160 | mW | 103.6 | 100.9 | 100.9 | 107.7 | 107.7 |
+| Output 1 dB compression, differential, 200 MHz, high range (transistors) | ≥ 1.2 | Vpp | 1.796 | 1.376 | 1.36 | 1.951 | 1.568 |
+| HD3 at 0.8 Vpp differential out, 100 MHz, high range (transistors) | ≤ -35 | dBc | -49.62 | -43.19 | -42.28 | -51.5 | -45.46 |
+| Total power from both rails, high range (transistors) | ≤ 160 | mW | 115.2 | 112.6 | 112.6 | 119.7 | 119.7 |
 | PRBS7 at 1.25 Gb/s reproduced bit for bit in both ranges (transistors) | ≤ 0 |  | 0 | 0 | 0 | 0 | 0 |
-| PRBS7 eye height at the eye centre, share of the swing (transistors) | ≥ 70 | % | 96.64 |  |  |  |  |
-| Phase margin of the input pair's common-mode loop (transistors) | ≥ 45 | deg | 73.96 | 71.43 | 71.5 | 78.22 | 76.78 |
-| Model bandwidth against the transistors, low range (model) | ≤ 10 | % | 5.058e-06 | 0.0001228 | 1.111e-06 | 4.194e-05 | 1.797e-05 |
-| Model bandwidth against the transistors, high range (model) | ≤ 10 | % | 6.794e-05 | 2.093e-05 | 7.441e-05 | 5.5e-05 | 0.0002006 |
-| Differential gain, low range, mismatch samples (transistors) | ≥ -1.5, ≤ 1.5 | dB | -0.09196 to 0.02302 |  |  |  |  |
-| Differential gain, high range, mismatch samples (transistors) | ≥ 8, ≤ 11 | dB | 9.503 to 9.683 |  |  |  |  |
-| Output 1 dB compression, mismatch samples (transistors) | ≥ 1.2 | Vpp | 1.479 to 1.682 |  |  |  |  |
-| Worst MOS terminal voltage, 500 MHz sine, mismatch samples (transistors) | ≤ 1.8 | V | 1.617 to 1.621 |  |  |  |  |
+| PRBS7 eye height at the eye centre, share of the swing (transistors) | ≥ 70 | % | 98 |  |  |  |  |
+| Phase margin of the input pair's common-mode loop (transistors) | ≥ 45 | deg | 75.29 | 72.75 | 72.92 | 79.28 | 77.96 |
+| Model bandwidth against the transistors, low range (model) | ≤ 10 | % | 0.000108 | 6.648e-05 | 5.105e-05 | 3.021e-05 | 1.123e-05 |
+| Model bandwidth against the transistors, high range (model) | ≤ 10 | % | 3.444e-06 | 2.394e-05 | 3.67e-05 | 7.787e-05 | 0.0001057 |
+| Differential gain, low range, mismatch samples (transistors) | ≥ -1.5, ≤ 1.5 | dB | -0.111 to -0.01312 |  |  |  |  |
+| Differential gain, high range, mismatch samples (transistors) | ≥ 8, ≤ 11 | dB | 9.357 to 9.493 |  |  |  |  |
+| Output 1 dB compression, mismatch samples at ss_hot (transistors) | ≥ 1.2 | Vpp |  |  | 1.326 to 1.367 |  |  |
+| Worst MOS terminal voltage, 500 MHz sine, mismatch samples (transistors) | ≤ 1.8 | V | 1.599 to 1.609 |  |  |  |  |
+| Largest departure from the 100 MHz gain between 1 and 100 MHz, low range (transistors) | ≤ 0.1 | dB | 0.03346 | 0.04472 | 0.05212 | 0.05905 | 0.0424 |
+| Largest departure from the 100 MHz gain between 1 and 100 MHz, high range (transistors) | ≤ 0.1 | dB | 0.02931 | 0.01991 | 0.02293 | 0.02603 | 0.01927 |
+| Peaking over the 100 MHz gain, low range (transistors) | ≤ 1 | dB | 0.07856 | 0.02044 | 0.08057 | 0.4167 | 0.4886 |
+| Peaking over the 100 MHz gain, high range (transistors) | ≤ 0.5 | dB | 0.02931 | 0.01991 | 0.02293 | 0.003114 | 0.01927 |
+| Highest gain of the high range from 1 MHz up, peaking included (transistors) | ≤ 11 | dB | 9.459 | 9.549 | 8.649 | 10.41 | 8.539 |
+| Trim code found at test, with a spare code each way (transistors) | ≥ 1, ≤ 14 |  | 7 | 10 | 10 | 4 | 4 |
+| Trim code found at test with iref at 90 and 110 uA (transistors) | ≥ 1, ≤ 14 |  |  |  | 9 to 11 | 4 to 6 |  |
+| Differential gain, high range, with iref at 90 and 110 uA (transistors) | ≥ 8, ≤ 11 | dB |  |  | 8.462 to 8.674 | 10.53 to 10.62 |  |
+| Output 1 dB compression with iref at 90 uA (transistors) | ≥ 1.2 | Vpp | 1.566 |  | 1.347 |  |  |
+| Worst MOS terminal voltage, input 6 dB past compression, iref at 110 uA (transistors) | ≤ 1.8 | V |  | 1.795 |  |  |  |
+| Gain with every pin open, which reads the low range and code 0111 (transistors) | ≥ -1.5, ≤ 1.5 | dB | -0.04671 | -0.4752 | -1.172 | 1.372 | -0.2989 |
+| Worst MOS terminal voltage with every pin open, 1.2 Vpp 500 MHz sine (transistors) | ≤ 1.8 | V |  | 1.655 |  |  |  |
 | Worst MOS terminal voltage over vdd alone in 10 us and iref absent (transistors) | ≤ 1.8 | V | 1.668 | 1.675 | 1.667 | 1.667 | 1.661 |
-| Worst MOS terminal voltage over vddo alone in 10 us, then vdd in 10 us after vddo (transistors) | ≤ 1.8 | V | 1.683 | 1.756 | 1.688 | 1.673 | 1.615 |
-| Low-range compression at 1.2 Vpp in, 100 MHz, ff_hot at vdd 1.62 V (transistors) | ≤ 1 | dB |  |  |  |  | 0.409 |
-| Low-range compression at 1.2 Vpp in, 100 MHz, ss_cold at vdd 1.98 V (transistors) | ≤ 1 | dB |  | 0.258 |  |  |  |
-| Worst MOS terminal voltage, 1.2 Vpp 500 MHz sine, both ranges, output stack drawn (transistors) | ≤ 1.8 | V | 1.616 | 1.645 | 1.617 | 1.615 | 1.615 |
-| -3 dB bandwidth, high range, input pair drawn (transistors) | ≥ 700 | MHz | 962.9 | 808 | 772.3 | 1172 | 1097 |
+| Worst MOS terminal voltage over vddo alone in 10 us, then vdd in 10 us after vddo (transistors) | ≤ 1.8 | V | 1.558 | 1.657 | 1.559 | 1.556 | 1.557 |
+| Low-range compression at 1.2 Vpp in, 100 MHz, ff_hot at vdd 1.62 V (transistors) | ≤ 1 | dB |  |  |  |  | 0.1932 |
+| Low-range compression at 1.2 Vpp in, 100 MHz, ss_cold at vdd 1.98 V (transistors) | ≤ 1 | dB |  | 0.2928 |  |  |  |
+| Worst MOS terminal voltage, 1.2 Vpp 500 MHz sine, both ranges, output stack drawn (transistors) | ≤ 1.8 | V | 1.605 | 1.655 | 1.594 | 1.615 | 1.578 |
+| -3 dB bandwidth, high range, input pair drawn (transistors) | ≥ 700 | MHz | 1690 | 1534 | 1362 | 2123 | 1801 |
 
-A blank cell is a corner at which the row does not run. The 1000 MHz stretch row of the high range is not met at tt, ss_cold and ss_hot, and it gates nothing.
+A blank cell is a corner at which the row does not run. Each bandwidth is taken against the highest gain from 1 MHz up, and the gain rows read the gain at 100 MHz.
 
 ## Gain and bandwidth
 
 ![Gain against frequency](gain_frequency.png)
 
-The low range peaks by about 2 dB near 1 GHz before it falls, and its -3 dB point lies between 2.8 and 4.0 GHz over the five corners. The high range falls as one pole from about 1 GHz. Its bandwidth is lowest at ss_hot, where the trim sets the highest code, and that corner sets the 700 MHz limit. The dashed lines are the model, fitted at each corner as the section on the model describes. The rise below 1 MHz is the coupling corner into the output stack, so the driver passes no DC.
+Both ranges are flat within 0.06 dB from 1 to 100 MHz at every corner. The high range peaks by at most 0.03 dB and reaches 1339 MHz at ss_hot, where the trim sets the highest code, and 2066 MHz at ff_cold. The low range peaks by at most 0.49 dB (ff_hot) and its -3 dB point lies between 2.2 and 3.1 GHz. The dashed lines are the model, fitted at each corner as the section on the model describes. The rise below 0.1 MHz is the coupling corner into the output stack, so the driver passes no DC.
+
+## Input and step response
+
+The figures above are taken at the input pins. From a 50 Ω source a side with the 0.2 pF pad, which the testbenches include, the high range reaches 1307 MHz at ss_hot and 1597 MHz at tt, and the low range 2213 and 2672 MHz. Each input pin presents about 320 fF in the low range and 420 fF in the high range at 100 MHz, pad excluded, over all five corners.
+
+A full-scale transition in the high range (the source stepping from -0.2 V to +0.2 V differential in 50 ps, about 0.9 V at the output) settles to within 1% of its final value in 547 ps at ss_hot, 534 ps at tt and 345 ps at ff_cold. The coupling into the output stack then droops by about 0.4% in 10 ns.
+
+These figures are from CI's run of commit 82db06d (ac testbench) and from `signoff sim signoff/wilstack.toml step --corner ss_hot,tt,ff_cold` on the same commit (benches/step.sp), both with the drawn blocks extracted.
 
 ## Output compression
 
 ![Output against input at 200 MHz](compression.png)
 
-The high range reaches 1 dB of compression at 200 MHz at 1.24 Vpp out or more at every corner (1.52 Vpp at tt). The low range compresses by at most 0.41 dB at its full scale of 1.2 Vpp (100 MHz, the fullscale_low rows at their corners). The dashed lines are the model's tanh compression, fitted to the same steps.
+The high range reaches 1 dB of compression at 200 MHz at 1.36 Vpp out or more at every corner (1.80 Vpp at tt), 1.33 Vpp or more over the mismatch samples at ss_hot, and 1.35 Vpp at ss_hot with iref at 90 µA. At ss_hot the input pair, not the output stack, compresses first. The low range compresses by at most 0.29 dB at its full scale of 1.2 Vpp (100 MHz, the fullscale_low rows at their corners). The dashed lines are the model's tanh compression, fitted to the same steps.
 
 ## Eyes
 
 ![PRBS7 eye on the transistors](eye_prbs7.png)
 
-At 1.25 Gb/s the PRBS7 pattern passes with no bit errors in both ranges at every corner, and at tt its eye is open by 96.6% of the swing at the eye centre in the low range and 98.2% in the high range. The low range overshoots each edge by about 0.15 V, a quarter of its 0.6 V amplitude, because of its peaking near 1 GHz. These eye figures are from CI's run of commit 894633b.
+At 1.25 Gb/s the PRBS7 pattern passes with no bit errors in both ranges at every corner, and at tt its eye is open by 98.0% of the swing at the eye centre in the low range and 99.1% in the high range. These eye figures are from CI's run of commit 82db06d.
 
 ![Long PRBS15 eye on the model](eye_long_model.png)
 
-Long patterns run on the model, fitted at each corner. Runs of equal bits droop through the coupling corner of about 0.37 MHz, which alone leaves 86% of the swing open on PRBS15, and the high range loses a few points more to its slower poles. The figures below are from `make eyes` on 2026-12-23 at commit aefa2ec, with the cards fitted in CI's run of commit 894633b (32703 bits checked a run, 10 ps step). PRBS31 runs its first 32767 bits.
+Long patterns run on the model, fitted at each corner. Runs of equal bits droop through the coupling corner of 44 to 72 kHz, which leaves about 97% of the swing open on PRBS15 and PRBS31. The figures below are from `make eyes` on 2026-12-23 at commit 82db06d, with the cards fitted in CI's run of that commit (32703 bits checked a run, 10 ps step). PRBS31 runs its first 32767 bits.
 
 | Pattern | Range | Corner | Bit errors | Eye height (mV) | Eye height (% of swing) | Eye width (UI) |
 |---|---|---|---|---|---|---|
-| PRBS15 | low | tt | 0 | 974 | 87.9 | 0.972 |
-| PRBS15 | low | ss_hot | 0 | 929 | 90.5 | 0.973 |
-| PRBS15 | low | ff_cold | 0 | 1010 | 87.1 | 0.970 |
-| PRBS15 | high | tt | 0 | 904 | 84.9 | 0.926 |
-| PRBS15 | high | ss_hot | 0 | 745 | 82.5 | 0.910 |
-| PRBS15 | high | ff_cold | 0 | 1042 | 85.2 | 0.929 |
-| PRBS31 | low | tt | 0 | 988 | 89.1 | 0.973 |
-| PRBS31 | low | ss_hot | 0 | 944 | 91.9 | 0.974 |
-| PRBS31 | low | ff_cold | 0 | 1020 | 88.0 | 0.972 |
-| PRBS31 | high | tt | 0 | 912 | 85.4 | 0.930 |
-| PRBS31 | high | ss_hot | 0 | 754 | 82.9 | 0.913 |
-| PRBS31 | high | ff_cold | 0 | 1047 | 85.5 | 0.932 |
+| PRBS15 | low | tt | 0 | 1108 | 96.7 | 0.991 |
+| PRBS15 | low | ss_hot | 0 | 1014 | 97.4 | 0.992 |
+| PRBS15 | low | ff_cold | 0 | 1137 | 96.5 | 0.991 |
+| PRBS15 | high | tt | 0 | 1073 | 96.6 | 0.988 |
+| PRBS15 | high | ss_hot | 0 | 933 | 96.6 | 0.988 |
+| PRBS15 | high | ff_cold | 0 | 1193 | 96.2 | 0.988 |
+| PRBS31 | low | tt | 0 | 1114 | 97.2 | 0.992 |
+| PRBS31 | low | ss_hot | 0 | 1018 | 97.8 | 0.992 |
+| PRBS31 | low | ff_cold | 0 | 1144 | 97.1 | 0.991 |
+| PRBS31 | high | tt | 0 | 1077 | 96.9 | 0.988 |
+| PRBS31 | high | ss_hot | 0 | 935 | 96.8 | 0.988 |
+| PRBS31 | high | ff_cold | 0 | 1200 | 96.8 | 0.988 |
 
 The model carries no noise, jitter or supply impedance, so the widths hold only the deterministic part. It also shows less of the low range's overshoot than the transistors (section on the model).
 
@@ -127,10 +151,10 @@ The model carries no noise, jitter or supply impedance, so the widths hold only 
 The gain follows the on-chip poly against the external line, so each part is trimmed once at test:
 
 1. Hold the part at 27 °C with vdd at 1.8 V and vddo at 3.3 V, and select the high range.
-2. Measure the differential gain at 100 MHz for each of the eight codes on trim2 to trim0.
-3. Keep the code whose gain lies nearest 9.60 dB, and tie the trim pins to it.
+2. Find the highest code on trim3 to trim0 whose differential gain at 100 MHz is at or under 9.45 dB, one bit at a time from trim3 down, since the gain rises with the code.
+3. Compare that code with the next one up, keep the one whose gain lies nearer 9.45 dB, and tie the trim pins to it.
 
-Every code raises the gain by 0.24 to 0.31 dB, monotonic at ss, tt and ff (the trim table of `make crossings`, 2026-12-23, design note on crossings). The codes that this procedure picks and the gain that each corner then reads are in the table above. The target of 9.60 dB places the five corners between 8.68 and 10.74 dB, inside the 8 to 11 dB window. The low range needs no separate trim, because the same code sets both ranges.
+Every code raises the gain by 0.16 to 0.23 dB in both ranges, monotonic at ss, tt and ff (the trim table of `make crossings`, 2026-12-23, design note on crossings). Test picks code 7 at tt, 10 at ss and 4 at ff, and 4 to 11 with iref at 90 or 110 µA, so every part keeps at least three spare codes each way. The target of 9.45 dB places the five corners between 8.52 and 10.41 dB, 0.52 and 0.59 dB inside the 8 to 11 dB window. The low range needs no separate trim, because the same code sets both ranges.
 
 ## Power sequencing
 
@@ -138,29 +162,29 @@ Either rail may come up first, and iref may arrive at any time after vdd.
 
 - Ramp vdd in no less than 10 µs. A faster ramp with vddo absent kicks the lower gates of the output stack above 1.8 V (design review, R13).
 - With iref absent, a default bias inside the bias tree keeps every sink conducting, so no device sees more than 1.8 V. The driver's figures hold only with iref present.
-- With vdd absent, a keeper from vddo holds the lower gates near 1.0 V, and bleeds hold the follower sources and the output stack's tail near vss.
+- With vdd absent, the replica in the bias tree holds vlg, and through R_b the lower gates, near 1.3 V, and bleeds hold the follower sources and the output stack's tail near vss.
 
-Each case is simulated at vdd 1.98 V and vddo 3.45 V at all five corners, and no device sees more than 1.756 V (sequencing rows of the table above).
+Each case is simulated at vdd 1.98 V and vddo 3.45 V at all five corners, and no device sees more than 1.675 V (sequencing rows of the table above).
 
 ## Stress sharing in the output stack
 
-Each leg is a stack of two nfet_01v8 in isolated p-wells, each tied to its own source, in a deep n-well on vddo. The upper gate rests at 0.68 vddo from a res_high_po divider. A 0.16 pF cap_mim_m3_1 from the output and 0.97 pF to vss make it follow about a fifth of the output swing, so the mid node moves with the output and the drain swing divides between the two devices. Without the coupling, a leg that turns off under overdrive leaves its lower device with the whole swing: with the two gate caps removed, stress_over at ss_cold reads 2.11 V drain to source on a lower device (schematic run).
+Each leg is a stack of two nfet_01v8 in isolated p-wells, each tied to its own source, in a deep n-well on vddo. The upper gate rests at 0.68 vddo from a res_high_po divider between vddo, vss and its own output. A 0.16 pF cap_mim_m3_1 from the output and 0.97 pF to vss make it follow 0.26 of the output swing, and the divider's resistor from the output gives the same share down to DC, so the stack's gain is flat and the mid node moves with the output at every frequency. The drain swing divides between the two devices. Without the coupling, a leg that turns off under overdrive leaves its lower device with the whole swing: with the two gate caps removed from an earlier version of the stack, stress_over at ss_cold read 2.11 V drain to source on a lower device (schematic run).
 
 ![Peak stress per device](peak_stress.png)
 
-The table gives the worst of each voltage for each group of devices, from CI's run of commit 894633b, generated by scripts/datasheet_plots.py from the stress testbenches' peak_stress.csv tables.
+The table gives the worst of each voltage for each group of devices, from CI's run of commit 82db06d, generated by scripts/datasheet_plots.py from the stress testbenches' peak_stress.csv tables.
 
 | Devices | Gate-source (V) | Gate-drain (V) | Drain-source (V) | Gate-body (V) | Least margin to 1.8 V | Where |
 |---|---|---|---|---|---|---|
-| stack, upper devices | 0.997 | 0.997 | 1.677 | 0.997 | 0.123 V | stress_over, ss_cold |
-| stack, lower devices | 1.247 | 1.247 | 1.737 | 1.658 | 0.063 V | stress_over, ff_hot |
-| stack, tail sink | 0.944 | 0.944 | 0.565 | 0.944 | 0.856 V | stress_over, ss_hot |
-| input pair | 1.690 | 1.690 | 1.750 | 1.621 | 0.050 V | stress_over, ss_cold |
-| common-mode loop | 1.421 | 1.370 | 1.421 | 1.421 | 0.379 V | stress_over, ss_cold |
-| followers | 0.864 | 1.079 | 1.746 | 0.938 | 0.054 V | stress_over, ss_cold |
-| bias tree | 1.324 | 1.243 | 1.649 | 1.324 | 0.151 V | stress_over, ss_cold |
+| stack, upper devices | 1.030 | 1.030 | 1.635 | 1.030 | 0.165 V | stress_over, ss_cold |
+| stack, lower devices | 1.145 | 1.145 | 1.670 | 1.145 | 0.130 V | stress_over, ff_hot |
+| stack, tail sink | 0.954 | 0.954 | 0.573 | 0.954 | 0.846 V | stress_over, ss_cold_iref_on_1.1 |
+| input pair | 1.795 | 1.795 | 1.761 | 1.635 | 0.005 V | stress_over, ss_cold_iref_on_1.1 |
+| common-mode loop | 1.438 | 1.370 | 1.441 | 1.441 | 0.359 V | stress_over, ss_cold_iref_on_1.1 |
+| followers | 0.867 | 1.074 | 1.743 | 0.940 | 0.057 V | stress_over, ss_cold_iref_on_1.1 |
+| bias tree | 1.335 | 1.260 | 1.661 | 1.335 | 0.139 V | stress_over, ss_cold_iref_on_1.1 |
 
-The figures are the worst over the 500 MHz sine, the PRBS7 pattern and the overdrive 6 dB past compression, in both ranges, at trim codes 000 and 111, at vdd 1.98 V and vddo 3.45 V at all five corners. Every device is checked, with drain and source swapped where the extracted fingers swap them. No junction is reverse-biased beyond vddo.
+The figures are the worst over the 500 MHz sine, the PRBS7 pattern and the overdrive 6 dB past compression, in both ranges, at trim codes 0000 and 1111, at vdd 1.98 V and vddo 3.45 V at all five corners, with the overdrive also at iref 110 µA at ss_cold. The input pair's 1.795 V is there, on an input device's gate to drain after the range toggles into the high range under the low range's overdrive. Every device is checked, with drain and source swapped where the extracted fingers swap them. No junction is reverse-biased beyond vddo.
 
 ## Using the model
 
@@ -178,27 +202,27 @@ The model bench writes the fitted card, wilstack_fit.mod, into its run folder at
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Trim code | 4 | 7 | 7 | 2 | 2 |
-| g_m, low range (mS) | 20.30 | 21.20 | 19.47 | 22.81 | 18.81 |
-| f0, low range (MHz) | 4057 | 3936 | 3304 | 5442 | 4229 |
-| Q, low range | 0.82 | 0.77 | 0.78 | 0.85 | 0.83 |
-| I_lim, low range (mA) | 25.8 | 22.2 | 19.6 | 20.4 | 16.6 |
-| g_m, high range (mS) | 61.89 | 61.96 | 55.73 | 71.10 | 57.02 |
-| f0, high range (MHz) | 4834 | 3635 | 3451 | 6058 | 4419 |
-| Q, high range | 0.20 | 0.20 | 0.20 | 0.20 | 0.25 |
-| I_lim, high range (mA) | 22.7 | 18.7 | 17.6 | 24.7 | 21.0 |
-| f_hp (kHz) | 366 | 305 | 289 | 475 | 449 |
-| g_out (mS) | 0.455 | 0.360 | 0.325 | 0.571 | 0.624 |
-| C_out (fF) | 356 | 367 | 367 | 342 | 354 |
-| I_bias, a side (mA) | 11.05 | 10.54 | 10.51 | 11.55 | 11.38 |
-| Bandwidth error, low range (%) | 5.1e-06 | 0.00012 | 1.1e-06 | 4.2e-05 | 1.8e-05 |
-| Bandwidth error, high range (%) | 6.8e-05 | 2.1e-05 | 7.4e-05 | 5.5e-05 | 0.0002 |
-| Shape error, low range (dB rms) | 0.75 | 0.55 | 0.58 | 0.72 | 0.71 |
-| Shape error, high range (dB rms) | 0.16 | 0.16 | 0.15 | 0.21 | 0.22 |
+| Trim code | 7 | 10 | 10 | 4 | 4 |
+| g_m, low range (mS) | 20.60 | 21.05 | 19.31 | 23.17 | 19.15 |
+| f0, low range (MHz) | 5104 | 5974 | 4491 | 6572 | 4943 |
+| Q, low range | 0.59 | 0.47 | 0.52 | 0.63 | 0.63 |
+| I_lim, low range (mA) | 35.7 | 22.9 | 23.1 | 23.2 | 19.0 |
+| g_m, high range (mS) | 61.52 | 61.86 | 55.61 | 70.09 | 56.46 |
+| f0, high range (MHz) | 5994 | 8448 | 7278 | 6337 | 4175 |
+| Q, high range | 0.30 | 0.20 | 0.20 | 0.37 | 0.42 |
+| I_lim, high range (mA) | 27.8 | 18.9 | 19.1 | 30.5 | 25.3 |
+| f_hp (kHz) | 55 | 46 | 44 | 72 | 68 |
+| g_out (mS) | 0.742 | 0.612 | 0.547 | 1.122 | 1.142 |
+| C_out (fF) | 347 | 356 | 358 | 332 | 347 |
+| I_bias, a side (mA) | 12.13 | 11.66 | 11.79 | 11.98 | 11.92 |
+| Bandwidth error, low range (%) | 0.00011 | 6.6e-05 | 5.1e-05 | 3e-05 | 1.1e-05 |
+| Bandwidth error, high range (%) | 3.4e-06 | 2.4e-05 | 3.7e-05 | 7.8e-05 | 0.00011 |
+| Shape error, low range (dB rms) | 0.09 | 0.03 | 0.06 | 0.21 | 0.23 |
+| Shape error, high range (dB rms) | 0.06 | 0.06 | 0.04 | 0.02 | 0.03 |
 
-The table is from the model bench in CI's run of commit 894633b, generated by scripts/datasheet_plots.py. f_hp is the coupling corner, and I_bias, g_out and C_out belong to each output sink. idd is about 11.6 mA and iddo about 0.5 mA at tt.
+The table is from the model bench in CI's run of commit 82db06d, generated by scripts/datasheet_plots.py. f_hp is the coupling corner, and I_bias, g_out and C_out belong to each output sink. idd is about 11.6 mA and iddo about 0.5 mA at tt.
 
-The pole pair is fitted so that the model's -3 dB point, through its own output admittance and the standard load, lands on the transistors'. The model therefore matches the bandwidth and the gain at 100 MHz, while two poles leave out the low range's peaking near 1 GHz (shape error 0.55 to 0.75 dB rms). Its tanh reaches 1 dB of compression in the high range at 7 to 11% less output than the transistors (1.41 against 1.52 Vpp at tt), because the fit weighs the deeper steps as much as the 1 dB point. Because the outputs are current sinks with the fitted g_out and C_out, another load gives the response that the driver would give to first order. The model has no supply or temperature dependence of its own: use the card of the corner you need. The design note on the model gives the equations and the fit.
+The pole pair is fitted so that the model's -3 dB point, through its own output admittance and the standard load, lands on the transistors'. The model therefore matches the bandwidth and the gain at 100 MHz, and with the low range now flat its shape follows the transistors' within 0.02 to 0.23 dB rms. Its tanh reaches 1 dB of compression in the high range at 3 to 15% less output than the transistors (1.70 against 1.80 Vpp at tt, 1.16 against 1.38 Vpp at ss_cold), because the fit weighs the deeper steps as much as the 1 dB point. Because the outputs are current sinks with the fitted g_out and C_out, another load gives the response that the driver would give to first order. The model has no supply or temperature dependence of its own: use the card of the corner you need. The design note on the model gives the equations and the fit.
 
 ## Layout
 
@@ -206,8 +230,8 @@ The output stack and the input pair are drawn in Magic from the kit's device gen
 
 | Block | Size (µm) | Area (µm²) | Extracted wiring (fF) |
 |---|---|---|---|
-| Output stack | 152.0 x 120.3 | 18293 | 1612 |
-| Input pair | 103.6 x 91.4 | 9468 | 1038 |
+| Output stack | 135.8 x 117.9 | 16018 | 1565 |
+| Input pair | 124.3 x 92.0 | 11429 | 1148 |
 
 ![Output stack layout](layout_output_stack.png)
 

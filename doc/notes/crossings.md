@@ -13,25 +13,26 @@ The five corners pair slow devices with high-resistance passives, cold with the 
 
 | Figure | ss_cold_high | ff_hot_low | ss_rlow | ff_rhigh | Limit |
 |---|---|---|---|---|---|
-| trim code found at test | 6 | 1 | 2 | 6 | |
-| gain, high range (dB) | 9.93 | 8.43 | 8.99 | 10.46 | 8 to 11 |
-| gain, low range (dB) | 0.29 | -1.10 | -0.46 | 0.69 | -1.5 to 1.5 |
-| bandwidth, high range (MHz) | 1115 | 1431 | 1480 | 1075 | at least 700 |
-| bandwidth, low range (MHz) | 3558 | 3731 | 3897 | 3365 | at least 700 |
-| common-mode loop phase margin (deg) | 70.2 | 77.1 | 76.4 | 71.5 | at least 45 |
-| low-range compression at 1.2 Vpp (dB) | 0.04 | 0.47 | 0.54 | 0.33 | at most 1 |
-| input pair, worst input device (V) | 1.75 | 1.68 | 1.69 | 1.68 | at most 1.8 |
-| follower gain | 0.919 | 0.875 | 0.903 | 0.905 | |
-| coupling corner (MHz) | 0.31 | 0.45 | 0.48 | 0.29 | at most 0.5 |
-| stack gain | 1.37 | 1.45 | 1.50 | 1.44 | at least 1.37 |
-| stack P1dB on its own (Vpp) | 2.66 | 2.54 | 2.23 | 2.67 | |
-| tail current (mA) | 24.0 | 24.2 | 24.4 | 24.0 | |
+| trim code found at test | 9 | 4 | 4 | 10 | |
+| gain, high range (dB) | 9.91 | 8.01 | 8.51 | 10.47 | 8 to 11 |
+| gain, low range (dB) | 0.31 | -1.19 | -0.64 | 0.79 | -1.5 to 1.5 |
+| bandwidth, high range (MHz) | 2136 | 2159 | 2145 | 2184 | at least 700 |
+| bandwidth, low range (MHz) | 2438 | 2555 | 2809 | 1553 | at least 700 |
+| peaking, high and low range (dB) | 0.14, 0.00 | 0.02, 0.02 | 0.12, 0.70 | 0.02, 0.02 | |
+| common-mode loop phase margin (deg) | 71.7 | 78.3 | 77.6 | 72.9 | at least 45 |
+| low-range compression at 1.2 Vpp (dB) | 0.04 | 0.19 | 0.33 | 0.39 | at most 1 |
+| input pair, worst input device (V) | 1.76 | 1.73 | 1.75 | 1.68 | at most 1.8 |
+| follower gain | 0.925 | 0.880 | 0.909 | 0.911 | |
+| coupling corner (MHz) | 0.046 | 0.067 | 0.072 | 0.043 | |
+| stack gain | 1.51 | 1.56 | 1.63 | 1.56 | at least 1.37 |
+| stack P1dB on its own (Vpp) | 2.76 | 2.51 | 1.76 | 3.03 | |
+| tail current (mA) | 27.2 | 27.5 | 27.6 | 27.2 | |
 
-Every block works at every crossing and every row holds. The stack's gain reaches its lower bound of 1.37 at ss_cold_high. The low range's HD3 at full scale reads -32.4 dBc at ff_rhigh and -34.2 dBc at ss_rlow, which is information only, because the HD3 row applies to the high range at 0.8 Vpp.
+Every block works at every crossing and every row holds. The high range at ff_hot_low (fast devices, hot, at the low rails) reads 8.01 dB, 0.01 dB inside its limit, because the test trim, set at 27 °C and the nominal rails, leaves that crossing at the bottom of the gain spread. The low range's HD3 at full scale reads -33.1 dBc at ff_rhigh and -36.0 dBc at ss_rlow, which is information only, because the HD3 row applies to the high range at 0.8 Vpp.
 
-At the input common mode's limits, ss_cold gives 9.99 and 9.87 dB in the high range and 0.41 and 0.19 dB in the low range at 1.27 and 1.33 V, with the trim found at each (code 6). That is 1.9 dB/V in the high range and 3.7 dB/V in the low range. The low range's full scale then compresses by -0.04 and 0.15 dB, with the pair keeping at least 0.19 V of drain to source.
+At the input common mode's limits, ss_cold gives 9.47 and 9.54 dB in the high range and 0.11 and 0.09 dB in the low range at 1.27 and 1.33 V, with the trim found at each (codes 9 and 10). The low range's full scale then compresses by 0.15 and 0.33 dB, with the pair keeping at least 0.19 V of drain to source.
 
-The trim table at 27 °C, 1.8 V and 3.3 V is monotonic at ss, tt and ff. In the high range the steps are 0.24 to 0.30 dB (7.94 to 9.82 dB at ss, 8.61 to 10.51 dB at tt, 9.25 to 11.12 dB at ff). In the low range they are 0.25 to 0.31 dB. `make crossings` checks both aims as rows of crossings/wilstack_corners.toml: trim_monotonic holds at all three, and trim_step misses at all three in the low range (0.309 dB at tt and ss_hot, 0.303 dB at ff_cold), so the target ends with status 1 after running every case. The miss stands in signoff/pending.
+The trim table at 27 °C, 1.8 V and 3.3 V is monotonic at ss, tt and ff in both ranges, with steps of 0.16 to 0.23 dB (7.74 to 10.63 dB at ss, 8.27 to 11.20 dB at tt and 8.74 to 11.65 dB at ff in the high range). `make crossings` checks both aims as rows of crossings/wilstack_corners.toml, and trim_step (largest step 0.232, 0.233 and 0.231 dB at ss_hot, tt and ff_cold) and trim_monotonic hold at all three.
 
 ## Failures met
 
@@ -39,4 +40,4 @@ The first run read 1.85 V on the common-mode loop's level shifters in the input 
 
 ## Runs
 
-`make crossings` on the schematic on 2026-12-23 (build/crossings; the trim rows from its second run that day), after the range switch, the follower source floors and the stack's tail bleed went in. The crossing configurations list the leaves without layouts, so every block runs on its schematic there.
+`make crossings` on the schematic on 2026-12-23 at commit 82db06d with the follower, output stack and bias block testbenches as they now stand (build/crossings). The crossing configurations list the leaves without layouts, so every block runs on its schematic there.

@@ -30,10 +30,10 @@ The range switch's floating body was suspected first. Tying the body to sp, or r
 ## The fix
 
 - The upper gate now has a resistor from its own output (xrcop, xrcon, 13.5 kohm) beside the divider from vddo (7.4 kohm) and to vss (13.1 kohm). The output resistor carries 0.26 of the gate's conductance, the same share as the capacitive divider, so the gate follows 0.26 of the output swing from DC up and the gate rests at 0.68 vddo with the output 0.7 V under vddo. The stack's gain is then the same from DC to 100 MHz within 0.005 dB.
-- R_b is 300 kohm. The gate draws no current, so R_b sets no offset, and the corner falls near 0.07 MHz at ff_cold. The lower-gate keeper, a 470 kohm path from a 1.0 V tap of vddo, would have pulled each lower gate 0.2 V under vlg through so large an R_b, so it was removed. With vdd down the replica still holds vlg near 1.3 V, and with it the lower gates, and the sequencing rows hold without it (design note on power sequencing).
+- R_b is 300 kohm. The gate draws no current, so R_b sets no offset, and the corner falls between 44 and 72 kHz over the corners (the model bench's fitted f_hp in the same CI run). The lower-gate keeper, a 470 kohm path from a 1.0 V tap of vddo, would have pulled each lower gate 0.2 V under vlg through so large an R_b, so it was removed. With vdd down the replica still holds vlg near 1.3 V, and with it the lower gates, and the sequencing rows hold without it (design note on power sequencing).
 
-With both drawn blocks extracted and the rest of the redesign in (design note on the pole budget), the departure between 1 and 100 MHz is at most 0.047 dB in the low range and 0.060 dB in the high range over the five corners, the peaking at most 0.11 and 0.06 dB, and the highest gain at ff_cold 10.53 dB.
+With both drawn blocks extracted and the rest of the redesign in (design note on the pole budget), the departure between 1 and 100 MHz is at most 0.059 dB in the low range and 0.029 dB in the high range over the five corners, the peaking at most 0.49 and 0.03 dB, and the highest gain at ff_cold 10.41 dB.
 
 ## Runs
 
-The figures of commit 3c3c338 are from its ac testbench netlists with the measurement above, at each corner's test code, run in ngspice on 2026-12-23. The stage split and the gate and mid-node shares are from the same ss_hot netlist, and the body experiments from that netlist with the input pair on its schematic. The figures after the fix are from `signoff sim signoff/wilstack.toml ac --samples 0` on 2026-12-23 with both drawn blocks extracted.
+The figures of commit 3c3c338 are from its ac testbench netlists with the measurement above, at each corner's test code, run in ngspice on 2026-12-23. The stage split and the gate and mid-node shares are from the same ss_hot netlist, and the body experiments from that netlist with the input pair on its schematic. The figures after the fix are from CI's run of commit 82db06d on 2026-12-23, with both drawn blocks extracted.

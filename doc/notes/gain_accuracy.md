@@ -94,3 +94,19 @@ The ac testbench's figures at the slow and fast corners in this note were measur
 ## Runs
 
 Every figure here is from `signoff sim` on the schematic on 2026-12-22: benches/gain_split.sp, benches/trim_sweep.sp and benches/ac.sp at the five corners and at 27 °C, 1.8 V and 3.3 V (`--at`), through crossings/wilstack_corners.toml, and operating points of the ac netlist with `--schematic`. The common-mode figures are from `make crossings` of the same day. The first circuit's figures are from the same benches on the netlists as they stood before these changes.
+
+## Four trim bits
+
+The test codes of the three-bit table ran from 2 at ff to 7 at ss, the top of the table, and 120 µA of iref ran ff_cold to code 0, so a part slower than the ss models, or one with iref off by 10%, had no code left. Process alone moves the code found at test by about 1.2 dB and iref's ±10% by about 0.2 dB more, which eight codes of at most 0.3 dB could not hold with a spare code each way. The trim now has four bits (trim3 to trim0), with branches of 8, 4, 2 and 1 units of about 2.5% of the load's conductance, all built from one 1.41 x 5.67 um strip. The test target is 9.45 dB, set so that the five corners sit symmetrically inside the 8 to 11 dB window.
+
+| Process | Code found at test, iref 100 µA | Codes at 90 and 110 µA | Step (dB) |
+|---|---|---|---|
+| ss | 10 | 11 and 9 | 0.16 to 0.23 |
+| tt | 7 | | 0.17 to 0.23 |
+| ff | 4 | 6 and 4 | 0.17 to 0.23 |
+
+The five corners then read 8.52 (ff_hot) to 10.41 dB (ff_cold) in the high range, 0.52 and 0.59 dB inside the limits, and -0.86 to 0.80 dB in the low range. R_S of the low range was shortened by 7% so that the low range sits as centred as the high one. The table is monotonic at ss, tt and ff in both ranges.
+
+When the lower output devices' bodies moved from the tail to their own sources, the stack's gain rose by about 0.9 dB and the test codes fell to 0 at ff. R_L and every trim unit were lowered by 10% together, which keeps the steps in dB and brings the codes back to the middle.
+
+The codes at test, the corner gains and the iref codes are from CI's run of commit 82db06d on 2026-12-23, and the steps from `make crossings` on the same commit.

@@ -72,6 +72,23 @@ From `signoff sim signoff/wilstack.toml model --corner tt --samples 0` at commit
 
 f_hp is 366 kHz, g_out 0.455 mS, C_out 356 fF, I_bias 11.05 mA a side, idd 11.6 mA and iddo 0.51 mA. The run took 4 min 6 s on one core. CI's run of commit 894633b gave the same figures at tt, and the shape errors above are from it. The datasheet gives the parameters at all five corners, where the bandwidth errors stay under 0.0003% and the shape errors lie between 0.55 and 0.75 dB in the low range and 0.15 and 0.22 dB in the high range.
 
+## Results after the flat band
+
+With the shelf removed, the zero across the high range's branch and the low range's load caps in, the model bench in CI's run of commit 82db06d gives the figures below at tt. The low range no longer peaks by 2 dB, so two poles now follow both ranges closely: the shape errors lie between 0.03 and 0.23 dB in the low range and 0.02 and 0.06 dB in the high range over the five corners. The fitted tanh still compresses early, by 3 to 15% of the transistors' 1 dB point over the corners (1.16 against 1.38 Vpp at ss_cold). The model rows still compare the model's -3 dB point with the one it was fitted to, so they cannot fail yet.
+
+| Figure | Low range | High range |
+|---|---|---|
+| Transistors' -3 dB bandwidth (MHz) | 2736.4 | 1662.0 |
+| Gain at 100 MHz, transistors and model (dB) | -0.065 | 9.430 |
+| g_m (mS) | 20.60 | 61.52 |
+| f0 (MHz) | 5104 | 5994 |
+| Q | 0.59 | 0.30 |
+| I_lim (mA) | 35.75 | 27.79 |
+| Output 1 dB compression of the model, 200 MHz (Vpp) | 2.19 | 1.70 |
+| Shape error, rms from 10 kHz to twice the bandwidth (dB) | 0.09 | 0.06 |
+
+f_hp is 55 kHz, g_out 0.742 mS, C_out 347 fF, I_bias 12.13 mA a side, idd 11.6 mA and iddo 0.47 mA. The model bench takes its -3 dB point against the gain at 100 MHz, while the ac testbench takes it against the highest gain from 1 MHz up, so its 1662 MHz differs from the ac row's 1652 MHz.
+
 ## Failures met
 
 The first fit took the pole pair from a linear least-squares fit of 1/|H|² - 1 = a f² + b f⁴ in hertz. The f⁴ column was so much larger than the f² column that the solver dropped it, and every pair came out at Q = 0.707. The fit now works in GHz.

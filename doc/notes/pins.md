@@ -18,12 +18,12 @@ The testbench open_pins leaves all five pins open behind 0.2 pF pads, with their
 
 | Corner | Gain, pins open (dB) | Gain at the code found at test, low range (dB) |
 |---|---|---|
-| tt | -0.17 | 0.05 |
-| ss_cold | -0.68 | 0.12 |
-| ss_hot | -1.40 | -0.62 |
-| ff_cold | 1.31 | 0.92 |
-| ff_hot | -0.34 | -0.72 |
+| tt | -0.05 | -0.07 |
+| ss_cold | -0.48 | 0.17 |
+| ss_hot | -1.17 | -0.55 |
+| ff_cold | 1.37 | 0.80 |
+| ff_hot | -0.30 | -0.86 |
 
-An open part reads the low range's limits of ±1.5 dB at every corner, but with only 0.1 dB to spare at ss_hot, because code 0111 leaves the process untrimmed. A part is meant to be trimmed at test. open_pins_stress reads 1.655 V at ss_cold on the schematic.
+An open part holds the low range's limits of ±1.5 dB at every corner, with 0.13 dB to spare at ff_cold, because code 0111 leaves the process untrimmed. A part is meant to be trimmed at test. open_pins_stress reads 1.655 V at ss_cold.
 
-The figures are from `signoff sim signoff/wilstack.toml ac open_pins --samples 0` with both drawn blocks extracted on 2026-12-23, the gate levels from open_pins and stress_sine at tt, ss_cold and ff_hot at vdd 1.98 V on the schematic, and the stress figure from `signoff sim signoff/wilstack.toml open_pins_stress --corner ss_cold --schematic`, all on the same day.
+The gains and the stress figure are from CI's run of commit 82db06d on 2026-12-23, with both drawn blocks extracted, and the gate levels from open_pins and stress_sine at tt, ss_cold and ff_hot at vdd 1.98 V on the schematic the same day.

@@ -65,3 +65,17 @@ With vdd absent the output stack's tail had no path to vss, because the tail sin
 A res_high_po of about 50 kohm (xrbleed) from the tail to vss now holds the tail at 0.88 V at ss_cold with vddo alone (mid at 1.83 V, the lower gates at 1.41 V). Once vdd is up the tail sits at 0.37 V at ss_cold (the end of the vdd-after-vddo waveform in CI's run of 2026-12-23), so the bleed draws under 10 uA against 24 mA in the sink. The same ramp then peaks at 1.754 V at ss_cold, drain to source on the n-side upper device 5.0 us into the ramp. The bleed is drawn as eight 0.35 um strips under the stack's trunks, tied to the right sink's drain bus and to the vss trunk.
 
 The figures are from the sequencing and sequencing_vddo testbenches through `signoff sim signoff/wilstack.toml sequencing sequencing_vddo --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic` on 2026-12-22, after the tail bleed went in, with the ac, power and stress_sine testbenches at tt on the schematic before it. The currents, the iref step, the kick and the vdd-after-vddo ramps are from transients and operating points of the sequencing testbench's netlist run in ngspice on the same day.
+
+## Without the lower-gate keeper
+
+The lower-gate keeper (470 kohm into each lower gate from a 1.0 V tap of vddo) was removed when R_b grew to 300 kohm, because through so large an R_b it would have pulled each running lower gate about 0.2 V under vlg. With vdd down, vlg is held near 1.3 V by the replica and its p-well bleed, and R_b carries no current, so the lower gates sit at vlg. The lower devices' bodies now sit at their own sources as well. Every case still holds at every corner, and the vdd ramp after vddo no longer sets the worst figure on the upper devices.
+
+| Corner | sequencing (V) | Worst device and case | sequencing_vddo (V) | Worst device and case |
+|---|---|---|---|---|
+| tt | 1.668 | xbias.xmscm, vdd alone | 1.558 | an input device, vdd after vddo |
+| ss_cold | 1.675 | xbias.xmscm, vdd alone | 1.657 | xbias.xmsh, vdd after vddo |
+| ss_hot | 1.667 | xbias.xmscm, vdd alone | 1.559 | an input device, vdd after vddo |
+| ff_cold | 1.667 | xbias.xmscm, vdd alone | 1.556 | an input device, vdd after vddo |
+| ff_hot | 1.661 | xbias.xmscm, vdd alone | 1.557 | an input device, vdd after vddo |
+
+These are from CI's run of commit 82db06d on 2026-12-23, with both drawn blocks extracted. The peak-stress scan takes the worst over all five cases, and the raw file that sets each figure names its case.
