@@ -55,8 +55,8 @@ The plan was reviewed before any circuit existed by working concrete cases throu
    * - R9
      - vddo up with vdd or iref absent: mid settles near 1.9 V against a lower device at 0 V.
      - serious
-     - A lower-gate keeper from vddo holds the lower gates near 1.0 V while the bias tree is off.
-     - sequencing_vddo at all five corners, at most 1.756 V (ss_cold, vdd ramped after vddo), once the follower sources, the replica's p-well and the stack's tail have bleeds to vss (design note on power sequencing).
+     - A lower-gate keeper from vddo held the lower gates near 1.0 V while the bias tree was off. It was removed when R_b grew to 300 kohm (U1), and the replica's p-well bleed now holds vlg, and through R_b the lower gates, near 1.3 V.
+     - sequencing_vddo at all five corners, at most 1.657 V (ss_cold, vdd ramped after vddo) in CI's run of commit 82db06d, once the follower sources, the replica's p-well and the stack's tail have bleeds to vss (design note on power sequencing).
    * - R10
      - Low range 6 dB past compression needs about ±1.0 V a side, beyond a bench clipped at the rails.
      - serious
@@ -258,6 +258,106 @@ The model, the planted faults and the finished stress scan were reviewed by runn
      - Each includes the trim search and runs at the test code. The stability testbench stays at 011, since its loop is broken.
      - p1db at ss_hot, 1.238 Vpp at code 111 against 1.289 Vpp at 011; every row holds at the four corners.
 
+Review of the whole driver
+--------------------------
+
+The driver with every row of the specification built was reviewed by reading its cells, testbenches, scan and model fit and by running cases that CI never uses. Every configuration then ended SIGNOFF PASS, and the findings below are what that verdict did not show. U5 and U6 are open and stand in signoff/pending. Unless a row says otherwise, the figures are from CI's run of commit 82db06d on 2026-12-23 (a clean clone, an empty HOME, every configuration SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - U1
+     - ss_hot, high range, code 7, both blocks extracted: against the flat band the bandwidth was 671 MHz, under 700 MHz, because a shelf 0.22 dB above the 100 MHz gain sat near 5.6 MHz. At ff_cold the highest gain was 11.01 dB.
+     - serious
+     - The ac testbench takes each -3 dB point against the highest gain from 1 MHz up. The shelf came from the upper gate's divider, which held the gate still below about 20 MHz, and from the 0.3 to 0.45 MHz coupling corner, not from the range switch's body. Each upper gate now has a resistor from its own output that gives the capacitive share at DC, and R_b is 300 kohm. A 0.7 pF zero cap across the high range's own branch, 85 fF across the pair outputs for the low range, the follower's 30 fF gate route and honest wire loads on the other schematic leaves set the pole budget (design notes on the flat band and the pole budget).
+     - ac at every corner: bw_high 1339 to 2066 MHz, bw_low 2211 to 3109 MHz, flat within 0.059 dB from 1 to 100 MHz, peaking at most 0.03 dB high and 0.49 dB low, highest gain at ff_cold 10.41 dB (rows flat_low, flat_high, peak_low, peak_high, gain_high_max). The 1 GHz stretch rows hold at every corner.
+   * - U2
+     - P1dB at ss_hot was 1.238 Vpp, and mismatch never ran there.
+     - serious
+     - The lock runs p1db's eight mismatch samples at ss_hot. The tail is 13% larger (27.2 mA), and each lower device's body sits at its own source, which raised the stack's gain and took swing off the input pair, which now sets the compression at ss_hot.
+     - p1db 1.36 Vpp at ss_hot, p1db_mismatch 1.326 to 1.367 Vpp over the eight samples at ss_hot.
+   * - U3
+     - iref at 80 µA gave 1.083 Vpp at tt, and 120 µA ran the test trim at ff_cold to code 0. No iref range was stated.
+     - serious
+     - The datasheet states 90 to 110 µA. The project's rows hold p1db at 90 µA, the gain and the trim code at both ends, and stress_over at 110 µA.
+     - p1db_iref_low 1.347 Vpp at ss_hot and 1.566 Vpp at tt, gain_high_iref 8.462 to 10.62 dB, trim_spare_iref codes 4 to 11, stress_over_iref_high 1.795 V at ss_cold (an input device after the range toggle, 5 mV under the limit; the lower devices' gate to body fell from 1.79 to 1.15 V with their bodies at their sources).
+   * - U4
+     - An open range pin sat at vdd/2, between the ranges, and an open trim pin turned its switch on.
+     - serious
+     - range has a series resistor and a pull-down, so open reads the low range. trim2 to trim0 are pulled up and trim3 is pulled down with a clamp follower that keeps its gate 0.3 V above vss at 1.98 V, so open reads code 0111 (design note on open pins).
+     - open_pins_gain -1.17 to 1.37 dB over the five corners, open_pins_mos 1.655 V at ss_cold.
+   * - U5
+     - The junction rows divide by the vddo peak, so the stack's deep n-well diode reads 1.000 everywhere and a core p-well driven past vdd would pass.
+     - serious
+     - Open: the scan is to judge each junction against its own well's rail.
+     - signoff/pending, junction_rail.
+   * - U6
+     - The model rows compare the model's -3 dB point with the one it was fitted to, so they read 1e-6 to 2e-4 % and cannot fail.
+     - serious
+     - Open: the model is to take its parameters from block runs and be compared with a separate run of the whole driver.
+     - signoff/pending, model_from_blocks.
+   * - U7
+     - The test trim picked code 7, the top of the table, at both ss corners.
+     - minor
+     - A fourth trim bit, steps of 0.16 to 0.23 dB, and a 9.45 dB target (design note on gain accuracy).
+     - trim_spare: codes 7 at tt, 10 at ss and 4 at ff. `make crossings`: trim_step at most 0.233 dB, trim_monotonic 0 at ss, tt and ff.
+   * - U8
+     - CI spent 11,200 s of testbench time in the models configuration, about 95 minutes on two cores.
+     - minor
+     - The compression searches of p1db and stress_over start near the compression point and step only until it is bracketed, the overdrive runs are 15 ns shorter, the model bench reuses the trim search's operating point, and every transient caps its time step at what its waveform needs. The trim search settles one bit at a time.
+     - About 4,260 s of testbenches over the three configurations, and 12 min 56 s for the whole of CI on eight cores. The time on two cores is in the README.
+   * - U9
+     - The README gave ten mismatch samples where p1db and stress take eight, and no document gave the input capacitance or the bandwidth from a 50 Ω source.
+     - minor
+     - The README gives each row's sample count, and the datasheet the input capacitance and the bandwidth from the source.
+     - README; datasheet, section on the input and step response: about 320 fF a pin in the low range and 420 fF in the high range, 1307 MHz from the source at ss_hot.
+
+Review of the margins plan
+--------------------------
+
+The plan for the margins work was read once more for demands that could not hold together or that broke a budget, and was corrected before the work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - V1
+     - The low range already peaked by 0.48 to 1.58 dB from the off range switch, and a cap across the whole R_S would put its zero four times lower in the low range.
+     - serious
+     - The zero cap sits across the high range's own branch only. The low range's peak came mostly from the pair sources' p-well junctions, and a cap across the pair outputs lowers the pole onto it.
+     - peak_low at most 0.49 dB (ff_hot), peak_high at most 0.03 dB.
+   * - V2
+     - With the shelf and 1 dB of peaking the high range's highest gain could have reached 11.4 dB at ff_cold.
+     - serious
+     - The gain rows read the 100 MHz gain, flat within 0.1 dB from 1 MHz, with high-range peaking under 0.5 dB and the highest gain under 11 dB.
+     - gain_high_max 10.41 dB at ff_cold, flat_high at most 0.029 dB.
+   * - V3
+     - A 0.25 V inner margin on every gate would have starved the range switch and the open trim switches.
+     - serious
+     - The margin applies only where a rail would otherwise put more than 1.8 V across a device (the PMOS trim switches). The range gate takes a series resistor and a pull-down.
+     - stress rows at trim codes 0000 and 1111: the trim3 switch peaks at 1.578 to 1.655 V; open_pins_gain holds at every corner.
+   * - V4
+     - 90 µA gave about 1.07 Vpp at ss_hot by scaling, 110 µA raised the overdrive gate-body stress, and process, iref and a spare code each way needed about ten codes.
+     - serious
+     - 13% more tail, stress_over at 110 µA as a row, and a fourth trim bit.
+     - p1db_iref_low 1.347 Vpp at ss_hot, stress_over_iref_high 1.795 V, trim_spare_iref 4 to 11.
+   * - V5
+     - The added rows and the next work's block runs would take the testbenches to about 13,000 s, far past an hour on two cores.
+     - serious
+     - A budget of about 6,000 s for both pieces of work, the specification's 30-minute aim, and the two-core time measured again after the next work.
+     - About 4,260 s of testbenches in CI's run of commit 82db06d.
+
 Planted faults
 --------------
 
@@ -278,8 +378,8 @@ Each fault is a patch that signoff applies to a copy of the project. Each must t
    * - tests/faults/stack_divider_swapped.patch
      - The two lengths of each upper-gate divider swapped, in the schematic and the layout alike.
      - spec:stress_sine_mos (output stack)
-     - The upper gates rest at 0.32 vddo, and an upper device takes 2.55 to 2.77 V drain to source over the five corners. LVS still matches.
+     - The upper gates rest at about 0.48 vddo, and an upper device takes 1.97 to 2.09 V drain to source over the five corners. LVS still matches.
    * - tests/faults/range_pin_resistor_to_vss.patch
-     - The range pin's resistor wired from rangeg to vss, like the divider's bottom resistor below it.
+     - The range pin's resistor wired from rangeg to vss, like the pull-down below it.
      - spec:gain_high
      - The range switch stays off, so the high range keeps the low range's degeneration: 0.81 dB in place of 9.57 dB at tt. The model bench's fitted g_m of the high range falls from 61.89 to 22.45 mS at tt, f0_high from 4834 to 4011 MHz and q_high from 0.20 to 0.74.
