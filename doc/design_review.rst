@@ -186,7 +186,7 @@ The first revision of the gain-accuracy plan asked for a stack gain near 1.0, R_
      - Overdrive at ss_cold with R_D/2 of 40 Ω puts 1.78 to 1.83 V gate to body on a lower device.
      - serious
      - Same bound on R_D/2.
-     - stress_over at ss_cold: 1.658 V gate to body on a lower device after the toggle, 8 mV over the plan's 1.65 V line for splitting the lower p-well. The p-well is not split yet; the row's 1.8 V holds with 0.14 V to spare.
+     - stress_over at ss_cold read 1.658 V gate to body on a lower device after the toggle, over the plan's 1.65 V line for splitting the lower p-well, and 1.79 V with iref at 110 µA once the tail grew (U3). The lower p-well is now split, each device's body at its own source, and the lower devices read 1.145 V gate to body at most (CI's run of commit 82db06d).
    * - P4
      - The stated gm shares were out of reach at the stated sizes, and gm explained about half of the drift.
      - serious
