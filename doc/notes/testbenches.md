@@ -27,3 +27,14 @@ The trim search ran at 1.8 V and 3.3 V and then set the supplies back from the v
 ## Trim code of the sine and PRBS testbenches
 
 p1db, hd3, power, function, eye and fullscale_low ran at the fixture's default code, 011, where a trimmed part runs at the code found at test (111 at ss, 010 at ff). Each now includes the trim search, as the ac testbench does, and runs at the code it finds. With the test code, p1db reads 1.238 Vpp at ss_hot against 1.289 Vpp at 011, and every row still holds at the four corners. The stability testbench stays at 011, because it breaks the common-mode loop, which the search needs closed. The stress testbenches run codes 000 and 111, the ends of the table.
+
+## Shorter runs
+
+CI's testbenches took about 11,200 s in the models configuration alone. The figures are now kept with less work:
+
+- The trim search settles the code one bit at a time from trim3 down, since the table rises with the code, and then compares the code with the one above it: six AC points in place of sixteen.
+- p1db and the compression search of stress_over keep their level grids but start near the compression point and step only until the 1 dB point is bracketed, then interpolate between the same two levels as the full sweep: three to five transients in place of up to fourteen.
+- The overdrive runs of stress_over toggle the range at 15 ns and stop at 35 ns, in place of 25 and 50 ns. A shorter lead-in raised the peak at the toggle by 3.7 mV at ff_cold, so it was kept at 15 ns.
+- The model bench's high range reuses the operating point that the trim search leaves, and every transient caps its time step at what its waveform needs (20 ps for the 200 MHz and PRBS records, 10 ps for fullscale_low, 20 ns for the sequencing ramps).
+
+On the schematics at tt, p1db runs four times faster, stress_over 2.8 times and the model bench 1.9 times, and every figure stays within 0.3% (5 mV for stress) at tt, ss_hot and ff_cold. The 15 to 30 ns measuring window stays, because near compression at ff_cold the gain still falls by 0.01 to 0.02 dB a period there, and a 10 to 15 ns window moved p1db by 1.8%. The three configurations' testbenches then took about 4,260 s in CI's run of commit 82db06d.
