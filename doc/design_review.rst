@@ -311,7 +311,7 @@ The driver with every row of the specification built was reviewed by reading its
      - CI spent 11,200 s of testbench time in the models configuration, about 95 minutes on two cores.
      - minor
      - The compression searches of p1db and stress_over start near the compression point and step only until it is bracketed, the overdrive runs are 15 ns shorter, the model bench reuses the trim search's operating point, and every transient caps its time step at what its waveform needs. The trim search settles one bit at a time.
-     - About 4,260 s of testbenches over the three configurations, and 12 min 56 s for the whole of CI on eight cores. The time on two cores is in the README.
+     - About 4,260 s of testbenches over the three configurations, 12 min 56 s for the whole of CI on eight cores (commit 82db06d) and 39 min 38 s on two (`taskset -c 0,1 bash .ci/run`, commit 88bea3e).
    * - U9
      - The README gave ten mismatch samples where p1db and stress take eight, and no document gave the input capacitance or the bandwidth from a 50 Ω source.
      - minor
