@@ -74,8 +74,10 @@ foreach range 0 1
       let fsmhz = f3s/1e6
       echo "bw_source_{$name}_mhz = $&fsmhz"
     end
-    let cinff = cin100*1e15
-    echo "cin_{$name}_ff = $&cinff"
+    if cin100 > 0
+      let cinff = cin100*1e15
+      echo "cin_{$name}_ff = $&cinff"
+    end
   end
 end
 .endc

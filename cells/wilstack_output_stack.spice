@@ -16,8 +16,8 @@ xlp mid_p lg_p src_p src_p sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=36 ad=54 as=5
 xln mid_n lg_n src_n src_n sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=36 ad=54 as=54 pd=390 ps=390   $ lower device, gm near 0.1 S
 
 * tail sink
-* P1dB follows the tail. 24 mA left 1.238 Vpp at ss_hot and about 1.11 Vpp
-* with iref 10% low, so the sink is 13% wider at the same 20 uA/um, which
+* P1dB follows the tail. 24 mA left 1.238 Vpp at ss_hot, which scales to about
+* 1.11 Vpp with iref 10% low, so the sink is 13% wider at the same 20 uA/um, which
 * keeps Vdsat near 0.15 V against 0.3 V of tail.
 xtail tail ntail vss vss sky130_fd_pr__nfet_01v8 w=1360 l=0.5 nf=68 ad=204 as=204 pd=1428 ps=1428   $ 27.2 mA at 20 uA/um
 

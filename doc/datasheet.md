@@ -109,7 +109,7 @@ Both ranges are flat within 0.06 dB from 1 to 100 MHz at every corner. The high 
 
 The figures above are taken at the input pins. From a 50 Ω source a side with the 0.2 pF pad, which the testbenches include, the high range reaches 1307 MHz at ss_hot and 1597 MHz at tt, and the low range 2213 and 2672 MHz. Each input pin presents about 320 fF in the low range and 420 fF in the high range at 100 MHz, pad excluded, over all five corners.
 
-A full-scale transition in the high range (the source stepping from -0.2 V to +0.2 V differential in 50 ps, about 0.9 V at the output) settles to within 1% of its final value in 547 ps at ss_hot, 534 ps at tt and 345 ps at ff_cold. The coupling into the output stack then droops by about 0.4% in 10 ns.
+A full-scale transition in the high range (the source stepping from -0.2 V to +0.2 V differential in 50 ps, about 0.9 V at the output) settles to within 1% of its final value in 547 ps at ss_hot, 534 ps at tt and 345 ps at ff_cold. The coupling into the output stack then droops by 0.3 to 0.5% in 10 ns, computed from the coupling corners above.
 
 These figures are from CI's run of commit 82db06d (ac testbench) and from `signoff sim signoff/wilstack.toml step --corner ss_hot,tt,ff_cold` on the same commit (benches/step.sp), both with the drawn blocks extracted.
 

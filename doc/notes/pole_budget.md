@@ -41,4 +41,4 @@ The output caps were first drawn as 5.5 um squares, sized at 2 fF/um² for 38 fF
 
 ## Runs
 
-The poles are from ngspice runs on the ac testbench netlists at ss_hot, with a differential test current on each node, on 2026-12-23: the netlist of commit 3c3c338 and the one of CI's run of commit 82db06d, both with both drawn blocks extracted. The results table is from that CI run. The contributions to the low range's peaking are from the ac testbench's netlist at tt with each element removed in turn, on the same day.
+The poles are from ngspice runs on the ac testbench netlists at ss_hot, with a differential test current on each node, on 2026-12-23: the netlist of commit 3c3c338 and the one of CI's run of commit 82db06d, both with both drawn blocks extracted. The results table is from that CI run. The contributions to the low range's peaking are from the ac testbench's netlist at tt with each element removed in turn, on the same day. The branch resistance, the cap values and the zero's frequency are computed from the kit's sheet resistance and cap density at the high corners, not measured.
