@@ -24,9 +24,21 @@ LISTING_LINE = re.compile(r"\s*\d+ : (\S.*)")
 KIT_CARD = re.compile(r"[a-z]sky130_fd_pr__\w+")
 BIN_SUFFIX = re.compile(r"\.\d+$")
 BLANKS = re.compile(rb"\s*")
+GROUND = "0"
+RAILS = ("vdd", "vddo")
+CORE_RAIL = "vdd"
+
+# The output stack and the bias tree's replicas of it sit on the substrate but
+# work from vddo. Every other substrate device is judged against the core rail.
+DOMAINS = {
+    "xdut.xstack": "vddo",
+    "xdut.xbias.xmrs": "vddo",
+    "xdut.xbias.xmsh": "vddo",
+}
 
 Device = namedtuple("Device", "name kind nodes")
 Peak = namedtuple("Peak", "value device raw time")
+Share = namedtuple("Share", "value peak rail volts")
 Plot = namedtuple("Plot", "name variables columns")
 
 
@@ -211,6 +223,61 @@ def read_plot(path, data, position):
     return Plot(header.get("plotname", ""), variables, columns), position
 
 
+# Place every junction under a rail
+
+def domain_rail(name, domains, core_rail):
+    best = None
+    for prefix, rail in domains.items():
+        if name == prefix or name.startswith(prefix + "."):
+            if best is None or len(prefix) > len(best):
+                best = prefix
+    return core_rail if best is None else domains[best]
+
+
+def place_junctions(devices, rails, domains, core_rail):
+    """Return the rail of each device's well and the diodes tied rail to rail."""
+    # map each p-well to the rail of its deep n-well
+    wells = {}
+    tied = set()
+    for device in devices:
+        if device.kind != "diode":
+            continue
+        anode, cathode = device.nodes["a"], device.nodes["c"]
+        if cathode not in rails:
+            raise ScanError(f"diode {device.name} has its cathode on {cathode}, "
+                            f"which is not a rail ({', '.join(rails)})")
+        if anode in rails or anode == GROUND:
+            tied.add(device.name)
+        elif wells.setdefault(anode, (cathode, device.name))[0] != cathode:
+            raise ScanError(f"p-well {anode} sits on {wells[anode][0]} through {wells[anode][1]} "
+                            f"and on {cathode} through {device.name}")
+
+    # find the rail of each MOS body
+    placed = {}
+    for device in devices:
+        if device.kind == "diode":
+            placed[device.name] = device.nodes["c"]
+            continue
+        body = device.nodes["b"]
+        if body in rails:
+            rail = body
+        elif body in wells:
+            rail = wells[body][0]
+        elif body == GROUND:
+            rail = domain_rail(device.name, domains, core_rail)
+            if rail not in rails:
+                raise ScanError(f"{device.name} is in the domain of {rail}, which is not a rail")
+        else:
+            raise ScanError(f"cannot place the junctions of {device.name}: its body {body} is not a rail, "
+                            "not a p-well with a diode to a rail and not ground")
+        placed[device.name] = rail
+
+    if devices and len(tied) == len(devices):
+        raise ScanError(f"every junction is tied rail to rail ({', '.join(sorted(tied))}), "
+                        "so none can set junction_ratio")
+    return placed, tied
+
+
 # Find the peaks
 
 def peak_abs(difference):
@@ -234,29 +301,39 @@ def junction_sides(device, volts):
 
 
 def node_volts(plot, node, device, raw_path):
-    if node == "0":
+    if node == GROUND:
         return np.zeros(len(plot.columns[plot.variables[0]]))
     if node not in plot.columns:
         raise ScanError(f"node {node} of {device.name} is missing from {raw_path}")
     return plot.columns[node]
 
 
-def scan(listing_path, raw_paths, supply, supply_volts=None):
+def scan(listing_path, raw_paths, rails=RAILS, rail_volts=None, domains=None, core_rail=CORE_RAIL):
     say(f"reading listing {listing_path}")
     devices = read_listing(listing_path)
     mos = [device for device in devices if device.kind != "diode"]
-    diodes = [device for device in devices if device.kind == "diode"]
-    say(f"mapped {len(mos)} MOS and {len(diodes)} diodes")
+    say(f"mapped {len(mos)} MOS and {len(devices) - len(mos)} diodes")
+
+    rails = [vector_key(rail) for rail in rails]
+    fixed = {vector_key(rail): volts for rail, volts in (rail_volts or {}).items()}
+    domains = DOMAINS if domains is None else domains
+    placed, tied = place_junctions(devices, rails, domains, vector_key(core_rail))
     if not mos:
         raise ScanError(f"no MOS found in {listing_path}")
+    for rail in rails:
+        count = sum(1 for name, where in placed.items() if where == rail and name not in tied)
+        say(f"judging {count} devices against {rail}")
+    say(f"found {len(tied)} diodes tied rail to rail")
 
-    supply = vector_key(supply)
     result = {
         "stress": dict.fromkeys(STRESS_KINDS),
         "junction": None,
         "ratio": None,
-        "devices": {device.name: {"kind": device.kind} for device in devices},
+        "rails": {},
+        "tied": {},
+        "devices": {device.name: {"kind": device.kind, "rail": placed[device.name]} for device in devices},
     }
+    needed = sorted(set(placed.values()) - set(fixed))
     for raw_path in raw_paths:
         raw_name = Path(raw_path).name
         plots = read_raw(raw_path)
@@ -265,19 +342,14 @@ def scan(listing_path, raw_paths, supply, supply_volts=None):
         if not transient:
             raise ScanError(f"raw file {raw_path} has no transient plot")
 
-        supply_peak = supply_volts
-        file_junction = None
+        file_peaks = {}
+        rail_peaks = {}
         for plot in transient:
             time = plot.columns[plot.variables[0]]
             if len(time) == 0:
                 raise ScanError(f"raw file {raw_path} has a transient plot with no points")
-            if supply_volts is None:
-                if supply not in plot.columns:
-                    raise ScanError(f"supply node {supply} is missing from {raw_path}")
-                peak = float(plot.columns[supply].max())
-                supply_peak = peak if supply_peak is None else max(supply_peak, peak)
 
-            for device in mos + diodes:
+            for device in devices:
                 volts = {terminal: node_volts(plot, node, device, raw_path)
                          for terminal, node in device.nodes.items()}
                 record = result["devices"][device.name]
@@ -295,17 +367,34 @@ def scan(listing_path, raw_paths, supply, supply_volts=None):
                     difference = first - second
                     index = int(difference.argmax())
                     peak = Peak(float(difference[index]), device.name, raw_name, float(time[index]))
-                    record["junction"] = better(record.get("junction"), peak)
-                    file_junction = better(file_junction, peak)
+                    file_peaks[device.name] = better(file_peaks.get(device.name), peak)
 
-        if supply_peak is None or supply_peak <= 0:
-            raise ScanError(f"supply node {supply} never rises above 0 V in {raw_path}")
-        ratio = file_junction.value / supply_peak
-        if result["ratio"] is None or ratio > result["ratio"]:
-            result["ratio"] = ratio
-            result["junction"] = file_junction
-            result["supply_peak"] = supply_peak
+            # measure the rails
+            for rail in needed:
+                if rail not in plot.columns:
+                    raise ScanError(f"rail node {rail} is missing from {raw_path}")
+                rail_peaks[rail] = max(rail_peaks.get(rail, -np.inf), float(plot.columns[rail].max()))
 
+        rail_values = {**rail_peaks, **fixed}
+        for rail in needed:
+            if rail_values[rail] <= 0:
+                raise ScanError(f"rail {rail} never rises above 0 V in {raw_path}")
+
+        # divide each junction by the rail of its own well
+        for device in devices:
+            peak = file_peaks[device.name]
+            rail = placed[device.name]
+            share = Share(peak.value / rail_values[rail], peak, rail, rail_values[rail])
+            record = result["devices"][device.name]
+            record["junction"] = better(record.get("junction"), peak)
+            record["share"] = better(record.get("share"), share)
+            if device.name in tied:
+                result["tied"][device.name] = better(result["tied"].get(device.name), share)
+            else:
+                result["rails"][rail] = better(result["rails"].get(rail), share)
+                result["junction"] = better(result["junction"], share)
+
+    result["ratio"] = result["junction"].value
     return result
 
 
@@ -342,11 +431,61 @@ def describe(peak):
 def report(result):
     for kind in STRESS_KINDS:
         print(f"worst {kind} {describe(result['stress'][kind])}")
-    print(f"worst junction reverse bias {describe(result['junction'])}, "
-          f"against a supply peak of {result['supply_peak']:.4f} V")
+    worst = result["junction"]
+    print(f"worst junction reverse bias {describe(worst.peak)}, "
+          f"against its well's rail {worst.rail} at {worst.volts:.4f} V")
+    for rail, share in sorted(result["rails"].items()):
+        print(f"worst share of {rail} {share.value:.4f}, {describe(share.peak)} against {share.volts:.4f} V")
+    for name, share in result["tied"].items():
+        print(f"diode {name} tied rail to rail, not counted: share of {share.rail} {share.value:.4f}, "
+              f"{describe(share.peak)} against {share.volts:.4f} V")
     mos_peak = max(peak.value for peak in result["stress"].values())
     print(f"mos_peak_v = {mos_peak:.4f}")
     print(f"junction_ratio = {result['ratio']:.4f}")
+
+
+def parse_pairs(option, values):
+    pairs = []
+    for value in values or []:
+        name, equals, setting = value.partition("=")
+        name, setting = name.strip().lower(), setting.strip().lower()
+        if not equals or not name or not setting:
+            raise ScanError(f"bad {option} '{value}': expected NAME=VALUE")
+        pairs.append((name, setting, value))
+    return pairs
+
+
+def parse_options(options):
+    rails = [rail.strip().lower() for rail in options.rail or RAILS]
+    for rail in rails:
+        if not rail or rail == GROUND:
+            raise ScanError(f"bad --rail '{rail}': a rail must be a named net, not ground")
+    listed = ", ".join(rails)
+    core_rail = options.core_rail.strip().lower()
+    if core_rail not in rails:
+        raise ScanError(f"core rail {core_rail} is not a rail ({listed})")
+
+    # read the fixed rail values
+    rail_volts = {}
+    for name, setting, value in parse_pairs("--rail-volts", options.rail_volts):
+        if name not in rails:
+            raise ScanError(f"bad --rail-volts '{value}': {name} is not a rail ({listed})")
+        try:
+            volts = float(setting)
+        except ValueError:
+            raise ScanError(f"bad --rail-volts '{value}': {setting} is not a number") from None
+        if not np.isfinite(volts) or volts <= 0:
+            raise ScanError(f"bad --rail-volts '{value}': the rail must be above 0 V")
+        rail_volts[name] = volts
+
+    # add the domain prefixes to the table
+    domains = dict(DOMAINS)
+    for prefix, rail, value in parse_pairs("--domain", options.domain):
+        prefix = prefix.rstrip(".")
+        if not prefix or rail not in rails:
+            raise ScanError(f"bad --domain '{value}': expected PREFIX=RAIL with RAIL one of {listed}")
+        domains[prefix] = rail
+    return rails, rail_volts, domains, core_rail
 
 
 def main(argv=None):
@@ -354,13 +493,19 @@ def main(argv=None):
     parser.add_argument("raw", nargs="*", help="raw files (default: every *.raw in $SIGNOFF_DIR)")
     parser.add_argument("--listing", help=f"ngspice's expanded listing (default: $SIGNOFF_DIR/{LISTING_NAME})")
     parser.add_argument("--csv", help=f"per-device table (default: {CSV_NAME} beside the listing)")
-    parser.add_argument("--supply", default="vddo", help="node that scales the junction ratio")
-    parser.add_argument("--supply-volts", type=float,
-                        help="fixed supply for the junction ratio, for runs where a rail is off")
+    parser.add_argument("--rail", action="append", metavar="NAME",
+                        help=f"supply net that ties wells, repeatable (default: {' and '.join(RAILS)})")
+    parser.add_argument("--rail-volts", action="append", metavar="NAME=VOLTS",
+                        help="fixed value of a rail instead of its peak, for runs where a rail is off")
+    parser.add_argument("--domain", action="append", metavar="PREFIX=RAIL",
+                        help="rail of the substrate devices under an instance, added to the built-in table")
+    parser.add_argument("--core-rail", default=CORE_RAIL,
+                        help=f"rail of substrate devices under no domain prefix (default: {CORE_RAIL})")
     parser.add_argument("--expect", type=int, default=0, help="number of raw files that must be there")
     options = parser.parse_args(argv)
 
     try:
+        rails, rail_volts, domains, core_rail = parse_options(options)
         signoff_dir = os.environ.get("SIGNOFF_DIR")
         if options.listing:
             listing = Path(options.listing)
@@ -381,10 +526,8 @@ def main(argv=None):
         if options.expect and len(raws) != options.expect:
             raise ScanError(f"{len(raws)} raw files, expected {options.expect}: "
                             "a run of the testbench did not finish")
-        if options.supply_volts is not None and options.supply_volts <= 0:
-            raise ScanError("--supply-volts must be above 0")
 
-        result = scan(listing, raws, options.supply, options.supply_volts)
+        result = scan(listing, raws, rails, rail_volts, domains, core_rail)
         write_table(result, table)
         report(result)
     except ScanError as error:

@@ -21,6 +21,19 @@ import peak_stress  # noqa: E402
 
 TIME = [0.0, 1e-9, 2e-9, 3e-9]
 
+# The hierarchy case ties its pfet's n-well and its p-well's deep n-well to x1.deep
+HIER_RAILS = ["--rail", "vddo", "--rail", "x1.deep", "--core-rail", "vddo"]
+
+# Well case at rest: every MOS junction at 0 V, the p-wells at 0.5 V (vdd) and 1.0 V (vddo)
+WELL_NODES = {
+    "vdd": 1.8, "vddo": 3.3,
+    "xdut.cd": 0.5, "xdut.cg": 0.5, "xdut.cw": 0.5,
+    "xdut.od": 1.0, "xdut.og": 1.0, "xdut.ow": 1.0,
+    "xdut.pd": 1.8, "xdut.pg": 1.8,
+    "xdut.sd": 0.0, "xdut.sg": 0.0, "xdut.bd": 0.0, "xdut.md": 0.0, "xdut.bg": 0.0,
+}
+WELL_REST = 1.3 / 1.8
+
 
 def run_scan(*args, env=None, table=None):
     """Run the script, with its table in the given file or else in the run folder."""
@@ -46,16 +59,41 @@ def write_raw(path, nodes, time=TIME, binary=False):
 
 
 def pair_nodes(**changes):
-    """Return the pair case's nodes at 0 V and vddo at 3.3 V, with some waveforms changed."""
+    """Return the pair case's nodes at 0 V, vdd at 1.8 V and vddo at 3.3 V, with some waveforms changed."""
     names = ["da", "ga", "sa", "db", "gb", "sb", "bb"]
     nodes = {name: [0.0] * len(TIME) for name in names}
+    nodes["vdd"] = [1.8] * len(TIME)
     nodes["vddo"] = [3.3] * len(TIME)
     nodes.update(changes)
     return nodes
 
 
 def pair_scan(*raws):
-    return peak_stress.scan(CASES / "pair.lst", raws, "vddo")
+    return peak_stress.scan(CASES / "pair.lst", raws)
+
+
+def hier_scan(*raws, **options):
+    return peak_stress.scan(CASES / "hier.lst", raws, rails=("vddo", "x1.deep"), core_rail="vddo", **options)
+
+
+def well_nodes(changes=None):
+    """Return the well case's nodes at rest, with some held at other levels or given waveforms."""
+    nodes = {name: [value] * len(TIME) for name, value in WELL_NODES.items()}
+    for name, value in (changes or {}).items():
+        nodes[name] = list(value) if isinstance(value, list) else [value] * len(TIME)
+    return nodes
+
+
+def pulse(base, top):
+    return [base, top, base, base]
+
+
+def well_raw(tmp_path, changes=None, name="a.raw"):
+    return write_raw(tmp_path / name, well_nodes(changes))
+
+
+def well_scan(*raws, **options):
+    return peak_stress.scan(CASES / "wells.lst", raws, **options)
 
 
 # Check the generated cases
@@ -72,7 +110,7 @@ def test_cases_match_generator():
 
 @pytest.mark.parametrize("raw", ["hier_ascii.raw", "hier_binary.raw"])
 def test_hierarchy_known_answer(raw):
-    result = peak_stress.scan(CASES / "hier.lst", [CASES / raw], "vddo")
+    result = hier_scan(CASES / raw)
     devices = result["devices"]
     assert set(devices) == {"x1.xn", "x1.xinner.xp", "x1.xinner.xd", "x1.xinner.xs"}
 
@@ -91,14 +129,23 @@ def test_hierarchy_known_answer(raw):
             assert peak.value == pytest.approx(value, abs=1e-9), (device, kind)
             assert peak.time == pytest.approx(time), (device, kind)
 
-    assert result["junction"].device == "x1.xinner.xs"
-    assert result["ratio"] == pytest.approx(3.4 / 3.3, abs=1e-9)
+    # check the rails, with the ps2dn diode tied rail to rail and left out of the figure
+    rails = {name: record["rail"] for name, record in devices.items()}
+    assert rails == {"x1.xn": "vddo", "x1.xinner.xp": "x1.deep", "x1.xinner.xd": "x1.deep",
+                     "x1.xinner.xs": "x1.deep"}
+    assert list(result["tied"]) == ["x1.xinner.xs"]
+    assert result["tied"]["x1.xinner.xs"].value == pytest.approx(1.0, abs=1e-9)
+    assert result["junction"].peak.device == "x1.xinner.xd"
+    assert result["junction"].rail == "x1.deep"
+    assert result["ratio"] == pytest.approx(3.35 / 3.4, abs=1e-9)
+    assert result["rails"]["vddo"].value == pytest.approx(1.0 / 3.3, abs=1e-9)
 
 
 def test_hierarchy_printed_figures(tmp_path):
-    result = run_scan("--listing", CASES / "hier.lst", CASES / "hier_ascii.raw", table=tmp_path / "t.csv")
+    result = run_scan("--listing", CASES / "hier.lst", *HIER_RAILS, CASES / "hier_ascii.raw",
+                      table=tmp_path / "t.csv")
     assert result.returncode == 0
-    assert figures(result.stdout) == {"mos_peak_v": 2.6, "junction_ratio": 1.0303}
+    assert figures(result.stdout) == {"mos_peak_v": 2.6, "junction_ratio": 0.9853}
     assert "worst drain-source 2.6000 V on x1.xinner.xp in hier_ascii.raw at 3.0000 ns" in result.stdout
     assert "mapped 2 MOS and 2 diodes" in result.stdout
 
@@ -106,7 +153,7 @@ def test_hierarchy_printed_figures(tmp_path):
 def test_signoff_dir_default(tmp_path):
     shutil.copy(CASES / "hier.lst", tmp_path / "expanded.lst")
     shutil.copy(CASES / "hier_binary.raw", tmp_path / "b.raw")
-    result = run_scan(env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    result = run_scan(*HIER_RAILS, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0
     assert figures(result.stdout)["mos_peak_v"] == 2.6
     assert set(read_table(tmp_path / "peak_stress.csv")) == {"x1.xn", "x1.xinner.xp"}
@@ -116,7 +163,7 @@ def test_signoff_dir_default(tmp_path):
 
 def test_table_known_answer(tmp_path):
     table = tmp_path / "table.csv"
-    result = run_scan("--listing", CASES / "hier.lst", CASES / "hier_ascii.raw", table=table)
+    result = run_scan("--listing", CASES / "hier.lst", *HIER_RAILS, CASES / "hier_ascii.raw", table=table)
     assert result.returncode == 0
     rows = read_table(table)
     assert list(rows) == ["x1.xinner.xp", "x1.xn"]
@@ -166,7 +213,7 @@ def test_table_worst_time(tmp_path, wave, time):
 
 
 def test_table_unwritable_fails(tmp_path):
-    result = run_scan("--listing", CASES / "hier.lst", CASES / "hier_ascii.raw",
+    result = run_scan("--listing", CASES / "hier.lst", *HIER_RAILS, CASES / "hier_ascii.raw",
                       table=tmp_path / "no_such_folder" / "table.csv")
     assert result.returncode != 0
     assert "cannot write" in result.stderr
@@ -220,22 +267,210 @@ def test_worst_kind(tmp_path, changes, kind):
             assert float(value) <= 0.6
 
 
-@pytest.mark.parametrize("first, second, device", [(1.0, 1.5, "mb"), (1.5, 1.0, "xa")])
-def test_worst_junction_device(tmp_path, first, second, device):
+# xa sits on the substrate (vdd), mb in a p-well whose diode reads 3.3 V against vddo
+@pytest.mark.parametrize("first, second, device, ratio", [(2.0, 3.5, "xa", 2.0 / 1.8), (1.9, 3.6, "mb", 3.6 / 3.3)])
+def test_worst_junction_device(tmp_path, first, second, device, ratio):
     raw = write_raw(tmp_path / "a.raw", pair_nodes(da=[0, first, 0, 0], db=[0, 0, second, 0]))
     result = pair_scan(raw)
-    assert result["junction"].device == device
-    assert result["ratio"] == pytest.approx(1.5 / 3.3)
+    assert result["junction"].peak.device == device
+    assert result["ratio"] == pytest.approx(ratio)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_junction_ratio_per_file(tmp_path, reverse):
-    # the second file has the lower reverse bias but the higher share of its own supply
-    one = write_raw(tmp_path / "one.raw", pair_nodes(da=[1.0] * 4))
-    two = write_raw(tmp_path / "two.raw", pair_nodes(da=[0.9] * 4, vddo=[1.0, 2.0, 1.0, 1.0]))
+    # the second file has the lower reverse bias but the higher share of its own rail
+    one = write_raw(tmp_path / "one.raw", pair_nodes(da=[2.0] * 4))
+    two = write_raw(tmp_path / "two.raw", pair_nodes(da=[1.9] * 4, vdd=[1.0, 1.5, 1.0, 1.0]))
     result = pair_scan(*([two, one] if reverse else [one, two]))
-    assert result["junction"].raw == "two.raw"
-    assert result["ratio"] == pytest.approx(0.45)
+    assert result["junction"].peak.raw == "two.raw"
+    assert result["junction"].volts == pytest.approx(1.5)
+    assert result["ratio"] == pytest.approx(1.9 / 1.5)
+
+
+# Judge each junction against its own well's rail
+
+@pytest.mark.parametrize("changes, device, rail, ratio", [
+    ({"xdut.cd": pulse(0.5, 3.0)}, "xdut.xnc", "vdd", 2.5 / 1.8),
+    ({"xdut.od": pulse(1.0, 3.5)}, "xdut.xno", "vddo", 2.5 / 3.3),
+    ({"xdut.pd": pulse(1.8, 0.36)}, "xdut.xpc", "vdd", 1.44 / 1.8),
+    ({"xdut.sd": pulse(0.0, 3.0)}, "xdut.xstack.xn", "vddo", 3.0 / 3.3),
+    ({"xdut.bd": pulse(0.0, 3.0)}, "xdut.xbias.xmrs", "vddo", 3.0 / 3.3),
+    ({"xdut.md": pulse(0.0, 1.5)}, "xdut.xbias.xm0", "vdd", 1.5 / 1.8),
+])
+def test_well_known_answer(tmp_path, changes, device, rail, ratio):
+    result = well_scan(well_raw(tmp_path, changes))
+    worst = result["junction"]
+    assert worst.peak.device == device
+    assert worst.rail == rail
+    assert worst.peak.time == pytest.approx(1e-9)
+    assert result["ratio"] == pytest.approx(ratio, abs=1e-9)
+    assert result["devices"][device]["rail"] == rail
+
+
+@pytest.mark.parametrize("changes, ratio, line", [
+    ({"xdut.cd": pulse(0.5, 3.0)}, 1.3889, "2.5000 V on xdut.xnc in a.raw at 1.0000 ns, "
+                                           "against its well's rail vdd at 1.8000 V"),
+    ({"xdut.od": pulse(1.0, 3.5)}, 0.7576, "2.5000 V on xdut.xno in a.raw at 1.0000 ns, "
+                                           "against its well's rail vddo at 3.3000 V"),
+])
+def test_well_printed_figures(tmp_path, changes, ratio, line):
+    # a core p-well driven past vdd must read above 1, the same bias on a vddo well below it
+    result = run_scan("--listing", CASES / "wells.lst", well_raw(tmp_path, changes), table=tmp_path / "t.csv")
+    assert result.returncode == 0
+    assert figures(result.stdout) == {"mos_peak_v": 2.5, "junction_ratio": ratio}
+    assert f"worst junction reverse bias {line}" in result.stdout
+
+
+def test_well_rail_lines(tmp_path):
+    raw = well_raw(tmp_path, {"xdut.od": pulse(1.0, 3.5)})
+    result = run_scan("--listing", CASES / "wells.lst", raw, table=tmp_path / "t.csv")
+    assert result.returncode == 0
+    lines = result.stdout.splitlines()
+    assert "worst share of vdd 0.7222, 1.3000 V on xdut.xwc in a.raw at 0.0000 ns against 1.8000 V" in lines
+    assert "worst share of vddo 0.7576, 2.5000 V on xdut.xno in a.raw at 1.0000 ns against 3.3000 V" in lines
+    assert set(figures(result.stdout)) == {"mos_peak_v", "junction_ratio"}
+
+
+def test_tied_diode_not_counted(tmp_path):
+    # the ps2dn diode reads exactly vddo but the figure stays with the core p-well's diode
+    raw = well_raw(tmp_path)
+    result = well_scan(raw)
+    assert list(result["tied"]) == ["xdut.xdn"]
+    assert result["tied"]["xdut.xdn"].value == pytest.approx(1.0)
+    assert result["junction"].peak.device == "xdut.xwc"
+    assert result["ratio"] == pytest.approx(WELL_REST)
+    assert result["rails"]["vddo"].peak.device == "xdut.xwo"
+
+    printed = run_scan("--listing", CASES / "wells.lst", raw, table=tmp_path / "t.csv")
+    assert printed.returncode == 0
+    assert ("diode xdut.xdn tied rail to rail, not counted: share of vddo 1.0000, "
+            "3.3000 V on xdut.xdn in a.raw at 0.0000 ns against 3.3000 V") in printed.stdout
+    assert figures(printed.stdout)["junction_ratio"] == 0.7222
+
+
+def test_only_tied_diodes_fail(tmp_path):
+    result = run_scan("--listing", CASES / "wells_tied_only.lst", well_raw(tmp_path), table=tmp_path / "t.csv")
+    assert result.returncode != 0
+    assert "every junction is tied rail to rail (xdut.xdn)" in result.stderr
+    assert "junction_ratio" not in result.stdout
+
+
+@pytest.mark.parametrize("core, output, device, ratio", [
+    (1.5, 2.9, "xdut.xno", 2.9 / 3.3),
+    (1.7, 2.9, "xdut.xnc", 1.7 / 1.8),
+])
+def test_worst_rail(tmp_path, core, output, device, ratio):
+    raw = well_raw(tmp_path, {"xdut.cd": pulse(0.5, 0.5 + core), "xdut.od": pulse(1.0, 1.0 + output)})
+    result = well_scan(raw)
+    assert result["junction"].peak.device == device
+    assert result["ratio"] == pytest.approx(ratio)
+    assert result["rails"]["vdd"].value == pytest.approx(core / 1.8)
+    assert result["rails"]["vddo"].value == pytest.approx(output / 3.3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_rail_file(tmp_path, reverse):
+    # the lower core rail of the second file makes its smaller bias the worse one
+    one = well_raw(tmp_path, {"xdut.cd": pulse(0.5, 2.0)}, "one.raw")
+    two = well_raw(tmp_path, {"xdut.cd": pulse(0.5, 1.9), "vdd": 1.6}, "two.raw")
+    result = well_scan(*([two, one] if reverse else [one, two]))
+    assert result["junction"].peak.raw == "two.raw"
+    assert result["junction"].volts == pytest.approx(1.6)
+    assert result["ratio"] == pytest.approx(1.4 / 1.6)
+
+
+def test_domain_prefix():
+    domains = {"xdut.xstack": "vddo", "xdut": "vddo", "xdut.xbias": "vdd"}
+    assert peak_stress.domain_rail("xdut.xstack.x5", domains, "vdd") == "vddo"
+    assert peak_stress.domain_rail("xdut.xbias.xm0", domains, "vdd") == "vdd"
+    assert peak_stress.domain_rail("xdut.xpair.x2", domains, "vdd") == "vddo"
+    assert peak_stress.domain_rail("x1.xn", domains, "vdd") == "vdd"
+    assert peak_stress.domain_rail("xdut.xbias.xmrsx", peak_stress.DOMAINS, "vdd") == "vdd"
+    assert peak_stress.domain_rail("xdut.xbias.xmrs", peak_stress.DOMAINS, "vdd") == "vddo"
+
+
+@pytest.mark.parametrize("options, ratio", [
+    ([], 1.5 / 3.3),
+    (["--domain", "xdut.xstack.=vdd"], 1.5 / 1.8),
+    (["--domain", "xdut.xstack.xn=vdd", "--domain", "xdut.xstack=vddo"], 1.5 / 1.8),
+    (["--core-rail", "vddo", "--domain", "xdut.xstack=vdd"], 1.5 / 1.8),
+])
+def test_domain_options(tmp_path, options, ratio):
+    raw = well_raw(tmp_path, {"xdut.sd": pulse(0.0, 1.5)})
+    result = run_scan("--listing", CASES / "wells.lst", *options, raw, table=tmp_path / "t.csv")
+    assert result.returncode == 0
+    assert figures(result.stdout)["junction_ratio"] == round(max(ratio, WELL_REST), 4)
+
+
+def test_core_rail_option(tmp_path):
+    result = well_scan(well_raw(tmp_path, {"xdut.md": pulse(0.0, 1.5)}), core_rail="vddo")
+    assert result["devices"]["xdut.xbias.xm0"]["rail"] == "vddo"
+    assert result["devices"]["xdut.xbias.xm0"]["share"].value == pytest.approx(1.5 / 3.3)
+    assert result["junction"].peak.device == "xdut.xwc"
+
+
+@pytest.mark.parametrize("listing, options, message", [
+    ("wells_unplaced.lst", [], "cannot place the junctions of xdut.xnc: its body xdut.cw is not a rail"),
+    ("wells_two_rails.lst", [], "p-well xdut.cw sits on vdd through xdut.xwc and on vddo through xdut.xwo"),
+    ("hier.lst", [], "diode x1.xinner.xd has its cathode on x1.deep, which is not a rail (vdd, vddo)"),
+    ("wells.lst", ["--rail", "vdd"], "diode xdut.xwo has its cathode on vddo, which is not a rail (vdd)"),
+])
+def test_unplaced_junction_fails(tmp_path, listing, options, message):
+    table = tmp_path / "t.csv"
+    result = run_scan("--listing", CASES / listing, *options, well_raw(tmp_path), table=table)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not table.exists()
+
+
+def test_domain_off_the_rails_fails():
+    with pytest.raises(peak_stress.ScanError, match="x1.xn is in the domain of vdd, which is not a rail"):
+        hier_scan(CASES / "hier_ascii.raw", domains={"x1": "vdd"})
+
+
+def test_rail_volts_replaces_the_peak(tmp_path):
+    raw = well_raw(tmp_path, {"xdut.cd": pulse(0.5, 3.0)})
+    result = run_scan("--listing", CASES / "wells.lst", "--rail-volts", "vdd=2", raw, table=tmp_path / "t.csv")
+    assert result.returncode == 0
+    assert figures(result.stdout)["junction_ratio"] == 1.25
+    assert "against its well's rail vdd at 2.0000 V" in result.stdout
+
+
+def test_rail_volts_stands_in_for_a_rail_that_is_off(tmp_path):
+    # vdd absent, as in a sequencing run with vddo alone
+    raw = well_raw(tmp_path, {"vdd": 0.0, "xdut.pd": 0.0, "xdut.pg": 0.0, "xdut.cd": pulse(0.5, 2.0)})
+    result = run_scan("--listing", CASES / "wells.lst", raw, table=tmp_path / "t.csv")
+    assert result.returncode != 0
+    assert "rail vdd never rises above 0 V" in result.stderr
+
+    result = run_scan("--listing", CASES / "wells.lst", "--rail-volts", "vdd=1.98", "--rail-volts", "vddo=3.45",
+                      raw, table=tmp_path / "t.csv")
+    assert result.returncode == 0
+    assert figures(result.stdout)["junction_ratio"] == round(1.5 / 1.98, 4)
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--rail-volts", "vdd"], "bad --rail-volts 'vdd'"),
+    (["--rail-volts", "vdd="], "bad --rail-volts 'vdd='"),
+    (["--rail-volts", "vdd=abc"], "abc is not a number"),
+    (["--rail-volts", "vdd=0"], "must be above 0 V"),
+    (["--rail-volts", "vdd=-1.8"], "must be above 0 V"),
+    (["--rail-volts", "vdd=nan"], "must be above 0 V"),
+    (["--rail-volts", "vddx=1.8"], "vddx is not a rail (vdd, vddo)"),
+    (["--domain", "xdut.xstack"], "bad --domain 'xdut.xstack'"),
+    (["--domain", "=vddo"], "bad --domain '=vddo'"),
+    (["--domain", ".=vddo"], "bad --domain '.=vddo'"),
+    (["--domain", "xdut.xstack=vddx"], "bad --domain 'xdut.xstack=vddx'"),
+    (["--domain", "xdut.xstack="], "bad --domain 'xdut.xstack='"),
+    (["--core-rail", "vddx"], "core rail vddx is not a rail"),
+    (["--rail", "0"], "bad --rail '0'"),
+])
+def test_bad_option_fails(tmp_path, options, message):
+    table = tmp_path / "t.csv"
+    result = run_scan("--listing", CASES / "wells.lst", *options, well_raw(tmp_path), table=table)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not table.exists()
 
 
 # Fail on bad input
@@ -250,7 +485,7 @@ def test_junction_ratio_per_file(tmp_path, reverse):
     ("hier_supply_off.raw", "never rises above 0 V"),
 ])
 def test_bad_raw_fails(tmp_path, raw, message):
-    result = run_scan("--listing", CASES / "hier.lst", CASES / raw, table=tmp_path / "t.csv")
+    result = run_scan("--listing", CASES / "hier.lst", *HIER_RAILS, CASES / raw, table=tmp_path / "t.csv")
     assert result.returncode != 0
     assert message in result.stderr
 
@@ -258,16 +493,27 @@ def test_bad_raw_fails(tmp_path, raw, message):
 def test_truncated_ascii_fails(tmp_path):
     raw = tmp_path / "cut.raw"
     raw.write_bytes((CASES / "hier_ascii.raw").read_bytes()[:-60])
-    result = run_scan("--listing", CASES / "hier.lst", raw, table=tmp_path / "t.csv")
+    result = run_scan("--listing", CASES / "hier.lst", *HIER_RAILS, raw, table=tmp_path / "t.csv")
     assert result.returncode != 0
     assert "truncated" in result.stderr
 
 
-def test_missing_supply_fails(tmp_path):
-    result = run_scan("--listing", CASES / "hier.lst", "--supply", "vddx", CASES / "hier_ascii.raw",
-                      table=tmp_path / "t.csv")
+def test_missing_rail_fails(tmp_path):
+    # no device has a terminal on vdd, so only the rail check can miss it
+    nodes = pair_nodes()
+    del nodes["vdd"]
+    raw = write_raw(tmp_path / "a.raw", nodes)
+    result = run_scan("--listing", CASES / "pair.lst", raw, table=tmp_path / "t.csv")
     assert result.returncode != 0
-    assert "supply node vddx is missing" in result.stderr
+    assert "rail node vdd is missing from" in result.stderr
+
+    # a fixed value stands in for the missing node
+    nodes["da"] = [0.0, 0.9, 0.0, 0.0]
+    nodes["bb"] = [2.0] * len(TIME)
+    write_raw(raw, nodes)
+    result = run_scan("--listing", CASES / "pair.lst", "--rail-volts", "vdd=1.2", raw, table=tmp_path / "t.csv")
+    assert result.returncode == 0
+    assert figures(result.stdout)["junction_ratio"] == 0.75
 
 
 @pytest.mark.parametrize("listing, message", [
@@ -284,7 +530,7 @@ def test_missing_supply_fails(tmp_path):
 ])
 def test_bad_listing_fails(tmp_path, listing, message):
     table = tmp_path / "t.csv"
-    result = run_scan("--listing", CASES / listing, CASES / "hier_ascii.raw", table=table)
+    result = run_scan("--listing", CASES / listing, *HIER_RAILS, CASES / "hier_ascii.raw", table=table)
     assert result.returncode != 0
     assert message in result.stderr
     assert not table.exists()
@@ -299,7 +545,7 @@ def test_missing_listing_in_run_folder_fails(tmp_path):
 
 def test_no_raw_file_fails(tmp_path):
     shutil.copy(CASES / "hier.lst", tmp_path / "expanded.lst")
-    result = run_scan(env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    result = run_scan(*HIER_RAILS, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode != 0
     assert "no raw file" in result.stderr
 
@@ -320,9 +566,10 @@ def test_real_run(tmp_path):
     result = run_scan(env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0
     assert "mapped 2 MOS and 0 diodes" in result.stdout
-    assert figures(result.stdout) == pytest.approx({"mos_peak_v": 1.6, "junction_ratio": 1.3 / 3.3}, abs=1e-3)
+    assert figures(result.stdout) == pytest.approx({"mos_peak_v": 1.6, "junction_ratio": 1.3 / 1.7}, abs=1e-3)
+    assert "worst junction reverse bias 1.3000 V on x1.xp" in result.stdout
 
-    scanned = peak_stress.scan(tmp_path / "expanded.lst", [tmp_path / "stress.raw"], "vddo")
+    scanned = peak_stress.scan(tmp_path / "expanded.lst", [tmp_path / "stress.raw"], domains={"x1.xn": "vddo"})
     expected = {
         "x1.xn": {"gate-source": 1.2, "gate-drain": 0.3, "drain-source": 0.9, "gate-body": 1.5,
                   "junction": 1.2},
@@ -333,6 +580,8 @@ def test_real_run(tmp_path):
         for kind, value in peaks.items():
             assert scanned["devices"][device][kind].value == pytest.approx(value, abs=1e-3), (device, kind)
     assert scanned["stress"]["gate-body"].time == pytest.approx(1.5e-9, abs=1e-11)
+    assert scanned["rails"]["vdd"].value == pytest.approx(1.3 / 1.7, abs=1e-3)
+    assert scanned["rails"]["vddo"].value == pytest.approx(1.2 / 3.3, abs=1e-3)
 
     # check the table against the same sources
     rows = read_table(tmp_path / "peak_stress.csv")
@@ -346,7 +595,7 @@ def test_real_run(tmp_path):
 
 def test_case_listings_match_ngspice(tmp_path):
     # the committed listings must still be what ngspice writes for their decks
-    for deck in ("hier.sp", "pair.sp"):
+    for deck in make_cases.LISTING_DECKS:
         folder = tmp_path / deck
         folder.mkdir()
         simulation = make_cases.simulate(deck, folder)
@@ -368,16 +617,16 @@ def test_refused_deck_leaves_no_listing(tmp_path, deck):
     assert "cannot read listing" in result.stderr
 
 
-def test_fixed_supply_scales_the_ratio(tmp_path):
-    result = run_scan("--listing", CASES / "hier.lst", "--supply-volts", "1.7", CASES / "hier_ascii.raw",
-                      table=tmp_path / "t.csv")
+def test_fixed_rail_scales_the_ratio(tmp_path):
+    result = run_scan("--listing", CASES / "hier.lst", *HIER_RAILS, "--rail-volts", "x1.deep=1.7",
+                      CASES / "hier_ascii.raw", table=tmp_path / "t.csv")
     assert result.returncode == 0
-    assert figures(result.stdout)["junction_ratio"] == 2.0
+    assert figures(result.stdout)["junction_ratio"] == 1.9706
 
 
 @pytest.mark.parametrize("count", ["2", "3"])
 def test_missing_expected_raw_fails(tmp_path, count):
-    result = run_scan("--listing", CASES / "hier.lst", "--expect", count, CASES / "hier_ascii.raw",
+    result = run_scan("--listing", CASES / "hier.lst", *HIER_RAILS, "--expect", count, CASES / "hier_ascii.raw",
                       table=tmp_path / "t.csv")
     assert result.returncode != 0
     assert "expected" in result.stderr
