@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -14,7 +15,6 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import eye  # noqa: E402
-import model_bench  # noqa: E402
 import model_fit  # noqa: E402
 import peak_stress  # noqa: E402
 
@@ -73,31 +73,29 @@ def plot_gain(run, source, out):
 
 # Output compression at 200 MHz
 
+STEP_LINE = re.compile(r"^step: input ([-+.\deE]+), output ([-+.\deE]+) Vpp", re.M)
+
+
 def plot_compression(run, source, out):
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
-    for number, title in RANGES.items():
-        axis = axes[number]
-        name = "low" if number == 0 else "high"
-        for corner in CORNERS:
-            folder = corner_folder(run, "model", corner)
-            rows = np.array(model_bench.parse_lines((folder / "transistors_compression.log").read_text(),
-                                                    "amplitude", 4))
-            rows = rows[rows[:, 0] == number]
-            if len(rows) == 0:
-                raise PlotError(f"{folder}: no compression steps of the {title}")
-            params = model_fit.read_card(folder / "wilstack_fit.mod")
-            small, load = model_fit.stage_at(params, name)
-            inputs = np.linspace(rows[0, 2], rows[-1, 2] * 1.1, 60)
-            drive = small * inputs / params[f"ilim_{name}"]
-            model = model_fit.tanh_fundamental(drive) * params[f"ilim_{name}"] * load
-            axis.plot(2 * rows[:, 2], 2 * rows[:, 3], "o", color=COLOURS[corner], label=f"{corner} transistors")
-            axis.plot(2 * inputs, 2 * model, "--", color=COLOURS[corner], label=f"{corner} model")
-        axis.set_title(f"Output at 200 MHz, {title}")
-        axis.set_xlabel("Differential input (Vpp at the pins)")
-        axis.set_ylabel("Differential output (Vpp)")
-        axis.axhline(1.2, color="grey", linewidth=0.8)
-        axis.grid(True, alpha=0.3)
-    axes[0].legend(fontsize=7)
+    figure, axis = plt.subplots(figsize=(5.5, 3.8))
+    for corner in CORNERS:
+        folder = corner_folder(run, "p1db", corner)
+        steps = np.array([[float(a), float(b)] for a, b in STEP_LINE.findall((folder / "run.log").read_text())])
+        if len(steps) < 2:
+            raise PlotError(f"{folder}: no compression steps in run.log")
+        steps = steps[np.argsort(steps[:, 0])]
+        params = model_fit.read_card(corner_folder(run, "model", corner) / "wilstack_fit.mod")
+        _, _, load = model_fit.stage_gains(params, "high")
+        inputs = np.linspace(0.02, steps[-1, 0] * 1.1, 80)
+        model = 2 * model_fit.chain_fundamental(params, "high", inputs / 2) * load
+        axis.plot(steps[:, 0], steps[:, 1], "o", color=COLOURS[corner], label=f"{corner} transistors")
+        axis.plot(inputs, model, "--", color=COLOURS[corner], label=f"{corner} model")
+    axis.set_title("Output at 200 MHz, high range")
+    axis.set_xlabel("Differential input (Vpp at the source)")
+    axis.set_ylabel("Differential output (Vpp)")
+    axis.axhline(1.2, color="grey", linewidth=0.8)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
     finish(figure, out / "compression.png", source)
 
 
@@ -236,22 +234,34 @@ def print_model_table(run, source, out):
                 figures[corner][name] = float(value)
     rows = [
         ("Trim code", lambda c: f"{figures[c]['trim_code']:.0f}"),
-        ("g_m, low range (mS)", lambda c: f"{cards[c]['gm_low'] * 1e3:.2f}"),
-        ("f0, low range (MHz)", lambda c: f"{cards[c]['f0_low'] / 1e6:.0f}"),
-        ("Q, low range", lambda c: f"{cards[c]['q_low']:.2f}"),
-        ("I_lim, low range (mA)", lambda c: f"{cards[c]['ilim_low'] * 1e3:.1f}"),
-        ("g_m, high range (mS)", lambda c: f"{cards[c]['gm_high'] * 1e3:.2f}"),
-        ("f0, high range (MHz)", lambda c: f"{cards[c]['f0_high'] / 1e6:.0f}"),
-        ("Q, high range", lambda c: f"{cards[c]['q_high']:.2f}"),
-        ("I_lim, high range (mA)", lambda c: f"{cards[c]['ilim_high'] * 1e3:.1f}"),
+        ("Pair gain, low range", lambda c: f"{cards[c]['a_low']:.3f}"),
+        ("Pair f0, low range (MHz)", lambda c: f"{cards[c]['f0_low'] / 1e6:.0f}"),
+        ("Pair Q, low range", lambda c: f"{cards[c]['q_low']:.2f}"),
+        ("Pair zero, low range (MHz)", lambda c: f"{cards[c]['fz_low'] / 1e6:.0f}"),
+        ("Pair limit, low range (V)", lambda c: f"{cards[c]['vlim_low']:.3f}"),
+        ("Pair gain, high range", lambda c: f"{cards[c]['a_high']:.3f}"),
+        ("Pair f0, high range (MHz)", lambda c: f"{cards[c]['f0_high'] / 1e6:.0f}"),
+        ("Pair Q, high range", lambda c: f"{cards[c]['q_high']:.2f}"),
+        ("Pair zero, high range (MHz)", lambda c: f"{cards[c]['fz_high'] / 1e6:.0f}"),
+        ("Pair limit, high range (V)", lambda c: f"{cards[c]['vlim_high']:.3f}"),
+        ("Follower gain", lambda c: f"{cards[c]['a_f']:.3f}"),
         ("f_hp (kHz)", lambda c: f"{cards[c]['f_hp'] / 1e3:.0f}"),
+        ("Follower f0 (MHz)", lambda c: f"{cards[c]['f0_f'] / 1e6:.0f}"),
+        ("Stack g_m (mS)", lambda c: f"{cards[c]['gm_s'] * 1e3:.2f}"),
+        ("Stack f0 (MHz)", lambda c: f"{cards[c]['f0_s'] / 1e6:.0f}"),
+        ("Stack limit (mA)", lambda c: f"{cards[c]['ilim'] * 1e3:.1f}"),
         ("g_out (mS)", lambda c: f"{cards[c]['gout'] * 1e3:.3f}"),
         ("C_out (fF)", lambda c: f"{cards[c]['cout'] * 1e15:.0f}"),
         ("I_bias, a side (mA)", lambda c: f"{cards[c]['ibias'] * 1e3:.2f}"),
-        ("Bandwidth error, low range (%)", lambda c: f"{figures[c]['bw_err_low_pct']:.2g}"),
-        ("Bandwidth error, high range (%)", lambda c: f"{figures[c]['bw_err_high_pct']:.2g}"),
-        ("Shape error, low range (dB rms)", lambda c: f"{figures[c]['shape_err_low_db']:.2f}"),
-        ("Shape error, high range (dB rms)", lambda c: f"{figures[c]['shape_err_high_db']:.2f}"),
+        ("Bandwidth, transistors, low range (MHz)", lambda c: f"{figures[c]['transistors_bw_low_mhz']:.0f}"),
+        ("Bandwidth, model, low range (MHz)", lambda c: f"{figures[c]['model_bw_low_mhz']:.0f}"),
+        ("Bandwidth error, low range (%)", lambda c: f"{figures[c]['bw_err_low_pct']:.2f}"),
+        ("Bandwidth, transistors, high range (MHz)", lambda c: f"{figures[c]['transistors_bw_high_mhz']:.0f}"),
+        ("Bandwidth, model, high range (MHz)", lambda c: f"{figures[c]['model_bw_high_mhz']:.0f}"),
+        ("Bandwidth error, high range (%)", lambda c: f"{figures[c]['bw_err_high_pct']:.2f}"),
+        ("Shape error, low range (dB rms)", lambda c: f"{figures[c]['shape_err_low_db']:.3f}"),
+        ("Shape error, high range (dB rms)", lambda c: f"{figures[c]['shape_err_high_db']:.3f}"),
+        ("Model 1 dB compression, high range (Vpp)", lambda c: f"{figures[c]['p1db_high_vpp']:.3f}"),
     ]
     print("| Parameter | " + " | ".join(corners) + " |")
     print("|---|" + "---|" * len(corners))

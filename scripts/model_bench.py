@@ -73,79 +73,118 @@ def parse_lines(output, word, fields):
     return rows
 
 
-# Fit the model at this corner
+# Run the transistors
 
-def fit_corner(run_dir, header, netlist, vdd, vddo):
-    common = {"ROOT": ROOT, "HEADER": header, "NETLIST": netlist}
-
-    # transistors, small signal
+def whole_driver(run_dir, common, vdd, vddo):
+    """Trim code and each range's gain of the whole driver, the run the model is judged against."""
     output = run_deck("transistors_ac.sp", run_dir, "transistors_ac", common)
     codes = re.findall(r"^trim_code = (\d+)$", output, re.M)
     if len(codes) != 1:
         raise FitError("transistors_ac printed no trim code")
-    trim = int(codes[0])
-    points = {int(row[0]): row[1:] for row in parse_lines(output, "operating point", 6)}
+    points = {int(row[0]): row[1:] for row in parse_lines(output, "operating point", 3)}
     if sorted(points) != [0, 1]:
         raise FitError("transistors_ac printed no operating point for each range")
-    for number, (_, _, _, run_vdd, run_vddo) in points.items():
-        if abs(run_vdd - vdd) > 1e-3 or abs(run_vddo - vddo) > 1e-3:
-            raise FitError(f"range {number} ran at vdd {run_vdd:.4g} V and vddo {run_vddo:.4g} V, "
-                           f"not at the corner's {vdd:.4g} V and {vddo:.4g} V")
+    for number, (run_vdd, run_vddo) in points.items():
+        check_supplies(f"range {number}", run_vdd, run_vddo, vdd, vddo)
+    frequency, low = model_fit.read_complex(run_dir / "transistors_r0.txt", "h")
+    high = read_sweep(run_dir / "transistors_r1.txt", "h", frequency)
+    return int(codes[0]), frequency, {0: low, 1: high}
 
-    responses, impedances = {}, {}
-    for number in RANGES:
-        frequency, responses[number] = model_fit.read_complex(run_dir / f"transistors_r{number}.txt", "h")
-        impedance_frequency, impedances[number] = model_fit.read_complex(run_dir / f"output_r{number}.txt", "z")
-        if not np.array_equal(frequency, impedance_frequency):
-            raise FitError("gain and output sweeps differ")
 
-    # output sinks and supplies, from the high range
-    outputs = [model_fit.fit_output(frequency, impedances[number]) for number in RANGES]
-    gout = float(np.mean([pair[0] for pair in outputs]))
-    cout = float(np.mean([pair[1] for pair in outputs]))
-    iside, idd, iddo = points[1][:3]
+def check_supplies(what, run_vdd, run_vddo, vdd, vddo):
+    if abs(run_vdd - vdd) > 1e-3 or abs(run_vddo - vddo) > 1e-3:
+        raise FitError(f"{what} ran at vdd {run_vdd:.4g} V and vddo {run_vddo:.4g} V, "
+                       f"not at the corner's {vdd:.4g} V and {vddo:.4g} V")
+
+
+def read_sweep(path, name, frequency):
+    sweep, values = model_fit.read_complex(path, name)
+    if not np.array_equal(sweep, frequency):
+        raise FitError(f"{path.name} is not on the whole driver's sweep")
+    return values
+
+
+def amplitude_rows(output, fields, key=None):
+    rows = parse_lines(output, "amplitude", fields)
+    if key is not None:
+        rows = [row[1:] for row in rows if int(row[0]) == key]
+    return [row[1] for row in rows], [row[2] for row in rows]
+
+
+# Fit the model from the block runs
+
+def fit_blocks(run_dir, common, trim, frequency, vdd, vddo):
+    params = {}
+
+    # output stack: gain, output admittance, compression
+    output = run_deck("stack.sp", run_dir, "stack", common)
+    rows = parse_lines(output, "operating point", 4)
+    if len(rows) != 1:
+        raise FitError("stack printed no operating point")
+    iside, iddo, run_vdd, run_vddo = rows[0]
+    check_supplies("the stack", run_vdd, run_vddo, vdd, vddo)
     if iddo < 0:
         raise FitError(f"vddo supplies {iddo * 1e3:.3g} mA less than the load draws")
-    params = {"gout": gout, "cout": cout, "idd": idd, "iddo": iddo,
-              "ibias": iside - gout * (vddo - model_fit.LOAD_OHMS * iside)}
+    cgate = parse_lines(output, "lower gate", 1)
+    if len(cgate) != 1 or not cgate[0][0] > 0:
+        raise FitError("stack printed no lower-gate capacitance")
+    z_side = read_sweep(run_dir / "stack_output.txt", "z", frequency)
+    gout, cout = model_fit.fit_output(frequency, z_side)
+    stack = model_fit.fit_block(frequency, -read_sweep(run_dir / "stack_gain.txt", "h", frequency) / z_side)
+    say_fit("stack", stack)
+    params.update({"gout": gout, "cout": cout, "iddo": iddo, "gm_s": stack["gain"], "f0_s": stack["f0"],
+                   "q_s": stack["q"], "fz_s": stack["fz"],
+                   "ibias": iside - gout * (vddo - model_fit.LOAD_OHMS * iside)})
+    inputs, outputs = amplitude_rows(output, 3)
+    small = params["gm_s"] * abs(model_fit.block_shape(
+        np.array([model_fit.COMPRESSION_HZ]), stack["f0"], stack["q"], stack["fz"])[0])
+    params["ilim"], params["n_s"], residual = model_fit.fit_limit(small, inputs, outputs)
+    say(f"stack compression: limit {params['ilim'] * 1e3:.3f} mA, sharpness {params['n_s']:.2f}, "
+        f"rms error {residual:.3f} dB over {len(inputs)} levels")
 
-    # gain, coupling corner and pole pair of each range
-    ranges = {}
+    # followers with their coupling
+    run_deck("follower.sp", run_dir, "follower", common)
+    follower = model_fit.fit_block(frequency, read_sweep(run_dir / "follower_gain.txt", "h", frequency),
+                                   coupled=True)
+    say_fit("follower", follower)
+    params.update({"a_f": follower["gain"], "f_hp": follower["f_hp"], "f0_f": follower["f0"],
+                   "q_f": follower["q"], "fz_f": follower["fz"]})
+
+    # input pair at the test code, loaded by the followers
+    output = run_deck("pair.sp", run_dir, "pair", {**common, "TRIM": trim, "CGATE": f"{cgate[0][0]:.6g}"})
+    supplies = parse_lines(output, "operating point", 2)
+    if len(supplies) != 2:
+        raise FitError("pair printed no operating point for each range")
+    params["idd"] = supplies[-1][1]
+    signs = set()
     for number, name in RANGES.items():
-        ranges[name] = model_fit.fit_range(frequency, responses[number], impedances[number], gout, cout, name)
-        say(f"{name} range fitted: " + ", ".join(f"{key} {value:.4g}" for key, value in ranges[name].items()))
-        params[f"gm_{name}"] = ranges[name]["gm"]
-        params[f"f0_{name}"] = ranges[name]["f0"]
-        params[f"q_{name}"] = ranges[name]["q"]
-    polarities = {fit["polarity"] for fit in ranges.values()}
-    if len(polarities) != 1:
-        raise FitError("the two ranges have opposite polarity")
-    params["polarity"] = polarities.pop()
-    params["f_hp"] = float(np.mean([fit["f_hp"] for fit in ranges.values()]))
+        pair = model_fit.fit_block(frequency, read_sweep(run_dir / f"pair_r{number}.txt", "h", frequency))
+        say_fit(f"pair, {name} range", pair)
+        params.update({f"a_{name}": pair["gain"], f"f0_{name}": pair["f0"], f"q_{name}": pair["q"],
+                       f"fz_{name}": pair["fz"]})
+        signs.add(pair["sign"] * follower["sign"] * stack["sign"])
+        inputs, outputs = amplitude_rows(output, 4, number)
+        small, _, _ = model_fit.stage_gains(params, name)
+        params[f"vlim_{name}"], params[f"n_{name}"], residual = model_fit.fit_limit(small, inputs, outputs)
+        say(f"pair, {name} range compression: limit {params[f'vlim_{name}']:.4f} V, sharpness "
+            f"{params[f'n_{name}']:.2f}, rms error {residual:.3f} dB over {len(inputs)} levels")
+    if len(signs) != 1:
+        raise FitError("the two ranges' pairs have opposite polarity")
+    params["polarity"] = signs.pop()
+    return params
 
-    # transistors, large signal at 200 MHz
-    output = run_deck("transistors_compression.sp", run_dir, "transistors_compression", {**common, "TRIM": trim})
-    levels = parse_lines(output, "amplitude", 4)
-    limits = {}
-    for number, name in RANGES.items():
-        rows = [row for row in levels if int(row[0]) == number]
-        small, load = model_fit.stage_at(params, name)
-        limit, residual = model_fit.fit_limit(small, [row[2] for row in rows], [row[3] for row in rows])
-        say(f"{name} range compression: limit {limit * 1e3:.3f} mA, rms error {residual:.3f} dB over {len(rows)} levels")
-        params[f"ilim_{name}"] = limit
-        limits[name] = model_fit.output_p1db(small, limit, load)
 
-    # model, small signal
+def say_fit(name, fit):
+    say(f"{name} fitted: gain {fit['gain']:.5g}, f0 {fit['f0'] / 1e6:.1f} MHz, Q {fit['q']:.3f}, "
+        f"zero {fit['fz'] / 1e6:.1f} MHz, shape rms {fit['rms_db']:.3f} dB up to {fit['top'] / 1e6:.0f} MHz")
+
+
+def run_model(run_dir, params, frequency, vdd, vddo):
     card = run_dir / "wilstack_fit.mod"
     card.write_text(model_fit.model_card("wilstack_fit", params))
     run_deck("model_ac.sp", run_dir, "model_ac", {"ROOT": ROOT, "CARD": card.name, "OSDI": OSDI,
                                                   "VDD": vdd, "VDDO": vddo})
-    model = {}
-    for number in RANGES:
-        model_frequency, model[number] = model_fit.read_complex(run_dir / f"model_r{number}.txt", "h")
-        if not np.array_equal(model_frequency, frequency):
-            raise FitError("model and transistor sweeps differ")
-    return trim, params, frequency, responses, model, limits
+    return {number: read_sweep(run_dir / f"model_r{number}.txt", "h", frequency) for number in RANGES}
 
 
 def main(argv=None):
@@ -161,10 +200,12 @@ def main(argv=None):
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         (run_dir / ".spiceinit").write_text(SPICEINIT)
         vdd, vddo = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDO"])
-        trim, params, frequency, responses, model, limits = fit_corner(
-            run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vddo)
+        common = {"ROOT": ROOT, "HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"]}
+        trim, frequency, responses = whole_driver(run_dir, common, vdd, vddo)
+        params = fit_blocks(run_dir, common, trim, frequency, vdd, vddo)
+        model = run_model(run_dir, params, frequency, vdd, vddo)
 
-        # compare bandwidths
+        # compare with the whole driver
         figure("trim_code", trim)
         for number, name in RANGES.items():
             transistors_bw = model_fit.bandwidth(frequency, responses[number])
@@ -179,12 +220,24 @@ def main(argv=None):
 
         # fitted parameters
         for name in RANGES.values():
-            figure(f"gm_{name}_ms", params[f"gm_{name}"] * 1e3)
+            figure(f"a_{name}", params[f"a_{name}"])
             figure(f"f0_{name}_mhz", params[f"f0_{name}"] / 1e6)
             figure(f"q_{name}", params[f"q_{name}"])
-            figure(f"ilim_{name}_ma", params[f"ilim_{name}"] * 1e3)
-            figure(f"p1db_{name}_vpp", limits[name])
+            figure(f"fz_{name}_mhz", params[f"fz_{name}"] / 1e6)
+            figure(f"vlim_{name}_v", params[f"vlim_{name}"])
+            figure(f"n_{name}", params[f"n_{name}"])
+            figure(f"p1db_{name}_vpp", model_fit.model_p1db(params, name))
+        figure("a_f", params["a_f"])
         figure("f_hp_khz", params["f_hp"] / 1e3)
+        figure("f0_f_mhz", params["f0_f"] / 1e6)
+        figure("q_f", params["q_f"])
+        figure("fz_f_mhz", params["fz_f"] / 1e6)
+        figure("gm_s_ms", params["gm_s"] * 1e3)
+        figure("f0_s_mhz", params["f0_s"] / 1e6)
+        figure("q_s", params["q_s"])
+        figure("fz_s_mhz", params["fz_s"] / 1e6)
+        figure("ilim_ma", params["ilim"] * 1e3)
+        figure("n_s", params["n_s"])
         figure("gout_ms", params["gout"] * 1e3)
         figure("cout_ff", params["cout"] * 1e15)
         figure("ibias_ma", params["ibias"] * 1e3)

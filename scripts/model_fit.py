@@ -13,12 +13,28 @@ LOAD_FARADS = 0.5e-12
 COMPRESSION_HZ = 200e6
 
 # least Q of a pole pair
-# The high range falls as one pole to several GHz. A lower Q only pushes the
-# second pole toward THz, where it makes a transient stiff.
+# A lower Q only pushes the second pole toward THz, where it makes a
+# transient stiff.
 Q_FLOOR = 0.2
 
-# bandwidth reference, as the ac testbench takes it
+# sharpness of a limiter, from softer than tanh to nearly a hard clip
+SHARPNESS_RANGE = (1.5, 8.0)
+
+# highest zero, which stands for none
+ZERO_CEILING_HZ = 1e12
+
+# band of each block's shape fit
+# The fit stops where the block has fallen by 6 dB, or at 10 GHz, about three
+# times the fastest range's bandwidth. Above that the blocks fall through
+# further poles that a pole pair cannot follow, and they would pull the fit
+# away from the band that sets the driver's bandwidth.
+SHAPE_FROM_HZ = 20e6
+SHAPE_TO_HZ = 10e9
+SHAPE_DEPTH_DB = -6.0
+
+# gain reference and start of the flat band, as the ac testbench takes them
 REFERENCE_HZ = 100e6
+FLAT_FROM_HZ = 1e6
 
 
 class FitError(Exception):
@@ -78,17 +94,30 @@ def pole_pair(frequency, f0, q):
     return 1.0 / (1 - x * x + 1j * x / q)
 
 
+def block_shape(frequency, f0, q, fz):
+    """A pole pair with one real zero, 1 at DC."""
+    return pole_pair(frequency, f0, q) * (1 + 1j * frequency / fz)
+
+
 def load_impedance(frequency, gout, cout):
     omega = 2 * math.pi * frequency
     return 1.0 / (1.0 / LOAD_OHMS + gout + 1j * omega * (LOAD_FARADS + cout))
 
 
+def block_response(frequency, params, block):
+    """Small-signal gain of one block of the model, its sign left out."""
+    shape = block_shape(frequency, params[f"f0_{block}"], params[f"q_{block}"], params[f"fz_{block}"])
+    if block == "f":
+        shape = shape * high_pass(frequency, params["f_hp"])
+    gain = params["gm_s"] if block == "s" else params[f"a_{block}"]
+    return gain * shape
+
+
 def model_response(frequency, params, range_name):
     """Differential voltage gain of the model into the standard load."""
-    gm = params[f"gm_{range_name}"]
-    shape = high_pass(frequency, params["f_hp"]) * pole_pair(
-        frequency, params[f"f0_{range_name}"], params[f"q_{range_name}"])
-    return -params["polarity"] * gm * shape * load_impedance(frequency, params["gout"], params["cout"])
+    chain = block_response(frequency, params, range_name) * block_response(frequency, params, "f") \
+        * block_response(frequency, params, "s")
+    return -params["polarity"] * chain * load_impedance(frequency, params["gout"], params["cout"])
 
 
 # Bandwidth as the ac testbench measures it
@@ -100,15 +129,18 @@ def interpolate_log(frequency, values, at):
 
 
 def bandwidth(frequency, response):
-    """Last frequency where |H| crosses 0.7071 of its value at 100 MHz."""
-    magnitude = np.abs(response)
-    reference = interpolate_log(frequency, magnitude, REFERENCE_HZ)
-    if reference <= 0:
-        raise FitError("no gain at 100 MHz")
-    normalized = magnitude / reference - 1 / math.sqrt(2)
+    """Last frequency where |H| falls through 0.7071 of its highest value from 1 MHz up."""
+    band = frequency >= FLAT_FROM_HZ
+    if np.count_nonzero(band) < 2:
+        raise FitError(f"the sweep ends below {FLAT_FROM_HZ:g} Hz")
+    magnitude = np.abs(response[band])
+    frequency = frequency[band]
+    if magnitude.max() <= 0:
+        raise FitError("no gain from 1 MHz up")
+    normalized = magnitude / magnitude.max() - 1 / math.sqrt(2)
     crossings = np.nonzero((normalized[:-1] >= 0) & (normalized[1:] < 0))[0]
     if len(crossings) == 0:
-        raise FitError("the response never falls 3 dB below its 100 MHz value")
+        raise FitError("the response never falls 3 dB below its highest value")
     index = crossings[-1]
     low, high = normalized[index], normalized[index + 1]
     return float(frequency[index] + (frequency[index + 1] - frequency[index]) * low / (low - high))
@@ -141,140 +173,133 @@ def fit_output(frequency, z_side):
     return gout, cout
 
 
-# Gain, coupling corner and pole pair
+# Blocks
 
-def fit_range(frequency, response, z_side, gout, cout, range_name="high"):
-    """Fit polarity, gm, f_hp, f0 and Q of one range from its loaded response.
+def minimize(function, start, scale, iterations=400):
+    """Nelder-Mead simplex search, a fixed number of steps from start."""
+    points = [np.asarray(start, dtype=float)]
+    points += [points[0] + scale * unit for unit in np.eye(len(start))]
+    values = [function(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[index] for index in order]
+        values = [values[index] for index in order]
+        centroid = np.mean(points[:-1], axis=0)
+        reflected = 2 * centroid - points[-1]
+        value = function(reflected)
+        if value < values[0]:
+            expanded = 3 * centroid - 2 * points[-1]
+            expanded_value = function(expanded)
+            points[-1], values[-1] = (expanded, expanded_value) if expanded_value < value else (reflected, value)
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = (centroid + points[-1]) / 2
+            contracted_value = function(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                points = [points[0]] + [(points[0] + point) / 2 for point in points[1:]]
+                values = [values[0]] + [function(point) for point in points[1:]]
+    best = int(np.argmin(values))
+    return points[best], values[best]
 
-    The pole pair meets the transistors' -3 dB point exactly, with the
-    model's own output admittance, and takes the Q whose shape is nearest in
-    dB from 20 MHz down to -6 dB.
+
+def fit_coupling(frequency, magnitude, plateau_gain):
+    """Coupling corner from 1 + (f_hp/f)^2 below the plateau."""
+    low = (frequency < 5e6) & (magnitude < 0.99 * plateau_gain) & (magnitude > 0.05 * plateau_gain)
+    if np.count_nonzero(low) < 3:
+        raise FitError("too few points below the plateau for the coupling corner")
+    excess = (plateau_gain / magnitude[low]) ** 2 - 1
+    inverse_square = 1 / frequency[low] ** 2
+    return math.sqrt(float(np.sum(excess * inverse_square) / np.sum(inverse_square ** 2)))
+
+
+def fit_block(frequency, response, coupled=False):
+    """Fit one block's gain, sign, pole pair and zero to its own response.
+
+    The shape is fitted in dB from 20 MHz to where the block has fallen by
+    6 dB, or to 10 GHz. A coupled block also gets its high-pass corner.
     """
-    intrinsic = -response / z_side
-    magnitude = np.abs(intrinsic)
-
-    # plateau and polarity
+    magnitude = np.abs(response)
     plateau = (frequency >= 5e6) & (frequency <= 50e6)
     if np.count_nonzero(plateau) < 3:
         raise FitError("too few points between 5 and 50 MHz")
-    gm = float(np.max(magnitude[plateau]))
+    gain = float(np.median(magnitude[plateau]))
+    if not gain > 0:
+        raise FitError("the block has no gain between 5 and 50 MHz")
     middle = np.argmax(np.where(plateau, magnitude, -1))
-    polarity = 1.0 if intrinsic[middle].real >= 0 else -1.0
+    sign = 1.0 if response[middle].real >= 0 else -1.0
+    fit = {"sign": sign}
+    if coupled:
+        fit["f_hp"] = fit_coupling(frequency, magnitude, gain)
+        magnitude = magnitude / np.abs(high_pass(frequency, fit["f_hp"]))
 
-    # coupling corner from 1 + (f_hp/f)^2 below the plateau
-    low = (frequency < 5e6) & (magnitude < 0.99 * gm) & (magnitude > 0.05 * gm)
-    if np.count_nonzero(low) < 3:
-        raise FitError("too few points below the plateau for the coupling corner")
-    excess = (gm / magnitude[low]) ** 2 - 1
-    inverse_square = 1 / frequency[low] ** 2
-    f_hp = math.sqrt(float(np.sum(excess * inverse_square) / np.sum(inverse_square ** 2)))
-
-    # shape to match, from 20 MHz down to -6 dB
-    normalized = magnitude / (gm * np.abs(high_pass(frequency, f_hp)))
-    above = frequency >= 20e6
-    falling = np.nonzero(above & (normalized < 0.5))[0]
+    # shape band
+    shape_db = 20 * np.log10(magnitude / gain)
+    above = frequency >= SHAPE_FROM_HZ
+    falling = np.nonzero(above & ((shape_db < SHAPE_DEPTH_DB) | (frequency > SHAPE_TO_HZ)))[0]
     end = falling[0] if len(falling) else len(frequency)
     band = above & (np.arange(len(frequency)) < end)
-    if np.count_nonzero(band) < 5:
+    if np.count_nonzero(band) < 8:
         raise FitError("too few points above 20 MHz for the pole pair")
-    shape_db = 20 * np.log10(normalized[band])
+    band_frequency, band_db = frequency[band], shape_db[band]
 
-    # pole pair on the transistors' bandwidth
-    target = bandwidth(frequency, response)
-    params = {"polarity": polarity, "f_hp": f_hp, "gout": gout, "cout": cout, f"gm_{range_name}": gm}
-
-    # A Q too low to reach the target is left out of the search rather than
-    # ending it, because a fast range can outrun its own load pole only with
-    # some peaking (the low range at ff_cold).
-    def pair_at(q):
-        try:
-            f0 = pole_pair_for_bandwidth(frequency, params, range_name, q, target)
-        except FitError:
-            return math.inf, None
-        x = frequency[band] / f0
-        error = float(np.sum((-10 * np.log10((1 - x * x) ** 2 + (x / q) ** 2) - shape_db) ** 2))
-        return error, f0
-
-    log_q = np.linspace(math.log(Q_FLOOR), math.log(5), 161)
-    errors = [pair_at(math.exp(value))[0] for value in log_q]
-    if not np.isfinite(errors).any():
-        raise FitError(f"no pole pair with Q from {Q_FLOOR:.3g} to 5 reaches {target / 1e6:.4g} MHz")
-    best = int(np.argmin(errors))
-    if best == len(log_q) - 1:
-        raise FitError("the best pole pair lies on the edge of the search")
-
-    # refine Q by golden section between the neighbours
-    low_q, high_q = log_q[max(best - 1, 0)], log_q[min(best + 1, len(log_q) - 1)]
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(40):
-        left = high_q - ratio * (high_q - low_q)
-        right = low_q + ratio * (high_q - low_q)
-        if pair_at(math.exp(left))[0] < pair_at(math.exp(right))[0]:
-            high_q = right
-        else:
-            low_q = left
-    q = math.exp((low_q + high_q) / 2)
-    f0 = pair_at(q)[1]
-
-    # scale gm to the transistors' gain at 100 MHz
-    params.update({f"f0_{range_name}": f0, f"q_{range_name}": q})
-    reference = np.array([REFERENCE_HZ])
-    gm *= interpolate_log(frequency, np.abs(response), REFERENCE_HZ) / abs(
-        model_response(reference, params, range_name)[0])
-    return {"polarity": polarity, "gm": gm, "f_hp": f_hp, "f0": f0, "q": q}
-
-
-def pole_pair_for_bandwidth(frequency, params, range_name, q, target):
-    """Natural frequency at which the model's -3 dB point lands on target, by bisection."""
-    trial = dict(params)
-    trial[f"q_{range_name}"] = q
-
-    def model_bandwidth(f0):
-        trial[f"f0_{range_name}"] = f0
-        try:
-            return bandwidth(frequency, model_response(frequency, trial, range_name))
-        except FitError:
+    def error(point):
+        f0, q, fz = np.exp(point)
+        if q < Q_FLOOR or fz > ZERO_CEILING_HZ:
             return math.inf
+        model = 20 * np.log10(np.abs(block_shape(band_frequency, f0, q, fz)))
+        return float(np.mean((model - band_db) ** 2))
 
-    # bracket the lowest f0 that reaches the target
-    # With peaking the bandwidth rises past the load pole and falls back to it
-    # as f0 grows, so the far end of the range cannot bracket the root.
-    grid = np.linspace(math.log(target / 20), math.log(target * 50), 61)
-    if model_bandwidth(math.exp(grid[0])) > target:
-        raise FitError(f"no pole pair with Q {q:.3g} reaches {target / 1e6:.4g} MHz")
-    first = next((index for index, value in enumerate(grid) if model_bandwidth(math.exp(value)) >= target), None)
-    if first is None:
-        raise FitError(f"no pole pair with Q {q:.3g} reaches {target / 1e6:.4g} MHz")
-    low, high = grid[first - 1], grid[first]
-    for _ in range(50):
-        middle = (low + high) / 2
-        if model_bandwidth(math.exp(middle)) < target:
-            low = middle
-        else:
-            high = middle
-    return math.exp((low + high) / 2)
+    # coarse grid, then the simplex from its best point
+    grid_f0 = np.linspace(math.log(2e8), math.log(1e11), 36)
+    grid_q = np.linspace(math.log(Q_FLOOR), math.log(5), 16)
+    grid_fz = np.linspace(math.log(2e8), math.log(ZERO_CEILING_HZ), 20)
+    start = min(((a, b, c) for a in grid_f0 for b in grid_q for c in grid_fz), key=error)
+    point, value = minimize(error, start, 0.1)
+    if not math.isfinite(value):
+        raise FitError("no pole pair fits the block")
+    f0, q, fz = (float(value) for value in np.exp(point))
+
+    # gain on the block's own value at 100 MHz
+    reference = np.array([REFERENCE_HZ])
+    model_at = abs(block_shape(reference, f0, q, fz)[0])
+    if coupled:
+        model_at *= abs(high_pass(reference, fit["f_hp"])[0])
+    fit.update({"gain": interpolate_log(frequency, np.abs(response), REFERENCE_HZ) / model_at,
+                "f0": f0, "q": q, "fz": fz, "rms_db": math.sqrt(value),
+                "top": float(band_frequency[-1])})
+    return fit
 
 
 # Compression
 
-def tanh_fundamental(drive, points=512):
-    """Fundamental amplitude of tanh(drive sin(theta)), for each drive."""
+def limiter(x, limit, sharpness):
+    """Soft limiter x/(1 + |x/limit|^n)^(1/n): linear for small x, approaching the limit, harder as n grows."""
+    return x / (1 + np.abs(x / limit) ** sharpness) ** (1 / sharpness)
+
+
+def limiter_fundamental(drive, sharpness, points=512):
+    """Fundamental amplitude of the unit limiter driven by drive sin(theta), for each drive."""
     theta = (np.arange(points) + 0.5) * 2 * math.pi / points
     drive = np.atleast_1d(np.asarray(drive, dtype=float))
-    return np.mean(np.tanh(drive[:, None] * np.sin(theta)) * np.sin(theta), axis=1) * 2
+    return np.mean(limiter(drive[:, None] * np.sin(theta), 1.0, sharpness) * np.sin(theta), axis=1) * 2
 
 
-def compression_db(small_signal, limit, input_amplitude):
-    """Gain loss of the tanh stage in dB, for a differential input amplitude."""
-    drive = small_signal * np.asarray(input_amplitude) / limit
-    return 20 * np.log10(tanh_fundamental(drive) / drive)
+def compression_db(small_signal, limit, sharpness, input_amplitude):
+    """Gain loss of one limiting stage in dB, for a differential input amplitude."""
+    drive = small_signal * np.asarray(input_amplitude, dtype=float) / limit
+    return 20 * np.log10(limiter_fundamental(drive, sharpness) / drive)
 
 
 def fit_limit(small_signal, input_amplitude, output_amplitude):
-    """Fit the current limit of tanh compression to measured amplitude pairs.
+    """Fit the limit and sharpness of one stage's compression to measured amplitude pairs.
 
-    small_signal is the model's |gm H| at the run frequency, in A/V, and the
-    first pair must be small enough to give the uncompressed gain.
+    small_signal is the stage's |H| at the run frequency, in V/V for the pair
+    and A/V for the stack, and the limit comes out in the same unit as
+    small_signal times the input. The first pair must be small enough to give
+    the uncompressed gain.
     """
     inputs = np.asarray(input_amplitude, dtype=float)
     outputs = np.asarray(output_amplitude, dtype=float)
@@ -286,51 +311,72 @@ def fit_limit(small_signal, input_amplitude, output_amplitude):
     if measured[-1] > -0.05:
         raise FitError(f"the largest level compresses by only {-measured[-1]:.3f} dB")
 
-    def error(log_limit):
-        model = compression_db(small_signal, math.exp(log_limit), inputs)
-        return float(np.sum((model - measured) ** 2))
+    def error(point):
+        log_limit, sharpness = point
+        if not SHARPNESS_RANGE[0] <= sharpness <= SHARPNESS_RANGE[1]:
+            return math.inf
+        model = compression_db(small_signal, math.exp(log_limit), sharpness, inputs)
+        return float(np.mean((model - measured) ** 2))
 
-    # golden-section search on log(limit)
-    low, high = math.log(small_signal * inputs[0] / 10), math.log(small_signal * inputs[-1] * 100)
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(80):
-        left = high - ratio * (high - low)
-        right = low + ratio * (high - low)
-        if error(left) < error(right):
-            high = right
-        else:
-            low = left
-    limit = math.exp((low + high) / 2)
-    residual = math.sqrt(error(math.log(limit)) / len(inputs))
-    return limit, residual
+    # coarse grid, then the simplex from its best point
+    top = small_signal * inputs[-1]
+    grid_limit = np.linspace(math.log(top / 20), math.log(top * 20), 61)
+    grid_sharpness = np.linspace(SHARPNESS_RANGE[0], SHARPNESS_RANGE[1], 15)
+    start = min(((a, b) for a in grid_limit for b in grid_sharpness), key=error)
+    point, value = minimize(error, start, np.array([0.05, 0.2]))
+    return math.exp(point[0]), float(point[1]), math.sqrt(value)
 
 
-def stage_at(params, range_name, frequency=COMPRESSION_HZ):
-    """|g_m H| in front of the tanh and |Z| of the loaded output after it, at one frequency."""
+def stage_gains(params, range_name, frequency=COMPRESSION_HZ):
+    """|H| of the pair up to its tanh, |g_m H| from there to the stack's tanh, and |Z| of the load."""
     at = np.array([frequency])
+    pair = abs(block_response(at, params, range_name)[0])
+    stack = abs((block_response(at, params, "f") * block_response(at, params, "s"))[0])
     load = abs(load_impedance(at, params["gout"], params["cout"])[0])
-    return abs(model_response(at, params, range_name)[0]) / load, load
+    return pair, stack, load
 
 
-def output_p1db(small_signal, limit, load_gain):
-    """Output 1 dB compression of the model, differential peak to peak."""
-    low, high = 1e-6 * limit / small_signal, 100 * limit / small_signal
+def chain_fundamental(params, range_name, input_amplitude, points=512):
+    """Fundamental of the stack's differential current for sine inputs, through both limiters.
+
+    The phase shifts between the two stages are left out, which holds at
+    200 MHz, far below every pole.
+    """
+    pair, stack, _ = stage_gains(params, range_name)
+    theta = (np.arange(points) + 0.5) * 2 * math.pi / points
+    amplitude = np.atleast_1d(np.asarray(input_amplitude, dtype=float))
+    pair_out = limiter(pair * amplitude[:, None] * np.sin(theta), params[f"vlim_{range_name}"],
+                       params[f"n_{range_name}"])
+    current = limiter(stack * pair_out, params["ilim"], params["n_s"])
+    return np.mean(current * np.sin(theta), axis=1) * 2
+
+
+def model_p1db(params, range_name):
+    """Output 1 dB compression of the model at 200 MHz, differential peak to peak."""
+    pair, stack, load = stage_gains(params, range_name)
+    small = pair * stack
+    limit = min(params[f"vlim_{range_name}"] / pair, params["ilim"] / small)
+
+    def loss_db(amplitude):
+        return 20 * math.log10(chain_fundamental(params, range_name, [amplitude])[0] / (small * amplitude))
+
+    low, high = 1e-6 * limit, 100 * limit
     for _ in range(100):
         middle = math.sqrt(low * high)
-        if compression_db(small_signal, limit, [middle])[0] > -1:
+        if loss_db(middle) > -1:
             low = middle
         else:
             high = middle
-    drive = small_signal * low / limit
-    return 2 * float(tanh_fundamental([drive])[0]) * limit * load_gain
+    return 2 * float(chain_fundamental(params, range_name, [low])[0]) * load
 
 
 # Model card
 
 def model_card(name, params):
     """A .model line for the compiled Verilog-A module wilstack."""
-    keys = ["gm_low", "gm_high", "f0_low", "q_low", "f0_high", "q_high", "ilim_low", "ilim_high",
-            "f_hp", "polarity", "ibias", "gout", "cout", "idd", "iddo"]
+    keys = ["a_low", "f0_low", "q_low", "fz_low", "vlim_low", "n_low", "a_high", "f0_high", "q_high", "fz_high",
+            "vlim_high", "n_high", "a_f", "f_hp", "f0_f", "q_f", "fz_f", "gm_s", "f0_s", "q_s", "fz_s", "ilim", "n_s",
+            "polarity", "ibias", "gout", "cout", "idd", "iddo"]
     missing = [key for key in keys if key not in params]
     if missing:
         raise FitError(f"model card lacks {', '.join(missing)}")

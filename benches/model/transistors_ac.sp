@@ -1,4 +1,4 @@
-* Wilstack model bench, transistors in AC
+* Wilstack model bench, whole driver in AC
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/wilstack.spice
@@ -8,10 +8,6 @@ xdut inp inn outp outn range trim3 trim2 trim1 trim0 iref vdd vddo 0 wilstack
 
 Vsp src_p 0 dc {vcm} ac 0.5
 Vsn src_n 0 dc {vcm} ac -0.5
-
-* differential test current into the outputs, off for the gain
-Iop outp 0 dc 0 ac 0
-Ion outn 0 dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -28,28 +24,14 @@ foreach range 1 0
     end
     op
   end
-
-  * sink and supply currents
-  let iside = (v(vddo) - (v(outp) + v(outn))/2)/50
-  let idd = -i(vdd)
-  let iddo = -i(vddo) - 2*iside
   let run_vdd = v(vdd)
   let run_vddo = v(vddo)
-  echo "operating point $range $&iside $&idd $&iddo $&run_vdd $&run_vddo"
+  echo "operating point $range $&run_vdd $&run_vddo"
 
   * gain
   ac dec 50 10k 20g
   let h = (v(outp) - v(outn))/(v(inp) - v(inn))
   wrdata transistors_r{$range}.txt h
-
-  * loaded output impedance, a side
-  alter vsp acmag=0
-  alter vsn acmag=0
-  alter iop acmag=0.5
-  alter ion acmag=-0.5
-  ac dec 50 10k 20g
-  let z = v(outn) - v(outp)
-  wrdata output_r{$range}.txt z
 end
 echo "transistors_ac done"
 .endc
