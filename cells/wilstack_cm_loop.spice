@@ -60,11 +60,14 @@ xtrim0top vdd trimg0 vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 ko
 * 1.62 V, keep a low pin 0.25 V above vss at 1.98 V and still let a high pin
 * turn it off. The pull-down takes the open pin low, and a clamp follower
 * sources current once the gate falls under about 0.45 V at 1.98 V. At 1.62 V
-* the gate may fall further, which is inside the rating.
+* the gate may fall further, which is inside the rating. With the clamp off,
+* its drain sat on vdd through xrclampd, and coupling lifted that junction
+* 0.2 mV past vdd in overdrive, so a bleed holds the drain inside the rail.
 xtrim3pin trim3 trimg3 vss sky130_fd_pr__res_high_po w=0.35 l=27.3   $ about 25 kohm from the pin
 xtrim3bot trimg3 vss vss sky130_fd_pr__res_high_po w=0.35 l=270   $ about 250 kohm pull-down, open pin reads 0
 xclamp3 clampd clampg trimg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6   $ clamp follower, 14 uA with the pin low
 xrclampd vdd clampd vss sky130_fd_pr__res_high_po w=0.35 l=43   $ about 40 kohm, takes 0.5 V off the clamp's drain to source
+xrclampl clampd vss vss sky130_fd_pr__res_high_po w=0.35 l=430   $ about 400 kohm, holds the idle drain 0.18 V under vdd
 xrclampt vdd clampg vss sky130_fd_pr__res_high_po w=0.35 l=73   $ about 68 kohm, clamp gate at 0.6 vdd
 xrclampb clampg vss vss sky130_fd_pr__res_high_po w=0.35 l=107   $ about 100 kohm
 
