@@ -230,7 +230,7 @@ The model, the planted faults and the finished stress scan were reviewed by runn
    * - M2
      - The low range peaks by about 2 dB near 1 GHz through a zero, which two poles cannot follow. A pair fitted to the shape alone read 3771 MHz against the transistors' 3368 MHz at tt (12%).
      - serious
-     - The pole pair is held to the transistors' -3 dB point and Q is fitted to the shape, so the model shows less peaking than the transistors (design note on the model).
+     - The pole pair was held to the transistors' -3 dB point and Q fitted to the shape. That fit made the model rows unable to fail (U6), and the model now fits each block with a pole pair and a zero, which follows the zero in the pair's own response.
      - the model bench at every corner: bw_err_low_pct and bw_err_high_pct, with shape_err_low_db and shape_err_high_db beside them.
    * - M3
      - The high range falls more slowly than any pole pair between 2 and 5 GHz, and the fit ran to Q near zero, a second pole near THz.
@@ -240,7 +240,7 @@ The model, the planted faults and the finished stress scan were reviewed by runn
    * - M4
      - The model's tanh reaches 1 dB of compression at 1.41 Vpp out in the high range at tt, against 1.52 Vpp on the transistors (7 to 11% low over the five corners).
      - minor
-     - None. The least-squares fit weighs deep compression as much as the 1 dB point, and the datasheet says so.
+     - The tanh was replaced by a limiter with a fitted sharpness on the pair and on the stack (U6), which reaches 1 dB of compression 4 to 6% above the transistors over the five corners.
      - p1db_high_vpp of the model bench against the p1db row.
    * - M5
      - The drawn blocks' devices appear in the stress table under extracted names, one row a finger, with drain and source swapped on alternate fingers.
@@ -261,7 +261,7 @@ The model, the planted faults and the finished stress scan were reviewed by runn
 Review of the whole driver
 --------------------------
 
-The driver with every row of the specification built was reviewed by reading its cells, testbenches, scan and model fit and by running cases that CI never uses. Every configuration then ended SIGNOFF PASS, and the findings below are what that verdict did not show. U5 and U6 are open and stand in signoff/pending. Unless a row says otherwise, the figures are from CI's run of commit 82db06d on 2026-12-23 (a clean clone, an empty HOME, every configuration SIGNOFF PASS).
+The driver with every row of the specification built was reviewed by reading its cells, testbenches, scan and model fit and by running cases that CI never uses. Every configuration then ended SIGNOFF PASS, and the findings below are what that verdict did not show. Unless a row says otherwise, the figures are from CI's run of commit 82db06d on 2026-12-23 (a clean clone, an empty HOME, every configuration SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -295,13 +295,13 @@ The driver with every row of the specification built was reviewed by reading its
    * - U5
      - The junction rows divide by the vddo peak, so the stack's deep n-well diode reads 1.000 everywhere and a core p-well driven past vdd would pass.
      - serious
-     - Open: the scan is to judge each junction against its own well's rail.
-     - signoff/pending, junction_rail.
+     - The scan judges each junction against the rail of its own well: a pfet's n-well on its rail, an isolated p-well on its deep n-well's rail, and a substrate device on its domain's rail (vddo for the output stack and the replica, vdd for the rest). The diodes from the substrate to a deep n-well, tied rail to rail, are reported and not counted. The new rule found the trim3 clamp's drain, pulled up to vdd through 40 kohm, coupled 0.2 mV past vdd in the overdrive (1.0001 at tt, ss_cold and ss_hot), and a 400 kohm bleed now holds that drain 0.18 V under vdd.
+     - The scan's tests on both rails, among them a core p-well 2.5 V over a 1.8 V vdd that reads 1.389. The junction rows in CI's run of commit f20ad69: at most 0.913 for the sine and PRBS7, 0.962 for the overdrive (a follower's p-well at ss_cold) and 0.967 with iref at 110 µA; the worst share of vddo is 0.918 (the replica's p-well).
    * - U6
      - The model rows compare the model's -3 dB point with the one it was fitted to, so they read 1e-6 to 2e-4 % and cannot fail.
      - serious
-     - Open: the model is to take its parameters from block runs and be compared with a separate run of the whole driver.
-     - signoff/pending, model_from_blocks.
+     - The model bench runs the input pair (loaded by the followers), the followers with their coupling (loaded by the stack) and the output stack (loaded by the line) each in its own deck, fits each with a gain, a pole pair and a zero, and soft limiters to the pair's and the stack's own compression steps. The assembled model is compared with a separate AC run of the whole driver, whose response the fit never sees (design note on the model).
+     - model_bw_low and model_bw_high in CI's run of commit f20ad69: 0.09 to 1.32% and 0.08 to 0.67% over the five corners, shape errors 0.008 to 0.043 dB rms. The range-pin fault moves the model's a_high from 2.093 to 0.857 at tt.
    * - U7
      - The test trim picked code 7, the top of the table, at both ss corners.
      - minor
@@ -382,4 +382,4 @@ Each fault is a patch that signoff applies to a copy of the project. Each must t
    * - tests/faults/range_pin_resistor_to_vss.patch
      - The range pin's resistor wired from rangeg to vss, like the pull-down below it.
      - spec:gain_high
-     - The range switch stays off, so the high range keeps the low range's degeneration: 0.81 dB in place of 9.57 dB at tt. The model bench's fitted g_m of the high range falls from 61.89 to 22.45 mS at tt, f0_high from 4834 to 4011 MHz and q_high from 0.20 to 0.74.
+     - The range switch stays off, so the high range keeps the low range's degeneration: 1.66 dB in place of 9.43 dB at tt. The model bench's fitted pair gain of the high range, a_high, falls from 2.093 to 0.857 at tt, the low range's value (`signoff sim` of the model bench at tt on a patched copy of commit eb19424).

@@ -328,7 +328,7 @@ def fit_limit(small_signal, input_amplitude, output_amplitude):
 
 
 def stage_gains(params, range_name, frequency=COMPRESSION_HZ):
-    """|H| of the pair up to its tanh, |g_m H| from there to the stack's tanh, and |Z| of the load."""
+    """|H| of the pair up to its limiter, |g_m H| from there to the stack's limiter, and |Z| of the load."""
     at = np.array([frequency])
     pair = abs(block_response(at, params, range_name)[0])
     stack = abs((block_response(at, params, "f") * block_response(at, params, "s"))[0])
