@@ -127,24 +127,24 @@ At 1.25 Gb/s the PRBS7 pattern passes with no bit errors in both ranges at every
 
 ![Long PRBS15 eye on the model](eye_long_model.png)
 
-Long patterns run on the model, fitted at each corner. Runs of equal bits droop through the coupling corner of 44 to 72 kHz, which leaves about 97% of the swing open on PRBS15 and PRBS31. The figures below are from `make eyes` on 2026-12-23 at commit 82db06d, with the cards fitted in CI's run of that commit (32703 bits checked a run, 10 ps step). PRBS31 runs its first 32767 bits.
+Long patterns run on the model, fitted at each corner. Runs of equal bits droop through the coupling corner of 43 to 71 kHz, which leaves 93 to 96% of the swing open on PRBS15 and PRBS31. The figures below are from `make eyes` on 2026-12-23 at commit 4ad2634, with the cards fitted in CI's run of commit f20ad69 (32703 bits checked a run, 10 ps step). PRBS31 runs its first 32767 bits.
 
 | Pattern | Range | Corner | Bit errors | Eye height (mV) | Eye height (% of swing) | Eye width (UI) |
 |---|---|---|---|---|---|---|
-| PRBS15 | low | tt | 0 | 1108 | 96.7 | 0.991 |
-| PRBS15 | low | ss_hot | 0 | 1014 | 97.4 | 0.992 |
-| PRBS15 | low | ff_cold | 0 | 1137 | 96.5 | 0.991 |
-| PRBS15 | high | tt | 0 | 1073 | 96.6 | 0.988 |
-| PRBS15 | high | ss_hot | 0 | 933 | 96.6 | 0.988 |
-| PRBS15 | high | ff_cold | 0 | 1193 | 96.2 | 0.988 |
-| PRBS31 | low | tt | 0 | 1114 | 97.2 | 0.992 |
-| PRBS31 | low | ss_hot | 0 | 1018 | 97.8 | 0.992 |
-| PRBS31 | low | ff_cold | 0 | 1144 | 97.1 | 0.991 |
-| PRBS31 | high | tt | 0 | 1077 | 96.9 | 0.988 |
-| PRBS31 | high | ss_hot | 0 | 935 | 96.8 | 0.988 |
-| PRBS31 | high | ff_cold | 0 | 1200 | 96.8 | 0.988 |
+| PRBS15 | low | tt | 0 | 1136 | 95.0 | 0.991 |
+| PRBS15 | low | ss_hot | 0 | 1051 | 95.8 | 0.990 |
+| PRBS15 | low | ff_cold | 0 | 1148 | 93.4 | 0.990 |
+| PRBS15 | high | tt | 0 | 1073 | 95.1 | 0.987 |
+| PRBS15 | high | ss_hot | 0 | 965 | 95.6 | 0.987 |
+| PRBS15 | high | ff_cold | 0 | 1219 | 95.7 | 0.988 |
+| PRBS31 | low | tt | 0 | 1144 | 95.7 | 0.991 |
+| PRBS31 | low | ss_hot | 0 | 1056 | 96.3 | 0.990 |
+| PRBS31 | low | ff_cold | 0 | 1156 | 94.2 | 0.990 |
+| PRBS31 | high | tt | 0 | 1078 | 95.4 | 0.987 |
+| PRBS31 | high | ss_hot | 0 | 968 | 95.8 | 0.987 |
+| PRBS31 | high | ff_cold | 0 | 1227 | 96.3 | 0.988 |
 
-The model carries no noise, jitter or supply impedance, so the widths hold only the deterministic part. It also shows less of the low range's overshoot than the transistors (section on the model).
+The model carries no noise, jitter or supply impedance, so the widths hold only the deterministic part. Its limiters compress 4 to 6% later than the transistors in the high range (section on the model).
 
 ## Setting the gain at test
 

@@ -1,6 +1,6 @@
 # Long PRBS eyes
 
-The transistor testbenches check 127 bits of PRBS7, which is too short to show how the driver's coupling networks wander under long runs of equal bits. The long eyes run 32767 bits of PRBS15 and PRBS31 through the Verilog-A model instead, fitted to the transistors at each corner, where one run takes about a minute. The model sits in the same fixture as the transistor testbenches (benches/fixture.inc, 50 ohm source, 50 ohm and 0.5 pF per side to vddo), and it carries the coupling high-pass, each range's pole pair, the tanh compression and the open-drain output sinks.
+The transistor testbenches check 127 bits of PRBS7, which is too short to show how the driver's coupling networks wander under long runs of equal bits. The long eyes run 32767 bits of PRBS15 and PRBS31 through the Verilog-A model instead, fitted to the transistors at each corner, where one run takes about a minute. The model sits in the same fixture as the transistor testbenches (benches/fixture.inc, 50 ohm source, 50 ohm and 0.5 pF per side to vddo), and it carries each block's gain, pole pair and zero, the coupling high-pass, the limiters of the pair and the stack, and the open-drain output sinks.
 
 `make eyes` builds the model and the sources, fits the model at tt, ss_hot and ff_cold with the model bench, and then runs both patterns in both ranges at each corner. It is not part of CI.
 
@@ -76,24 +76,24 @@ Every eye is open, and none of the twelve runs has a bit error in 32703 checked 
 
 | Pattern | Range | Corner | Bit errors | Height (mV) | Height (% of swing) | Swing (mV) | Width (ps) | Width (UI) |
 |---|---|---|---|---|---|---|---|---|
-| PRBS15 | low | tt | 0 | 973.7 | 87.9 | 1107.9 | 777.2 | 0.972 |
-| PRBS15 | low | ss_hot | 0 | 929.4 | 90.5 | 1027.5 | 778.4 | 0.973 |
-| PRBS15 | low | ff_cold | 0 | 1010.0 | 87.1 | 1159.6 | 776.3 | 0.970 |
-| PRBS15 | high | tt | 0 | 903.6 | 84.9 | 1064.3 | 740.8 | 0.926 |
-| PRBS15 | high | ss_hot | 0 | 744.7 | 82.5 | 903.0 | 727.6 | 0.910 |
-| PRBS15 | high | ff_cold | 0 | 1042.3 | 85.2 | 1223.7 | 742.9 | 0.929 |
-| PRBS31 | low | tt | 0 | 987.5 | 89.1 | 1107.9 | 778.5 | 0.973 |
-| PRBS31 | low | ss_hot | 0 | 944.2 | 91.9 | 1027.6 | 779.4 | 0.974 |
-| PRBS31 | low | ff_cold | 0 | 1020.0 | 88.0 | 1159.5 | 777.6 | 0.972 |
-| PRBS31 | high | tt | 0 | 912.2 | 85.4 | 1067.6 | 744.2 | 0.930 |
-| PRBS31 | high | ss_hot | 0 | 753.7 | 82.9 | 908.7 | 730.8 | 0.913 |
-| PRBS31 | high | ff_cold | 0 | 1047.1 | 85.5 | 1225.4 | 746.0 | 0.932 |
+| PRBS15 | low | tt | 0 | 1136.5 | 95.0 | 1196.0 | 792.9 | 0.991 |
+| PRBS15 | low | ss_hot | 0 | 1051.1 | 95.8 | 1097.3 | 792.0 | 0.990 |
+| PRBS15 | low | ff_cold | 0 | 1147.5 | 93.4 | 1229.2 | 792.2 | 0.990 |
+| PRBS15 | high | tt | 0 | 1073.0 | 95.1 | 1128.1 | 789.2 | 0.987 |
+| PRBS15 | high | ss_hot | 0 | 964.8 | 95.6 | 1008.9 | 789.9 | 0.987 |
+| PRBS15 | high | ff_cold | 0 | 1219.1 | 95.7 | 1273.6 | 790.4 | 0.988 |
+| PRBS31 | low | tt | 0 | 1143.5 | 95.7 | 1194.5 | 793.0 | 0.991 |
+| PRBS31 | low | ss_hot | 0 | 1056.0 | 96.3 | 1096.3 | 791.9 | 0.990 |
+| PRBS31 | low | ff_cold | 0 | 1155.7 | 94.2 | 1226.7 | 792.4 | 0.990 |
+| PRBS31 | high | tt | 0 | 1077.5 | 95.4 | 1129.5 | 789.3 | 0.987 |
+| PRBS31 | high | ss_hot | 0 | 968.0 | 95.8 | 1010.4 | 789.6 | 0.987 |
+| PRBS31 | high | ff_cold | 0 | 1227.1 | 96.3 | 1273.7 | 790.6 | 0.988 |
 
-Most of the closure is baseline wander through the coupling high-pass, whose corner the fit puts at 0.29 MHz (ss_hot) to 0.47 MHz (ff_cold). A first-order high-pass at the tt corner of 0.366 MHz on its own leaves 86.4% of the swing open on the PRBS15 bits and 87.7% on the PRBS31 bits. The low range comes close to that, and a little above it, because the tanh compression at 1.2 Vpp flattens the levels that the wander lifts. The high range loses a further 2 to 9 points and 0.04 to 0.06 UI to its pole pair, whose bandwidth is 707.8 MHz at ss_hot, so ss_hot in the high range is the smallest eye (745 mV, 0.910 UI). The swing stays under 1.2 Vpp because the model compresses at this level (its output 1 dB compression point is 1.10 to 1.60 Vpp over the three corners), and because in the high range a single bit does not settle within one unit interval.
+The fit takes its parameters from runs of the input pair, the followers and the output stack alone (design note on the model), and its coupling corner lies at 43 kHz (ss_hot) to 71 kHz (ff_cold), about six times lower than the 0.29 to 0.47 MHz of the earlier fits to the whole driver, which these eyes were first run on. Baseline wander through that corner is still most of the closure, and it leaves 93.4 to 96.3% of the swing open, against 82.5 to 91.9% in that first run. Every eye is about 0.99 UI wide, and the high range's smallest eye is at ss_hot (965 mV, 0.987 UI). The swing reaches about 1.1 to 1.27 Vpp, where the limiters that stand for the pair's and the stack's compression begin to act.
 
 The PRBS31 record reads slightly more open than PRBS15, although it holds a run of 28 equal bits against 15. Its first 32767 bits are not the sequence's worst stretch, and a whole period of 2^31 - 1 bits is far beyond a transient, so a later stretch of PRBS31 can close the eye further than this table shows.
 
-The model has no noise, no random jitter and no supply impedance, so these widths hold deterministic jitter only. Its shape error against the transistors, up to twice the bandwidth, is 0.58 to 0.75 dB in the low range and 0.15 to 0.21 dB in the high range at these three corners.
+The model has no noise, no random jitter and no supply impedance, so these widths hold deterministic jitter only. Its shape error against the transistors, up to twice the bandwidth, is 0.008 to 0.025 dB in the low range and 0.015 to 0.034 dB in the high range at these three corners.
 
 ## Failures met
 
@@ -103,6 +103,6 @@ The first eye check chose the latency that decided the most bits right. On an in
 
 ## Runs
 
-The figures are from `make eyes EYES_FIT=<CI's output folder> EYES_JOBS=2` on 2026-12-23 at commit aefa2ec, with the cards that the model bench fitted in CI's run of commit 894633b. That run took 8 min on two cores. One run of 32773 bits took 69 to 89 s with two at a time while CI ran beside it. Each eye.txt is about 144 MB, since the runs now take the model bench's start-up file with ten digits.
+The figures are from `make eyes EYES_FIT=<CI's output folder> EYES_JOBS=3` on 2026-12-23 at commit 4ad2634, with the cards that the model bench fitted in CI's run of commit f20ad69. One run of 32773 bits took 65 to 76 s with three at a time, about 5 min for the twelve. The first run, at commit aefa2ec with the cards of the model fitted to the whole driver in CI's run of commit 894633b, took 8 min on two cores. Each eye.txt is about 144 MB, since the runs now take the model bench's start-up file with ten digits.
 
 An earlier `make eyes` of the same day at commit 5008b3d fitted its own cards, before the ac testbench's supply fix (design note on testbench faults), so its transistors at ss_hot and ff_cold ran at 1.8 V and 3.3 V. It gave the same figures at tt. At ss_hot and ff_cold its heights differed by up to 51 mV and its widths by at most 0.001 UI. The earliest fit of that day, before the fix to the model fit, wrote cards for tt and ss_hot only and ended with status 1 at ff_cold.
