@@ -58,7 +58,7 @@ The pair runs at the trim code that the whole driver's search finds, since the c
 
 Over a band that shows only one of a block's poles, a pole pair with a zero near its second pole fits as well as the true pair, so the fitted f0, Q and zero of one block can jump between corners (the low range's pair at ss_cold reads 21.9 GHz with a zero at 62.6 GHz). Only the shape over the band is determined, and that is what the shape errors measure.
 
-The product of the three blocks' measured responses lies within 0.04 dB and 0.2% of bandwidth of the whole driver's at tt, so the decks load each block as the driver does, and the model's error comes from its fits.
+The product of the three blocks' measured responses lies within 0.043 dB of the whole driver's up to twice its bandwidth, and its bandwidth within 0.35%, at every corner (computed from the block and whole-driver sweeps that the model bench wrote in CI's run of commit f20ad69). The decks therefore load each block as the driver does, and the model's error comes from its fits.
 
 ## Results
 
@@ -88,4 +88,4 @@ A pair fitted to the shape alone gave 3771 MHz in the low range against the tran
 
 At ff_cold the low range reaches 3981 MHz, beyond the 3885 MHz pole of its own loaded output, which only a peaked pair can match. The fit stopped at the first Q it tried, and the search for f0, bracketed at 50 times the target, missed the root because the model's bandwidth falls back to the load pole as f0 grows. The fit was made to pass over a Q that could not reach the bandwidth and take the lowest f0 that did.
 
-Because that pole pair was placed on the transistors' -3 dB point, the model rows compared that point with itself and read 1e-6 to 2e-4 %. The model now takes every parameter from block runs. A first cut fitted each block's shape up to where it had fallen by 12 dB, or to the sweep's end at 20 GHz, and the blocks' further poles between 10 and 20 GHz pulled the low range's pair away from its band: the assembled model read 6.7% under the transistors in the low range at tt. Stopping the band at -6 dB or 10 GHz brought it to 1.0% (a prototype fit on the same block runs). A tanh on each block's compression, in place of the limiter with its sharpness, put the model's 1 dB point 18% under the transistors at tt, because a tanh is too soft for the stack and too hard for the low range's pair.
+Because that pole pair was placed on the transistors' -3 dB point, the model rows compared that point with itself and read 1e-6 to 2e-4 %. The model now takes every parameter from block runs. A first cut fitted each block's shape up to where it had fallen by 12 dB, or to the sweep's end at 20 GHz, and the blocks' further poles between 10 and 20 GHz pulled the low range's pair away from its band: the assembled model read 6.7% under the transistors in the low range at tt. Stopping the band at -6 dB or 10 GHz brought it to 1.0% (prototype fits in Python on hand runs of the block decks at tt, before commit eb19424). A tanh on each block's compression, in place of the limiter with its sharpness, put the model's 1 dB point at 1.48 Vpp, 18% under the transistors' 1.80 Vpp at tt (`signoff sim` of the model bench at tt before commit eb19424), because a tanh is too soft for the stack and too hard for the low range's pair.
