@@ -109,7 +109,7 @@ The cells are cells/wilstack.spice (top level) and its five leaves: wilstack_inp
 | `make eyes` | fits the model at tt, ss_hot and ff_cold, then runs PRBS15 and PRBS31 eyes on it in both ranges and prints eye height, eye width and bit errors (outside CI, doc/notes/long_eyes.md) |
 | `python3 scripts/datasheet_plots.py --run DIR --source TEXT` | draws the datasheet's plots from a signoff run folder |
 
-`make test` is what CI runs (.ci/run). The whole of CI from a clean clone with an empty HOME took 12 min 56 s on this machine's eight cores (commit 82db06d), 667 s of it in the models configuration's testbenches. The testbenches of all three configurations ran about 4,260 s in all, the largest being stress_over (1,164 s over its six runs), stress_prbs (554 s), the model bench (536 s) and p1db (467 s over fifteen runs). On two cores (`taskset -c 0,1 bash .ci/run`, clean clone of commit 88bea3e, empty HOME) it took 39 min 38 s, 2,160 s of it in the models configuration's testbenches, against the aims of 30 minutes on eight cores and 60 on two. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make test` is what CI runs (.ci/run). The whole of CI from a clean clone with an empty HOME took 13 min 1 s on this machine's eight cores (commit f20ad69, cloned where no shared/ stood beside it, so the lock check read not applicable), 660 s of it in the models configuration's testbenches. The testbenches of all three configurations ran about 4,090 s in all, taken from each run folder's file times, the largest being stress_over (1,124 s over its six runs), stress_prbs (528 s), p1db (467 s over fifteen runs) and the model bench (397 s over five corners, 536 s before it was fitted from block runs). On two cores (`taskset -c 0,1 bash .ci/run`, clean clone of commit 4ad2634 beside shared/, no HOME) it took 34 min 24 s, 1,888 s of it in the models configuration's testbenches, against the aims of 30 minutes on eight cores and 60 on two. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Tools
 
