@@ -74,7 +74,7 @@ The stress, open-pin stress and sequencing rows run at vdd 1.98 V and vddo 3.45 
 | Worst MOS terminal voltage, 1.2 Vpp 500 MHz sine, both ranges, output stack drawn (transistors) | ≤ 1.8 | V | 1.606 | 1.655 | 1.595 | 1.615 | 1.579 |
 | -3 dB bandwidth, high range, input pair drawn (transistors) | ≥ 700 | MHz | 1690 | 1534 | 1362 | 2123 | 1801 |
 
-A blank cell is a corner at which the row does not run. Every row is met at every corner, the stretch rows included. Each junction row divides a junction's reverse bias by the rail of its own well (vdd for the core's wells, vddo for the stack's and the replica's), so a core well driven past vdd fails even under vddo. The deep n-wells' diodes to the substrate, which sit at their rails by construction, are reported and not counted. The model rows compare the model, fitted from runs of the input pair, the followers and the output stack alone, with a separate AC run of the whole driver. The p1db mismatch samples differ from the previous run's (1.326 to 1.367 Vpp) because a resistor was added to the common-mode loop's leaf, which moves every later mismatch draw.
+A blank cell is a corner at which the row does not run. Every row is met at every corner, the stretch rows included. Each junction row divides a junction's reverse bias by the rail of its own well (vdd for the core's wells, vddo for the stack's and the replica's), so a core well driven past vdd fails even under vddo. The deep n-wells' diodes to the substrate, which sit at their rails by construction, are reported and not counted. The model rows compare the model, fitted from runs of the input pair, the followers and the output stack alone, with a separate AC run of the whole driver. The p1db mismatch samples differ from the previous run's 1.326 to 1.367 Vpp because a resistor was added to the common-mode loop's leaf, which changes the mismatch draws: `signoff sim signoff/wilstack.toml p1db --corner ss_hot --samples 8` at commit eb19424, before that resistor, reads 1.326 to 1.367 Vpp again, and the nominal figure is 1.360 Vpp in both.
 
 ## Ports
 

@@ -56,7 +56,7 @@ The p-substrate is shared by both domains, so a substrate device is placed by th
 | xdut.xbias.xmrs | vddo | the lower-gate replica's sink |
 | xdut.xbias.xmsh | vddo | the shunt on the lower-gate line (vlg) |
 
-A diode tied rail to rail reads exactly 1 by construction, so it is left out of the figure. A p-well at ground in a deep n-well, or an nfet drain pulled up to its rail, also reads 1 and passes. The figure is printed to four decimals, so a junction that sits on its rail can pass or fail on noise alone. In a stress_sine run at tt with vdd at 1.98 V and trim code 15, the drain of the clamp follower xdut.xloop.xclamp3, pulled up to vdd through its 40 kohm resistor, reads 10 uV above vdd. That share of 1.000005 prints as 1.0000 and sets the figure.
+A diode tied rail to rail reads exactly 1 by construction, so it is left out of the figure. A p-well at ground in a deep n-well, or an nfet drain pulled up to its rail, also reads 1 and passes. A junction that sits on its rail can pass or fail on coupling alone, so no node that a junction sees should rest on a rail. The first runs under this rule found one: the drain of the trim3 clamp follower xdut.xloop.xclamp3, pulled up to vdd through its 40 kohm resistor, read 10 uV over vdd in stress_sine at tt and 0.2 mV over it in stress_over at tt, ss_cold and ss_hot (1.0001, a miss). A 400 kohm bleed now holds that drain 0.18 V under vdd, and the junction rows in CI's run of commit f20ad69 read at most 0.962 of vdd (a follower's p-well in the overdrive at ss_cold) and 0.918 of vddo (the replica's p-well).
 
 Runs in which a rail is off, such as the sequencing testbenches, fix the rails at the corner's values, because a rail that never rises above 0 V cannot scale a share:
 
