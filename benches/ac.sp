@@ -42,7 +42,9 @@ foreach range 0 1
   let f3s = -1
   meas ac f3s when gsource=gsmax*0.70710678 cross=last
 
-  * input capacitance a side at 100 MHz, pad excluded
+  * input capacitance a side at 100 MHz, pad included
+  * The control language reads (0+1j) as 1, so the pad term below comes off the
+  * conductance and the 0.2 pF pad stays in cin.
   let yin = ((v(src_p)-v(inp))/50 - v(inp)*(0+1j)*2*pi*frequency*0.2e-12)/v(inp)
   let cin = imag(yin)/(2*pi*frequency)
   let cin100 = -1

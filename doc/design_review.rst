@@ -317,6 +317,11 @@ The driver with every row of the specification built was reviewed by reading its
      - minor
      - The README gives each row's sample count, and the datasheet the input capacitance and the bandwidth from the source.
      - README; datasheet, section on the input and step response: about 320 fF a pin in the low range and 420 fF in the high range, 1307 MHz from the source at ss_hot.
+   * - U10
+     - Seven statements in the datasheet and README claimed more than the runs show.
+     - minor
+     - Narrowed: crossing gain, rail edges, code 0000 overdrive, model card, pad capacitance, trim step, open pins at 110 µA.
+     - datasheet, README
 
 Review of the margins plan
 --------------------------

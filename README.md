@@ -74,7 +74,7 @@ The stress, open-pin stress and sequencing rows run at vdd 1.98 V and vddo 3.45 
 | Worst MOS terminal voltage, 1.2 Vpp 500 MHz sine, both ranges, output stack drawn (transistors) | ≤ 1.8 | V | 1.606 | 1.655 | 1.595 | 1.615 | 1.579 |
 | -3 dB bandwidth, high range, input pair drawn (transistors) | ≥ 700 | MHz | 1690 | 1534 | 1362 | 2123 | 1801 |
 
-A blank cell is a corner at which the row does not run. Every row is met at every corner, the stretch rows included. Each junction row divides a junction's reverse bias by the rail of its own well (vdd for the core's wells, vddo for the stack's and the replica's), so a core well driven past vdd fails even under vddo. The deep n-wells' diodes to the substrate, which sit at their rails by construction, are reported and not counted. The model rows compare the model, fitted from runs of the input pair, the followers and the output stack alone, with a separate AC run of the whole driver. The p1db mismatch samples differ from the previous run's 1.326 to 1.367 Vpp because a resistor was added to the common-mode loop's leaf, which changes the mismatch draws: `signoff sim signoff/wilstack.toml p1db --corner ss_hot --samples 8` at commit eb19424, before that resistor, reads 1.326 to 1.367 Vpp again, and the nominal figure is 1.360 Vpp in both.
+A blank cell is a corner at which the row does not run. Every row is met at each of the five corners, the stretch rows included. Each junction row divides a junction's reverse bias by the rail of its own well (vdd for the core's wells, vddo for the stack's and the replica's), so a core well driven past vdd fails even under vddo. The deep n-wells' diodes to the substrate, which sit at their rails by construction, are reported and not counted. The model rows compare the model, fitted from runs of the input pair, the followers and the output stack alone, with a separate AC run of the whole driver. The p1db mismatch samples differ from the previous run's 1.326 to 1.367 Vpp because a resistor was added to the common-mode loop's leaf, which changes the mismatch draws: `signoff sim signoff/wilstack.toml p1db --corner ss_hot --samples 8` at commit eb19424, before that resistor, reads 1.326 to 1.367 Vpp again, and the nominal figure is 1.360 Vpp in both.
 
 ## Ports
 
@@ -85,8 +85,8 @@ A blank cell is a corner at which the row does not run. Every row is met at ever
 | range | input | vdd | 1 selects the high range (9.5 dB), 0 the low range (0 dB); open reads 0 |
 | trim3, trim2, trim1, trim0 | input | vdd | gain trim code, static, set at test; open reads 0111 |
 | iref | input | vdd | 100 µA reference current, sourced into the pin; 90 to 110 µA |
-| vdd | supply | | core rail, 1.62 to 1.98 V, ramped in no less than 10 µs |
-| vddo | supply | | output and termination rail, 3.0 to 3.45 V |
+| vdd | supply | | core rail, 1.62 to 1.98 V, ramped up or down in no less than 10 µs |
+| vddo | supply | | output and termination rail, 3.0 to 3.45 V, ramped up or down in no less than 10 µs |
 | vss | ground | | |
 
 The datasheet (doc/datasheet.md) is the user guide: operating conditions, the pins' open states, the trim procedure at test, the input and step response, power sequencing, the stack's stress margins and the use of the model, with plots.
@@ -130,12 +130,12 @@ The testbenches zero the series resistance of the kit's well diodes after each r
 
 ## Not met yet
 
-Every row of the specification and every row of the project's own is met at every corner. signoff/pending lists what is still open:
+Every row of the specification and every row of the project's own is met at each of the five corners. signoff/pending lists what is still open:
 
-- Legal operating points between the corners where two rows of the specification fail on the driver as it stands, from the review of the margins landing (design review X1 to X4). Driven 6 dB past its own compression point at trim code 0, an input device reaches 1.863 V gate to drain at ss_cold (1.917 V with iref at 110 µA). Rail edges of 1 µs that no bench runs put 1.80 to 2.14 V on a lower output device. At ff_hot with both rails low the high range reads 7.950 dB with the drawn blocks extracted. An open part at ff_cold with iref at 110 µA reads 1.522 dB in the low range. No CI row reaches these points yet.
+- Legal operating points between the corners where two rows of the specification fail on the driver as it stands, from the review of the margins landing (design review X1 to X4). Driven 6 dB past its own compression point at trim code 0, an input device passes 1.8 V at ss_cold and ss_hot, with 1.863 V gate to drain at ss_cold (1.917 V with iref at 110 µA). A 1 µs vddo rise with vdd up puts 2.12 to 2.14 V on a lower output device, and a vdd fall with vddo up 1.93 V in 100 ns and 1.80 V in 1 µs. No sequencing testbench runs these edges. At ff_hot with both rails low the high range reads 7.950 dB with the drawn blocks extracted. An open part at ff_cold with iref at 110 µA reads 1.522 dB in the low range. No CI row reaches these points yet.
 - The third gain range and the on-chip back-termination are not built.
 
-Some margins are thin. With iref at 110 µA, stress_over reads 1.795 V at ss_cold, on an input device's gate to drain after the range toggles into the high range under the low range's overdrive. With every pin open the low range reads -1.17 dB at ss_hot and 1.37 dB at ff_cold, because code 0111 leaves the process untrimmed.
+Some margins are thin. With iref at 110 µA, stress_over reads 1.795 V at ss_cold, on an input device's gate to drain after the range toggles into the high range under the low range's overdrive. With every pin open the low range reads -1.17 dB at ss_hot and 1.37 dB at ff_cold at iref 100 µA, because code 0111 leaves the process untrimmed.
 
 The model's limiters reach 1 dB of compression in the high range 4 to 6% above the transistors (1.87 against 1.80 Vpp at tt, CI's run of commit f20ad69). Its bandwidth lies within 1.4% of the transistors' and its shape within 0.05 dB rms at every corner. The design note on the model gives the detail.
 

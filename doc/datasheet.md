@@ -1,6 +1,6 @@
 # Wilstack datasheet
 
-Wilstack is a two-range linear output driver for SKY130. It takes a differential signal from the 1.8 V core and drives a 100 Ω differential line, terminated 50 Ω a side to a 3.0 to 3.45 V rail with 0.5 pF, at 1.2 Vpp differential and at least 700 MHz of bandwidth. The low range has 0 dB of gain and the high range 9.5 dB, each within 1.5 dB after a 4-bit trim set once at test. Every transistor is a thin-oxide nfet_01v8 or pfet_01v8. Each output leg is a stack of two nfet_01v8 whose upper gate is biased from vddo and capacitively coupled from the output, so that the two devices share the drain swing and neither sees more than 1.8 V.
+Wilstack is a two-range linear output driver for SKY130. It takes a differential signal from the 1.8 V core and drives a 100 Ω differential line, terminated 50 Ω a side to a 3.0 to 3.45 V rail with 0.5 pF, at 1.2 Vpp differential and at least 700 MHz of bandwidth. The low range has 0 dB of gain and the high range 9.5 dB, each within 1.5 dB after a 4-bit trim set once at test, except at fast devices, 85 °C and both rails low, where the high range fails at 7.95 dB. Every transistor is a thin-oxide nfet_01v8 or pfet_01v8. Each output leg is a stack of two nfet_01v8 whose upper gate is biased from vddo and capacitively coupled from the output, so that the two devices share the drain swing and neither sees more than 1.8 V.
 
 ## Block diagram
 
@@ -41,11 +41,12 @@ The input pair sets the range with a switched res_high_po degeneration, and a co
 | Input swing, high range | | 0.40 | | Vpp differential |
 | Line | | 50 Ω a side to vddo, 0.5 pF | | |
 | iref | 90 | 100 | 110 | µA |
-| vdd ramp time | 10 | | | µs |
+| vdd ramp time, rising or falling | 10 | | | µs |
+| vddo ramp time, rising or falling | 10 | | | µs |
 
 ## Pins left open
 
-Every static pin has a defined state when it is left open. range reads 0, so an open part is in the low range. trim3 reads 0 and trim2 to trim0 read 1, so an open trim field is code 0111, the middle of the table. An untrimmed part keeps its process spread: with every pin open the low range reads -1.17 dB at ss_hot and 1.37 dB at ff_cold, inside its ±1.5 dB. No device sees more than 1.655 V with every pin open at 1.98 V and 3.45 V (ss_cold). The design note on open pins gives the networks.
+Every static pin has a defined state when it is left open. range reads 0, so an open part is in the low range. trim3 reads 0 and trim2 to trim0 read 1, so an open trim field is code 0111, the middle of the table. An untrimmed part keeps its process spread: with every pin open the low range reads -1.17 dB at ss_hot and 1.37 dB at ff_cold, inside its ±1.5 dB at iref 100 µA. With iref at 110 µA it reads 1.522 dB at ff_cold, over 1.5 dB. No device sees more than 1.655 V with every pin open at 1.98 V and 3.45 V (ss_cold). The design note on open pins gives the networks.
 
 ## Characteristics at the five corners
 
@@ -107,7 +108,7 @@ Both ranges are flat within 0.06 dB from 1 to 100 MHz at every corner. The high 
 
 ## Input and step response
 
-The figures above are taken at the input pins. From a 50 Ω source a side with the 0.2 pF pad, which the testbenches include, the high range reaches 1307 MHz at ss_hot and 1597 MHz at tt, and the low range 2213 and 2672 MHz. Each input pin presents about 320 fF in the low range and 420 fF in the high range at 100 MHz, pad excluded, over all five corners.
+The figures above are taken at the input pins. From a 50 Ω source a side with the 0.2 pF pad, which the testbenches include, the high range reaches 1307 MHz at ss_hot and 1597 MHz at tt, and the low range 2213 and 2672 MHz. Each input pin presents about 320 fF in the low range and 420 fF in the high range at 100 MHz, pad included, over all five corners.
 
 A full-scale transition in the high range (the source stepping from -0.2 V to +0.2 V differential in 50 ps, about 0.9 V at the output) settles to within 1% of its final value in 547 ps at ss_hot, 534 ps at tt and 345 ps at ff_cold. The coupling into the output stack then droops by 0.3 to 0.5% in 10 ns, computed from the coupling corners above.
 
@@ -154,17 +155,18 @@ The gain follows the on-chip poly against the external line, so each part is tri
 2. Find the highest code on trim3 to trim0 whose differential gain at 100 MHz is at or under 9.45 dB, one bit at a time from trim3 down, since the gain rises with the code.
 3. Compare that code with the next one up, keep the one whose gain lies nearer 9.45 dB, and tie the trim pins to it.
 
-Every code raises the gain by 0.16 to 0.23 dB in both ranges, monotonic at ss, tt and ff (the trim table of `make crossings`, 2026-12-23, design note on crossings). Test picks code 7 at tt, 10 at ss and 4 at ff, and 4 to 11 with iref at 90 or 110 µA, so every part keeps at least three spare codes each way. The target of 9.45 dB places the five corners between 8.52 and 10.41 dB, 0.52 and 0.59 dB inside the 8 to 11 dB window. The low range needs no separate trim, because the same code sets both ranges.
+Every code raises the gain by 0.16 to 0.23 dB in both ranges on the schematics, monotonic at ss, tt and ff (the trim table of `make crossings`, 2026-12-23, design note on crossings). Test picks code 7 at tt, 10 at ss and 4 at ff, and 4 to 11 with iref at 90 or 110 µA, so every part keeps at least three spare codes each way. The target of 9.45 dB places the five corners between 8.52 and 10.41 dB, 0.52 and 0.59 dB inside the 8 to 11 dB window. Between the corners, fast devices at 85 °C with vdd at 1.62 V and vddo at 3.0 V leave the high range at 7.950 dB with the test code, which fails the 8 dB limit (design review X3). The low range needs no separate trim, because the same code sets both ranges.
 
 ## Power sequencing
 
-Either rail may come up first, and iref may arrive at any time after vdd.
+Either rail may come up first, each ramped in no less than 10 µs, and iref may arrive at any time after vdd.
 
-- Ramp vdd in no less than 10 µs. A faster ramp with vddo absent kicks the lower gates of the output stack above 1.8 V (design review, R13).
+- A faster vdd ramp with vddo absent kicks the lower gates of the output stack above 1.8 V (design review, R13).
+- Faster edges with the other rail up overstress the output stack, because through R_b at 300 kΩ the lower gates lag vlg by about 2.7 µs. A 1 µs vddo rise with vdd up puts 2.12 to 2.14 V on a lower output device, and a 100 ns vdd fall with vddo up puts 1.93 V there (design review X2).
 - With iref absent, a default bias inside the bias tree keeps every sink conducting, so no device sees more than 1.8 V. The driver's figures hold only with iref present.
 - With vdd absent, the replica in the bias tree holds vlg, and through R_b the lower gates, near 1.3 V, and bleeds hold the follower sources and the output stack's tail near vss.
 
-Each case is simulated at vdd 1.98 V and vddo 3.45 V at all five corners, and no device sees more than 1.675 V (sequencing rows of the table above).
+Each case is simulated at vdd 1.98 V and vddo 3.45 V at all five corners, and no device sees more than 1.675 V (sequencing rows of the table above). The sequencing testbenches ramp vdd alone, vddo alone and vdd after vddo. They run neither vddo rising after vdd nor any fall, so no testbench shows a 10 µs edge of either kind.
 
 ## Stress sharing in the output stack
 
@@ -184,7 +186,7 @@ The table gives the worst of each voltage for each group of devices, from CI's r
 | followers | 0.867 | 1.074 | 1.743 | 0.938 | 0.057 V | stress_over, ss_cold_iref_on_1.1 |
 | bias tree | 1.335 | 1.260 | 1.661 | 1.335 | 0.139 V | stress_over, ss_cold_iref_on_1.1 |
 
-The figures are the worst over the 500 MHz sine, the PRBS7 pattern and the overdrive 6 dB past compression, in both ranges, at trim codes 0000 and 1111, at vdd 1.98 V and vddo 3.45 V at all five corners, with the overdrive also at iref 110 µA at ss_cold. The input pair's 1.795 V is there, on an input device's gate to drain after the range toggles into the high range under the low range's overdrive. Every device is checked, with drain and source swapped where the extracted fingers swap them. No junction is reverse-biased beyond the rail of its own well: the worst share is 0.962 of vdd, on a follower's p-well in the overdrive at ss_cold (0.967 with iref at 110 µA), and 0.918 of vddo, on the replica's p-well in the overdrive at ss_hot. The deep n-wells' diodes to the substrate sit at their rails by construction and are reported without being counted.
+The figures are the worst over the 500 MHz sine, the PRBS7 pattern and the overdrive 6 dB past compression, in both ranges, at trim codes 0000 and 1111, at vdd 1.98 V and vddo 3.45 V at all five corners, with the overdrive also at iref 110 µA at ss_cold. The testbench drives both codes 6 dB past code 1000's compression level, which leaves code 0000 about 5 dB past its own in the low range. The input pair's 1.795 V is there, on an input device's gate to drain after the range toggles into the high range under the low range's overdrive. Driven 6 dB past its own compression, code 0000 fails at ss_cold and ss_hot (1.863 V at ss_cold), a code that test never picks at ss. Every device is checked, with drain and source swapped where the extracted fingers swap them. No junction is reverse-biased beyond the rail of its own well: the worst share is 0.962 of vdd, on a follower's p-well in the overdrive at ss_cold (0.967 with iref at 110 µA), and 0.918 of vddo, on the replica's p-well in the overdrive at ss_hot. The deep n-wells' diodes to the substrate sit at their rails by construction and are reported without being counted.
 
 ## Using the model
 
@@ -198,7 +200,7 @@ pre_osdi build/model/wilstack.osdi
 ndut inp inn outp outn range vdd vddo 0 wilstack_fit
 ```
 
-The model bench writes the fitted card, wilstack_fit.mod, into its run folder at each corner (`signoff sim signoff/wilstack.toml model --corner tt`). It fits every block from a run of that block alone, fed from its real source and loaded by its next stage, and then compares the assembled model with a separate AC run of the whole driver. Its parameters and that comparison at each corner:
+The model bench writes the fitted card, wilstack_fit.mod, into its run folder at each corner (`signoff sim signoff/wilstack.toml model --corner tt`). It fits every block from a run of that block alone, fed from its real source and loaded by its next stage, and then compares the assembled model with a separate AC run of the whole driver. Its main parameters and that comparison at each corner:
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -232,13 +234,13 @@ The model bench writes the fitted card, wilstack_fit.mod, into its run folder at
 | Shape error, high range (dB rms) | 0.018 | 0.028 | 0.034 | 0.015 | 0.020 |
 | Model 1 dB compression, high range (Vpp) | 1.867 | 1.430 | 1.443 | 2.041 | 1.625 |
 
-The table is from the model bench in CI's run of commit f20ad69, generated by scripts/datasheet_plots.py. f_hp is the coupling corner, and I_bias, g_out and C_out belong to each output sink. idd is about 11.6 mA and iddo about 0.5 mA at tt. Where a block's band shows only one of its poles, its fitted pole pair and zero are not unique and can jump between corners (the low range's pair at ss_cold), while the shape they give is what the shape error measures.
+The table is from the model bench in CI's run of commit f20ad69, generated by scripts/datasheet_plots.py. The table leaves out q_f, fz_f, q_s, fz_s, n_low, n_high, n_s and polarity (-1 at every corner). Use the card that the model bench writes, never one typed from this table. f_hp is the coupling corner, and I_bias, g_out and C_out belong to each output sink. idd is about 11.6 mA and iddo about 0.5 mA at tt. Where a block's band shows only one of its poles, its fitted pole pair and zero are not unique and can jump between corners (the low range's pair at ss_cold), while the shape they give is what the shape error measures.
 
 The model's bandwidth lies within 1.4% of the transistors' and its shape within 0.05 dB rms at every corner, and its gain at 100 MHz within 0.02 dB at tt. Its limiters reach 1 dB of compression in the high range at 200 MHz 4 to 6% above the transistors (1.87 against 1.80 Vpp at tt, 1.44 against 1.36 Vpp at ss_hot). Because the outputs are current sinks with the fitted g_out and C_out, another load gives the response that the driver would give to first order. The model has no supply or temperature dependence of its own: use the card of the corner you need. The design note on the model gives the equations and the fit.
 
 ## Layout
 
-The output stack and the input pair are drawn in Magic from the kit's device generators (`make layout`), and every figure above comes from their extracted netlists. Both are clean in DRC and match in LVS.
+The output stack and the input pair are drawn in Magic from the kit's device generators (`make layout`), and every figure above comes from their extracted netlists unless it says it is from the schematics. Both are clean in DRC and match in LVS.
 
 | Block | Size (µm) | Area (µm²) | Extracted wiring (fF) |
 |---|---|---|---|

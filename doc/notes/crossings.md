@@ -28,7 +28,7 @@ The five corners pair slow devices with high-resistance passives, cold with the 
 | stack P1dB on its own (Vpp) | 2.76 | 2.51 | 1.76 | 3.03 | |
 | tail current (mA) | 27.2 | 27.5 | 27.6 | 27.2 | |
 
-Every block works at every crossing and every row holds. The high range at ff_hot_low (fast devices, hot, at the low rails) reads 8.01 dB, 0.01 dB inside its limit, because the test trim, set at 27 °C and the nominal rails, leaves that crossing at the bottom of the gain spread. The low range's HD3 at full scale reads -33.1 dBc at ff_rhigh and -36.0 dBc at ss_rlow, which is information only, because the HD3 row applies to the high range at 0.8 Vpp.
+Every block works at every crossing and every row holds. The high range at ff_hot_low (fast devices, hot, at the low rails) reads 8.01 dB, 0.01 dB inside its limit, because the test trim, set at 27 °C and the nominal rails, leaves that crossing at the bottom of the gain spread. Both configurations simulate every leaf on its schematic. With the input pair and the output stack extracted, the same crossing reads 7.950 dB and fails (design review X3). The low range's HD3 at full scale reads -33.1 dBc at ff_rhigh and -36.0 dBc at ss_rlow, which is information only, because the HD3 row applies to the high range at 0.8 Vpp.
 
 At the input common mode's limits, ss_cold gives 9.47 and 9.54 dB in the high range and 0.11 and 0.09 dB in the low range at 1.27 and 1.33 V, with the trim found at each (codes 9 and 10). The low range's full scale then compresses by 0.15 and 0.33 dB, with the pair keeping at least 0.19 V of drain to source.
 

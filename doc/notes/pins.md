@@ -24,6 +24,6 @@ The testbench open_pins leaves all five pins open behind 0.2 pF pads, with their
 | ff_cold | 1.37 | 0.80 |
 | ff_hot | -0.30 | -0.86 |
 
-An open part holds the low range's limits of ±1.5 dB at every corner, with 0.13 dB to spare at ff_cold, because code 0111 leaves the process untrimmed. A part is meant to be trimmed at test. open_pins_stress reads 1.655 V at ss_cold.
+At iref 100 µA an open part holds the low range's limits of ±1.5 dB at every corner, with 0.13 dB to spare at ff_cold, because code 0111 leaves the process untrimmed. With iref at 110 µA it reads 1.522 dB at ff_cold, over the limit (design review X4). A part is meant to be trimmed at test. open_pins_stress reads 1.655 V at ss_cold.
 
 The gains and the stress figure are from CI's run of commit 82db06d on 2026-12-23, with both drawn blocks extracted, and the gate levels from open_pins and stress_sine at tt, ss_cold and ff_hot at vdd 1.98 V on the schematic the same day.
