@@ -132,7 +132,7 @@ The testbenches zero the series resistance of the kit's well diodes after each r
 
 Every row of the specification and every row of the project's own is met at each of the five corners. signoff/pending lists what is still open:
 
-- Legal operating points between the corners where two rows of the specification fail on the driver as it stands, from the review of the margins landing (design review X1 to X4). Driven 6 dB past its own compression point at trim code 0, an input device passes 1.8 V at ss_cold and ss_hot, with 1.863 V gate to drain at ss_cold (1.917 V with iref at 110 µA). A 1 µs vddo rise with vdd up puts 2.12 to 2.14 V on a lower output device, and a vdd fall with vddo up 1.93 V in 100 ns and 1.80 V in 1 µs. No sequencing testbench runs these edges. At ff_hot with both rails low the high range reads 7.950 dB with the drawn blocks extracted. An open part at ff_cold with iref at 110 µA reads 1.522 dB in the low range. No CI row reaches these points yet.
+- Legal operating points between the corners where two rows of the specification fail on the driver as it stands, from the review of the margins landing (design review X1 to X4). Driven 6 dB past its own compression point at trim code 0, an input device passes 1.8 V at ss_cold and ss_hot, with 1.863 V gate to drain at ss_cold (1.917 V with iref at 110 µA). The ss_hot failure comes from a review run of the extracted driver that no CI testbench repeats. A 1 µs vddo rise with vdd up puts 2.12 to 2.14 V on a lower output device, and a vdd fall with vddo up 1.93 V in 100 ns and 1.80 V in 1 µs. No sequencing testbench runs these edges. At ff_hot with both rails low the high range reads 7.950 dB with the drawn blocks extracted. An open part at ff_cold with iref at 110 µA reads 1.522 dB in the low range. No CI row reaches these points yet.
 - The third gain range and the on-chip back-termination are not built.
 
 Some margins are thin. With iref at 110 µA, stress_over reads 1.795 V at ss_cold, on an input device's gate to drain after the range toggles into the high range under the low range's overdrive. With every pin open the low range reads -1.17 dB at ss_hot and 1.37 dB at ff_cold at iref 100 µA, because code 0111 leaves the process untrimmed.

@@ -108,7 +108,7 @@ Both ranges are flat within 0.06 dB from 1 to 100 MHz at every corner. The high 
 
 ## Input and step response
 
-The figures above are taken at the input pins. From a 50 Ω source a side with the 0.2 pF pad, which the testbenches include, the high range reaches 1307 MHz at ss_hot and 1597 MHz at tt, and the low range 2213 and 2672 MHz. Each input pin presents about 320 fF in the low range and 420 fF in the high range at 100 MHz, pad included, over all five corners.
+The figures above are taken at the input pins. From a 50 Ω source a side with the 0.2 pF pad, which the testbenches include, the high range reaches 1307 MHz at ss_hot and 1597 MHz at tt, and the low range 2213 and 2672 MHz. Each input pin presents about 320 fF in the low range and 420 fF in the high range at 100 MHz, pad included, over all five corners. No row of the specification limits this figure, and the ac testbench prints it without judging it.
 
 A full-scale transition in the high range (the source stepping from -0.2 V to +0.2 V differential in 50 ps, about 0.9 V at the output) settles to within 1% of its final value in 547 ps at ss_hot, 534 ps at tt and 345 ps at ff_cold. The coupling into the output stack then droops by 0.3 to 0.5% in 10 ns, computed from the coupling corners above.
 
@@ -186,7 +186,7 @@ The table gives the worst of each voltage for each group of devices, from CI's r
 | followers | 0.867 | 1.074 | 1.743 | 0.938 | 0.057 V | stress_over, ss_cold_iref_on_1.1 |
 | bias tree | 1.335 | 1.260 | 1.661 | 1.335 | 0.139 V | stress_over, ss_cold_iref_on_1.1 |
 
-The figures are the worst over the 500 MHz sine, the PRBS7 pattern and the overdrive 6 dB past compression, in both ranges, at trim codes 0000 and 1111, at vdd 1.98 V and vddo 3.45 V at all five corners, with the overdrive also at iref 110 µA at ss_cold. The testbench drives both codes 6 dB past code 1000's compression level, which leaves code 0000 about 5 dB past its own in the low range. The input pair's 1.795 V is there, on an input device's gate to drain after the range toggles into the high range under the low range's overdrive. Driven 6 dB past its own compression, code 0000 fails at ss_cold and ss_hot (1.863 V at ss_cold), a code that test never picks at ss. Every device is checked, with drain and source swapped where the extracted fingers swap them. No junction is reverse-biased beyond the rail of its own well: the worst share is 0.962 of vdd, on a follower's p-well in the overdrive at ss_cold (0.967 with iref at 110 µA), and 0.918 of vddo, on the replica's p-well in the overdrive at ss_hot. The deep n-wells' diodes to the substrate sit at their rails by construction and are reported without being counted.
+The figures are the worst over the 500 MHz sine, the PRBS7 pattern and the overdrive 6 dB past compression, in both ranges, at trim codes 0000 and 1111, at vdd 1.98 V and vddo 3.45 V at all five corners, with the overdrive also at iref 110 µA at ss_cold. The testbench drives both codes 6 dB past code 1000's compression level, which leaves code 0000 about 5 dB past its own in the low range. The input pair's 1.795 V is there, on an input device's gate to drain after the range toggles into the high range under the low range's overdrive. Driven 6 dB past its own compression, code 0000 fails at ss_cold and ss_hot (1.863 V at ss_cold, design review X1), a code that test never picks at ss. The ss_hot failure comes from a review run of the extracted driver that no CI testbench repeats. Every device is checked, with drain and source swapped where the extracted fingers swap them. No junction is reverse-biased beyond the rail of its own well: the worst share is 0.962 of vdd, on a follower's p-well in the overdrive at ss_cold (0.967 with iref at 110 µA), and 0.918 of vddo, on the replica's p-well in the overdrive at ss_hot. The deep n-wells' diodes to the substrate sit at their rails by construction and are reported without being counted.
 
 ## Using the model
 
